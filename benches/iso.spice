@@ -1,0 +1,57 @@
+iso: drain-to-gate isolation with and without the neutralizing capacitors
+.include benches/package.spice
+.include ip/alrmix_gm.spice
+.include ip/alrmix_gm_bare.spice
+.include ip/alrmix_quad.spice
+.include ip/alrmix_bias.spice
+.include ip/alrmix_dac.spice
+.include ip/alrmix_comp.spice
+.include ip/alrmix.spice
+
+* REFERENCE CIRCUIT
+* The top cell with the bare pair in place of the neutralized one; everything else as ip/alrmix.spice.
+.subckt alrmix_reference vdd vss rfp rfn lop lon ifp ifn d0 d1 d2 d3 d4 d5 clk cal pre cmp
+Xgm rfp rfn dp dn vbg pre vss alrmix_gm_bare
+Xquad dp dn lop lon vlo ifp ifn vdd vss alrmix_quad
+Xbias vdd vss vbg vlo vbp alrmix_bias
+Xdac vdd vss vbp d0 d1 d2 d3 d4 d5 cal ifp ifn alrmix_dac
+Xcomp vdd vss ifp ifn clk cal cmp alrmix_comp
+Cwvbg vbg vss 30f
+Cwvlo vlo vss 30f
+Cwvbp vbp vss 60f
+.ends alrmix_reference
+
+* SUPPLY AND CONTROL: code 32, cal and pre low
+Vdd vdd 0 {vdd}
+Vlow low 0 0
+Vhigh high 0 {vdd}
+
+* NEUTRALIZED, AT REST: LO sources at DC
+Xrf rfp rfn 0 alrmix_rf_port emf=0
+Xlo lop lon 0 alrmix_lo_port emf=0
+Xif ifp ifn 0 alrmix_if_load
+Xdut vdd 0 rfp rfn lop lon ifp ifn low low low low low high low low low cmp alrmix
+* The decision latch has no reset: start it in one state, not at its balanced midpoint.
+.nodeset v(xdut.xcomp.state)=0 v(xref.xcomp.state)=0
+Idp 0 xdut.dp dc 0 ac 0.5m
+Idn 0 xdut.dn dc 0 ac 0.5m 180
+
+* BARE, AT REST
+Xrf2 rfp2 rfn2 0 alrmix_rf_port emf=0
+Xlo2 lop2 lon2 0 alrmix_lo_port emf=0
+Xif2 ifp2 ifn2 0 alrmix_if_load
+Xref vdd 0 rfp2 rfn2 lop2 lon2 ifp2 ifn2 low low low low low high low low low cmp2 alrmix_reference
+Idp2 0 xref.dp dc 0 ac 0.5m
+Idn2 0 xref.dn dc 0 ac 0.5m 180
+
+.control
+set num_threads=1
+ac lin 1 2.45g 2.45g
+let with_db = real(db((v(xdut.dp)-v(xdut.dn))/(v(xdut.xgm.gp)-v(xdut.xgm.gn))))
+let without_db = real(db((v(xref.dp)-v(xref.dn))/(v(xref.xgm.gp)-v(xref.xgm.gn))))
+let improvement_db = with_db - without_db
+echo "isolation_db = $&with_db"
+echo "isolation_bare_db = $&without_db"
+echo "improvement_db = $&improvement_db"
+.endc
+.end

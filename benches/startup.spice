@@ -1,0 +1,59 @@
+alrmix bias start-up from a supply ramp
+.param tramp=100n
+.param tsettle=30u
+
+* SUPPLY RAMP
+vsup vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+
+xbias vdd 0 vbg vlo vbp alrmix_bias
+
+* NEXT STAGES
+* vbg: the two gm gate feeds, 200 kohm into the 20 pF coupling capacitors
+xrbp vbg gbp 0 sky130_fd_pr__res_high_po w=0.35 l=220
+xrbn vbg gbn 0 sky130_fd_pr__res_high_po w=0.35 l=220
+xcbp gbp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcbn gbn 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* vlo: the two quad gate feeds, 20 kohm into 2 pF
+xrlp vlo glp 0 sky130_fd_pr__res_high_po w=0.35 l=19.5
+xrln vlo gln 0 sky130_fd_pr__res_high_po w=0.35 l=19.5
+xclp glp 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcln gln 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* vbp: gates of 64 DAC unit sources, 8 x 2 um at 8.4 fF/um2 each
+xcdac vbp 0 sky130_fd_pr__cap_mim_m3_1 w=66 l=66
+
+* REFERENCE CURRENT
+* A copy of the core's Rs at the same bias converts v(ns) into the reference current.
+vrcopy rcopy 0 0.12
+xrcopy rcopy 0 0 sky130_fd_pr__res_high_po w=1.41 l=35
+
+.include ip/alrmix_bias.spice
+
+.nodeset v(vbp)={vdd-1.15} v(xbias.ng)=0.9 v(vbg)=0.78 v(vlo)=1.4
+.tran {tramp/2000} {tramp+tsettle} 0 {tramp/200+tsettle/200}
+.save v(xbias.ns) i(vrcopy) v(vbg) v(vlo) v(vbp) v(vdd)
+
+.control
+set num_threads=1
+op
+let rs_ohm = 0.12/(-i(vrcopy))
+let iref_op = v(xbias.ns)/rs_ohm
+let op_iref_ua = iref_op*1e6
+echo "op_iref_ua = $&op_iref_ua"
+* an operating point off the on-state leaves op_on at 0
+let op_on = op_iref_ua gt 1
+echo "op_on = $&op_on"
+echo "op_vbg = $&v(vbg)"
+set iref_op_value = $&iref_op
+set rs_value = $&rs_ohm
+run
+let nend = length(time) - 1
+let iref_end = v(xbias.ns)[nend]/$rs_value
+let ratio = iref_end/$iref_op_value
+let iref_ua = iref_end*1e6
+echo "ratio = $&ratio"
+echo "iref_ua = $&iref_ua"
+echo "vbg_end = $&v(vbg)[nend]"
+echo "vlo_end = $&v(vlo)[nend]"
+echo "vbp_end = $&v(vbp)[nend]"
+.endc
+.end

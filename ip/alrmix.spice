@@ -1,0 +1,14 @@
+.subckt alrmix vdd vss rfp rfn lop lon ifp ifn d0 d1 d2 d3 d4 d5 clk cal pre cmp
+* SIGNAL PATH
+Xgm rfp rfn dp dn vbg pre vss alrmix_gm
+Xquad dp dn lop lon vlo ifp ifn vdd vss alrmix_quad
+* BIAS
+Xbias vdd vss vbg vlo vbp alrmix_bias
+* OFFSET TRIM
+Xdac vdd vss vbp d0 d1 d2 d3 d4 d5 cal ifp ifn alrmix_dac
+Xcomp vdd vss ifp ifn clk cal cmp alrmix_comp
+* WIRE ESTIMATES
+Cwvbg vbg vss 30f ; wire estimate, bias to both Rb
+Cwvlo vlo vss 30f ; wire estimate, bias to both Rl
+Cwvbp vbp vss 60f ; wire estimate, bias across the DAC array
+.ends alrmix
