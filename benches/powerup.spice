@@ -35,21 +35,27 @@ Ccmp cmp 0 5f
 * The operating point at full supply is taken on the bias's on-state.
 .nodeset v(xdut.vbp)={vdd-1.15} v(xdut.xbias.ng)=0.9 v(xdut.vbg)=0.78
 
+* Trapezoidal integration stalls at the first falling clock edge while the supply ramps (timestep
+* too small at the search's output bridge); Gear integration runs through it.
+.options method=gear
+
 .control
 set num_threads=1
-save v(xdut.xgm.gp) v(xdut.xgm.gn)
+save v(xdut.xgm.gp) v(xdut.xgm.gn) v(xdut.vbg)
 op
 let bias_on = v(xdut.vbg) gt 0.3
 echo "op_on = $&bias_on"
 set gp_op = $&v(xdut.xgm.gp)
 set gn_op = $&v(xdut.xgm.gn)
 delete all
-save v(ifp) v(ifn) v(rstn) v(done) v(clk) v(pre) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(xdut.xgm.gp) v(xdut.xgm.gn)
+save v(vdd) v(ifp) v(ifn) v(rstn) v(done) v(clk) v(pre) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(xdut.xgm.gp) v(xdut.xgm.gn)
 tran 10p 1.75u 0 10p
 let half = v(vdd)[length(time)-1]/2
 meas tran t_pre when v(pre)=half fall=1
-meas tran gp_at find v(xdut.xgm.gp) at=t_pre
-meas tran gn_at find v(xdut.xgm.gn) at=t_pre
+* gates averaged over 41 LO periods before pre falls: the LO's common mode ripples them by ~35 mV
+let t_from = t_pre - 41/2.44e9
+meas tran gp_at avg v(xdut.xgm.gp) from=$&t_from to=$&t_pre
+meas tran gn_at avg v(xdut.xgm.gn) from=$&t_from to=$&t_pre
 let error_p = abs(gp_at - $gp_op)
 let error_n = abs(gn_at - $gn_op)
 let gate_error_mv = 1000*max(error_p, error_n)

@@ -1,8 +1,9 @@
 * SEARCH LOGIC
 * alrmix_sar verilated into d_cosim (make sar-cosim), with logic-level inputs and outputs that drive
-* the IP through 50 ohm with 0.5 ns edges. done is for the bench only.
+* the IP through 50 ohm with 0.5 ns edges. done is for the bench only. The inputs switch at 35 and
+* 65 % of vdd, as a CMOS input with hysteresis; a single threshold chatters while the supply ramps.
 .subckt alrmix_search clk rstn cmp pre cal d0 d1 d2 d3 d4 d5 done
-.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
+.model to_logic adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=0.1n fall_delay=0.1n
 .model to_level dac_bridge out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n
 .model search d_cosim simulation="$ROOT/build/sar/alrmix_sar_cosim.so" delay=0.5n
 ain [clk rstn cmp] [clk_d rstn_d cmp_d] to_logic

@@ -30,7 +30,7 @@ xrcopy rcopy 0 0 sky130_fd_pr__res_high_po w=1.41 l=35
 
 .nodeset v(vbp)={vdd-1.15} v(xbias.ng)=0.9 v(vbg)=0.78 v(vlo)=1.4
 .tran {tramp/2000} {tramp+tsettle} 0 {tramp/200+tsettle/200}
-.save v(xbias.ns) i(vrcopy) v(vbg) v(vlo) v(vbp) v(vdd)
+.save v(xbias.ns) i(vrcopy) i(vsup) v(vbg) v(vlo) v(vbp) v(vdd)
 
 .control
 set num_threads=1
@@ -43,6 +43,10 @@ echo "op_iref_ua = $&op_iref_ua"
 let op_on = op_iref_ua gt 1
 echo "op_on = $&op_on"
 echo "op_vbg = $&v(vbg)"
+echo "op_vlo = $&v(vlo)"
+* the whole bias generator's supply current; the budget is 0.15 mA typical
+let op_bias_ua = -i(vsup)*1e6
+echo "op_bias_ua = $&op_bias_ua"
 set iref_op_value = $&iref_op
 set rs_value = $&rs_ohm
 run

@@ -33,7 +33,7 @@ Ccmp cmp 0 5f
 .save v(ifp) v(ifn) v(rstn) v(done) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 .control
 set num_threads=1
-tran 10p 650n 0 10p
+tran 10p 580n 0 10p
 let ifd = v(ifp)-v(ifn)
 let rst = v(rstn)
 let done = v(done)

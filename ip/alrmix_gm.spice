@@ -5,8 +5,16 @@ XCcn rfn gn sky130_fd_pr__cap_mim_m3_1 w=100 l=100 ; 20 pF: as XCcp
 * GATE BIAS
 XRbp vbg gp vss sky130_fd_pr__res_high_po w=0.35 l=220 ; 220 kohm typ, >= 200 kohm at low res: noise (see Cc)
 XRbn vbg gn vss sky130_fd_pr__res_high_po w=0.35 l=220 ; as XRbp
-XSbp gp pre vbg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; ~1.5 kohm on: 2 x 20 pF settle in < 200 ns from vbg
-XSbn gn pre vbg vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as XSbp
+XSbp_1 gp pre vbg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 x 4 um: at 0.8 V the body effect leaves ~0.8 V of drive at ss_cold; 2 um left them 10 mV short of vbg 3 us after the ramp
+XSbp_2 gp pre vbg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSbp_3 gp pre vbg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSbp_4 gp pre vbg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSbp_5 gp pre vbg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSbn_1 gn pre vbg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as XSbp
+XSbn_2 gn pre vbg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSbn_3 gn pre vbg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSbn_4 gn pre vbg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSbn_5 gn pre vbg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * TRANSCONDUCTOR
 XM1_1 dp gp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 32 x 3/0.3 um = 96 um: 0.7 mA at gm/ID 13, fT ~ 5 GHz; L 0.3 for flicker (DR2)
 XM1_2 dp gp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -28,8 +28,9 @@ def read_columns(path, names):
     for column in range(2, data.shape[1], 2):
         if not np.array_equal(data[:, column], time):
             raise MeasurementError(f"{path}: the vectors do not share one time axis")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError(f"{path}: time does not increase")
+    # ngspice repeats a time point at some breakpoints; time must never run backwards
+    if np.any(np.diff(time) < 0) or time[-1] <= time[0]:
+        raise MeasurementError(f"{path}: time runs backwards")
     columns = {"time": time}
     for index, name in enumerate(names):
         columns[name] = data[:, 2 * index + 1]

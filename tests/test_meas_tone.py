@@ -56,6 +56,13 @@ def test_reading_a_missing_or_garbled_record_fails(tmp_path):
     short.write_text("0 1 0 2\n1e-9 1 1e-9 2\n")
     with pytest.raises(MeasurementError):
         read_columns(short, ["a"])
+    backwards = tmp_path / "backwards.txt"
+    backwards.write_text("0 1\n2e-9 1\n1e-9 1\n")
+    with pytest.raises(MeasurementError):
+        read_columns(backwards, ["a"])
+    repeated = tmp_path / "repeated.txt"
+    repeated.write_text("0 1\n1e-9 1\n1e-9 2\n2e-9 2\n")
+    assert list(read_columns(repeated, ["a"])["a"]) == [1, 1, 2, 2]
     skewed = tmp_path / "skewed.txt"
     skewed.write_text("0 1 0 2\n1e-9 1 2e-9 2\n")
     with pytest.raises(MeasurementError):

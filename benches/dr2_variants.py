@@ -1,0 +1,84 @@
+"""Write gm-length variants of the pair and its bias replica for the DR2 noise comparison.
+
+Generated into build/dr2 (never committed): for each gate length, alrmix_gm with the finger count
+that carries 0.7 mA at gm/ID 13, Cn scaled with the pair's width, the bias replica at the same
+length and current density, and a configuration that runs the project's benches on them.
+"""
+
+import math
+import pathlib
+import re
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+OUT = ROOT / "build" / "dr2"
+
+# fingers of 3 um for 0.7 mA at gm/ID 13 at tt (benches/gm_sweep.spice, make dr2)
+FINGERS = {"0.3": 32, "0.4": 44, "0.5": 55}
+UNIT_UA = 2.0                   # DAC unit source at tt
+REPLICA_FINGERS = 4
+
+
+def gm_variant(text, length, fingers):
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"XM([12])_(\d+) (\S+) (\S+) ", line)
+        if match:
+            if match.group(2) == "1":
+                side, drain, gate = match.groups()[0], match.group(3), match.group(4)
+                for finger in range(1, fingers + 1):
+                    lines.append(f"XM{side}_{finger} {drain} {gate} vss vss sky130_fd_pr__nfet_01v8 "
+                                 f"w=3 l={length} ad=0.87 as=0.87 pd=6.58 ps=6.58")
+            continue
+        if line.startswith("XCn"):
+            side = 3.25 * math.sqrt(fingers / 32.0)
+            line = re.sub(r"w=\S+ l=\S+", f"w={side:.2f} l={side:.2f}", line)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def bias_variant(text, length, fingers):
+    units = round(0.7e-3 / fingers * REPLICA_FINGERS / (UNIT_UA * 1e-6))
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"XMP3_(\d+) ", line)
+        if match and int(match.group(1)) > units:
+            continue
+        if line.startswith("XMR"):
+            line = line.replace("l=0.3", f"l={length}")
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    gm = (ROOT / "ip" / "alrmix_gm.spice").read_text()
+    bias = (ROOT / "ip" / "alrmix_bias.spice").read_text()
+    for length, fingers in FINGERS.items():
+        tag = "l" + length.replace(".", "p")
+        (OUT / f"alrmix_gm_{tag}.spice").write_text(gm_variant(gm, length, fingers))
+        (OUT / f"alrmix_bias_{tag}.spice").write_text(bias_variant(bias, length, fingers))
+        (OUT / f"{tag}.toml").write_text(f'''include = "signoff/alrmix.limits.toml"
+name = "dr2_{tag}"
+[library]
+cells = ["alrmix_gm", "alrmix_quad", "alrmix_bias", "alrmix_dac", "alrmix_comp"]
+schematic = "ip/{{cell}}.spice"
+bench = "noise"
+reason = "a gm-length variant for the DR2 comparison"
+[[cell]]
+name = "alrmix_gm"
+schematic = "build/dr2/alrmix_gm_{tag}.spice"
+[[cell]]
+name = "alrmix_bias"
+schematic = "build/dr2/alrmix_bias_{tag}.spice"
+[[bench]]
+name = "noise"
+deck = "benches/noise.spice"
+post = "python3 -m meas.noise"
+''')
+        print(f"{tag}: {fingers} fingers a side")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -15,3 +15,5 @@ time (benches/gm_sweep.spice), a 3/0.3 um finger at gm/ID 13 carries 7.2 uA/um a
 The gm pair is 32 fingers of 3/0.3 um a side (96 um), and the gm replica is fed 11 unit sources (22 uA),
 one finger's share of 0.7 mA, with its cascode scaled to the quad's current density. vbg is 0.78 V at tt,
 gm/ID 13, and the bias block draws about 66 uA less than in the first cut.
+
+Later the gm replica became three such fingers fed 33 unit sources (66 uA), at the same density and vbg, to charge both Cc within the reset (powerup-gate-settling.md).
