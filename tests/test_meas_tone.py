@@ -45,25 +45,25 @@ def test_power_of_a_known_resistor_load_is_positive():
     assert supply_power_mw(time, voltage, -current, 200e-9, 300e-9) == pytest.approx(-3.24, rel=1e-9)
 
 
+BAD_RECORDS = {
+    "garbled": ("0 1\n1e-9 abc\n", ["a"]),
+    "short": ("0 1 0 2\n1e-9 1 1e-9 2\n", ["a"]),
+    "backwards": ("0 1\n2e-9 1\n1e-9 1\n", ["a"]),
+    "skewed": ("0 1 0 2\n1e-9 1 2e-9 2\n", ["a", "b"]),
+}
+
+
 def test_reading_a_missing_or_garbled_record_fails(tmp_path):
     with pytest.raises(MeasurementError):
         read_columns(tmp_path / "absent.txt", ["a"])
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text("0 1\n1e-9 abc\n")
-    with pytest.raises(MeasurementError):
-        read_columns(garbled, ["a"])
-    short = tmp_path / "short.txt"
-    short.write_text("0 1 0 2\n1e-9 1 1e-9 2\n")
-    with pytest.raises(MeasurementError):
-        read_columns(short, ["a"])
-    backwards = tmp_path / "backwards.txt"
-    backwards.write_text("0 1\n2e-9 1\n1e-9 1\n")
-    with pytest.raises(MeasurementError):
-        read_columns(backwards, ["a"])
+    for name, (text, names) in BAD_RECORDS.items():
+        record = tmp_path / f"{name}.txt"
+        record.write_text(text)
+        with pytest.raises(MeasurementError):
+            read_columns(record, names)
+
+
+def test_a_repeated_time_point_is_read(tmp_path):
     repeated = tmp_path / "repeated.txt"
     repeated.write_text("0 1\n1e-9 1\n1e-9 2\n2e-9 2\n")
     assert list(read_columns(repeated, ["a"])["a"]) == [1, 1, 2, 2]
-    skewed = tmp_path / "skewed.txt"
-    skewed.write_text("0 1 0 2\n1e-9 1 2e-9 2\n")
-    with pytest.raises(MeasurementError):
-        read_columns(skewed, ["a", "b"])
