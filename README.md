@@ -47,7 +47,35 @@ gates and the quad bias have settled, and the code it finds is then wrong.
 
 ## Results
 
-RESULTS_TABLE
+Figures from run A unless named: A is `signoff run signoff/alrmix.toml` in .ci/run on a clean clone of
+commit 1f4e502 (2026-12-23, every corner, 10 fixed mismatch seeds a corner where the row has samples); B
+is `make powerup-corners` (runs/powerup-corners.txt, same circuits); C is notes/gm-length.md (`make dr2`).
+Every figure is from the schematics: nothing is laid out yet. The noise figure is an estimate.
+
+| row | limit | result | worst at | run |
+|---|---|---|---|---|
+| gain_tt: conversion gain at tt | >= 5 dB | 12.80 dB | tt | A |
+| gain: conversion gain, every corner | >= 5 dB | 10.69 to 12.80 dB | ss_hot | A |
+| power_tt: supply power while converting | <= 5 mW | 2.96 mW | tt | A |
+| isolation: neutralization's isolation gain | >= 10 dB | 60.95 dB | tt | A |
+| nf: SSB noise-figure estimate, every corner | <= 20 dB | 17.85 to 20.35 dB, **missed** | ss_hot | A (pending) |
+| nf_tt_stretch | <= 16 dB (stretch) | 18.17 dB, missed | tt | A |
+| offset_trimmed: offset after the search | <= 15 mV | 9.39 mV worst of 40 seeds | ss_cold seed 9 | A |
+| trim_cycles | <= 16 cycles | 8 cycles, every seed | all | A |
+| trim_range: codes to spare | >= 1 code | 11 codes | ss_cold seed 9 | A |
+| offset_untrimmed (reported) | none | 0.0016 to 6.75 mV | tt seed 2 | A |
+| bias_startup: reference after a ramp over its operating point | 0.95 to 1.05 | 0.9989 to 1.0001 | ss_cold, 100 ns ramp | A |
+| bias_alive: reference current after a ramp | >= 1 uA | 8.67 uA | ss_cold, 100 ns ramp | A |
+| comp_decide: comparator decision, both ends of the IF window | <= 10 ns | 1.95 ns | ss_cold, 0.75 V | A |
+| comp_errors: wrong decisions for +-1 mV | 0 | 0 | all | A |
+| powerup_gates: gm gates' error when pre falls | <= 5 mV | 0.49 mV (tt); 2.41, 3.00, 0.09 mV (ss_cold, ss_hot, ff_hot) | ss_hot | A; B |
+| powerup_residual: offset after power-up and the search | <= 15 mV | 1.57 mV (tt); 1.09 to 1.90 mV (other corners) | ff_hot | A; B |
+| model, logic and flow rows | see the specification | not built yet | | signoff/pending |
+
+The trimmed offset is mostly the comparator's own offset: the search ends at the comparator's trip point, and
+at ss_cold seed 9 that lies 9.4 mV from zero, above the 1.2 mV sigma the plan budgets for the comparator.
+The DAC LSB, read off the trim runs from the step of 16 codes, is 2.5 mV at tt, 1.6 mV at ss_cold and
+3.3 mV at ff_hot (run A, seed 1).
 
 ## Commands
 

@@ -40,6 +40,6 @@ loads, quad, bias and comparator less than that.
 L = 0.3 um. Longer devices lower the typical estimate, but at ss_hot they lose nearly as much gain to the
 larger gate capacitance as they save in flicker noise: the worst corner moves from 20.36 dB only to
 19.96 dB (L = 0.4 um) and 19.98 dB (L = 0.5 um), a margin of 0.04 dB bought with fT. L = 0.4 um
-keeps fT just above 4 GHz and L = 0.5 um fails it. The 20 dB row is missed at ss_hot by 0.4 dB (20.38 dB with the present bias block) and stays in
+keeps fT just above 4 GHz and L = 0.5 um fails it. The 20 dB row is missed at ss_hot by 0.4 dB (20.35 dB with the present bias block, signoff run in CI) and stays in
 signoff/pending with that figure. The quad's headroom at ss_hot costs 2 dB of gain there (IF common mode
 0.95 V), and that gain is where the corner should be closed.
