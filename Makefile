@@ -61,7 +61,7 @@ dr2: deps
 	signoff sim $(CONFIG) gm_sweep --corner tt
 	python3 -m meas.pair build/signoff/alrmix.sim.gm_sweep/spec/gm_sweep/tt
 	python3 benches/dr2_variants.py
-	for tag in l0p3 l0p4 l0p5; do signoff sim build/dr2/$$tag.toml noise --corner tt; done
+	for tag in l0p3 l0p4 l0p5; do signoff sim build/dr2/$$tag.toml noise --corner tt,ss_hot & done; wait
 
 # Power-up with the minimum reset time at the corners CI does not run, one run folder and one core each.
 # The figures are recorded in runs/powerup-corners.txt (generated here; commit it with the change).

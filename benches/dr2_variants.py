@@ -16,7 +16,6 @@ OUT = ROOT / "build" / "dr2"
 # fingers of 3 um for 0.7 mA at gm/ID 13 at tt (benches/gm_sweep.spice, make dr2)
 FINGERS = {"0.3": 32, "0.4": 44, "0.5": 55}
 UNIT_UA = 2.0                   # DAC unit source at tt
-REPLICA_FINGERS = 4
 
 
 def gm_variant(text, length, fingers):
@@ -38,7 +37,12 @@ def gm_variant(text, length, fingers):
 
 
 def bias_variant(text, length, fingers):
-    units = round(0.7e-3 / fingers * REPLICA_FINGERS / (UNIT_UA * 1e-6))
+    """The gm replica at the variant's length and at one gm finger's current, feed and cascode scaled."""
+    replica = len(re.findall(r"^XMR\S* ", text, re.M))
+    feeds = len(re.findall(r"^XMP3_\d+ ", text, re.M))
+    units = round(0.7e-3 / fingers * replica / (UNIT_UA * 1e-6))
+    if replica == 0 or units > feeds:
+        raise SystemExit(f"bias replica: {replica} fingers and {feeds} feed units cannot give {units} units")
     lines = []
     for line in text.splitlines():
         match = re.match(r"XMP3_(\d+) ", line)
@@ -46,6 +50,12 @@ def bias_variant(text, length, fingers):
             continue
         if line.startswith("XMR"):
             line = line.replace("l=0.3", f"l={length}")
+        if line.startswith("XMC "):
+            width = float(re.search(r" w=(\S+)", line).group(1)) * units / feeds
+            line = re.sub(r" w=\S+", f" w={width:.2f}", line, count=1)
+            line = re.sub(r" ad=\S+ as=\S+ pd=\S+ ps=\S+",
+                          f" ad={width * 0.29:.4f} as={width * 0.29:.4f}"
+                          f" pd={2 * (width + 0.29):.2f} ps={2 * (width + 0.29):.2f}", line)
         lines.append(line)
     return "\n".join(lines) + "\n"
 

@@ -88,7 +88,7 @@ XRsw nsw vss vss sky130_fd_pr__res_high_po w=1.41 l=72 ; half the first cut's 14
 
 * DECOUPLING
 XCbg vbg vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF
-XClo vlo vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF: the LO reaches vlo only as common mode, which the two Rl cancel
+XClo vlo vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF: half the first cut's 2 pF, so vlo settles within the reset; the differential LO cancels at vlo, only its common mode reaches it
 XCbp vbp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pF against DAC kickback
 
 * WIRE ESTIMATES

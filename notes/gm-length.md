@@ -23,13 +23,17 @@ in available power from 100 ohm differential, so it omits the quad and all dynam
 The noise bench (benches/noise.spice) on generated variants of alrmix_gm and alrmix_bias
 (benches/dr2_variants.py, `make dr2`), with 32, 44 and 55 fingers. The figure is the SSB noise-figure
 estimate from .noise with the quad held in each state, and G is the transient gain from the source EMF.
-These runs used the bias block before its vlo feed was doubled (see powerup-gate-settling.md).
+Each variant's gm replica keeps the block's three fingers at the variant's length and one gm finger's
+current, with its feed and cascode scaled to match (the first version of the generator assumed four
+replica fingers, which against the present block over-biases the 0.4 and 0.5 um variants by about a
+third; these runs replace the figures it gave). Figures from `make dr2`
+on the present bias block, 2026-12-23.
 
 | L (um) | NF tt (dB) | NF ss_hot (dB) | G tt (dB) | G ss_hot (dB) |
 |---|---|---|---|---|
-| 0.3 | 18.2 | 20.4 | 13.8 | 11.8 |
-| 0.4 | 17.0 | 20.0 | 13.6 | 11.0 |
-| 0.5 | 16.6 | 20.0 | 12.9 | 10.1 |
+| 0.3 | 18.17 | 20.35 | 13.86 | 11.79 |
+| 0.4 | 17.01 | 19.99 | 13.64 | 11.01 |
+| 0.5 | 16.59 | 20.13 | 12.99 | 10.05 |
 
 A noise breakdown at ss_hot with L = 0.3 um (per-device .noise contributions, quad held) puts 72 % of the
 output noise power in the gm pair's flicker noise and 24 % in its channel noise. The DAC gives 1 %, and the
@@ -38,8 +42,8 @@ loads, quad, bias and comparator less than that.
 ## Choice
 
 L = 0.3 um. Longer devices lower the typical estimate, but at ss_hot they lose nearly as much gain to the
-larger gate capacitance as they save in flicker noise: the worst corner moves from 20.36 dB only to
-19.96 dB (L = 0.4 um) and 19.98 dB (L = 0.5 um), a margin of 0.04 dB bought with fT. L = 0.4 um
-keeps fT just above 4 GHz and L = 0.5 um fails it. The 20 dB row is missed at ss_hot by 0.4 dB (20.35 dB with the present bias block, signoff run in CI) and stays in
+larger gate capacitance as they save in flicker noise: the worst corner moves from 20.35 dB only to
+19.99 dB (L = 0.4 um) and 20.13 dB (L = 0.5 um): 0.01 dB inside the row at L = 0.4, bought with fT. L = 0.4 um
+keeps fT just above 4 GHz and L = 0.5 um fails it. The 20 dB row is missed at ss_hot by 0.35 dB (20.35 dB, here and in the CI run) and stays in
 signoff/pending with that figure. The quad's headroom at ss_hot costs 2 dB of gain there (IF common mode
 0.95 V), and that gain is where the corner should be closed.
