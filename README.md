@@ -48,7 +48,8 @@ gates and the quad bias have settled, and the code it finds is then wrong.
 ## Results
 
 Figures from run A unless named: A is `signoff run signoff/alrmix.toml` in .ci/run on a clean clone of
-commit 1f4e502 (2026-12-23, every corner, 10 fixed mismatch seeds a corner where the row has samples); B
+commit 1f4e502 (2026-12-23, every corner, 10 fixed mismatch seeds a corner where the row has samples;
+repeated on cb5333a, whose circuits differ only in a comment, with every figure the same); B
 is `make powerup-corners` (runs/powerup-corners.txt, same circuits); C is notes/gm-length.md (`make dr2`).
 Every figure is from the schematics: nothing is laid out yet. The noise figure is an estimate.
 
