@@ -1,18 +1,18 @@
 iso: drain-to-gate isolation with and without the neutralizing capacitors
 .include benches/package.spice
-.include ip/alrmix_gm.spice
-.include ip/alrmix_gm_bare.spice
-.include ip/alrmix_quad.spice
+.include ip/alrmix_couple.spice
+.include ip/alrmix_core.spice
+.include ip/alrmix_core_bare.spice
 .include ip/alrmix_bias.spice
 .include ip/alrmix_dac.spice
 .include ip/alrmix_comp.spice
 .include ip/alrmix.spice
 
 * REFERENCE CIRCUIT
-* The top cell with the bare pair in place of the neutralized one; everything else as ip/alrmix.spice.
+* The top cell with the bare core in place of the neutralized one; everything else as ip/alrmix.spice.
 .subckt alrmix_reference vdd vss rfp rfn lop lon ifp ifn d0 d1 d2 d3 d4 d5 clk cal pre cmp
-Xgm rfp rfn dp dn vbg pre vss alrmix_gm_bare
-Xquad dp dn lop lon vlo ifp ifn vdd vss alrmix_quad
+Xcouple rfp rfn lop lon vbg vlo pre gp gn glp gln vss alrmix_couple
+Xcore gp gn glp gln ifp ifn dp dn vdd vss alrmix_core_bare
 Xbias vdd vss vbg vlo vbp alrmix_bias
 Xdac vdd vss vbp d0 d1 d2 d3 d4 d5 cal ifp ifn alrmix_dac
 Xcomp vdd vss ifp ifn clk cal cmp alrmix_comp
@@ -47,8 +47,8 @@ Idn2 0 xref.dn dc 0 ac 0.5m 180
 .control
 set num_threads=1
 ac lin 1 2.45g 2.45g
-let with_db = real(db((v(xdut.dp)-v(xdut.dn))/(v(xdut.xgm.gp)-v(xdut.xgm.gn))))
-let without_db = real(db((v(xref.dp)-v(xref.dn))/(v(xref.xgm.gp)-v(xref.xgm.gn))))
+let with_db = real(db((v(xdut.dp)-v(xdut.dn))/(v(xdut.gp)-v(xdut.gn))))
+let without_db = real(db((v(xref.dp)-v(xref.dn))/(v(xref.gp)-v(xref.gn))))
 let improvement_db = with_db - without_db
 echo "isolation_db = $&with_db"
 echo "isolation_bare_db = $&without_db"

@@ -1,8 +1,8 @@
 noise: SSB noise-figure estimate, quad held in each switched state
 * An estimate: ngspice has no periodic noise analysis and its devices are silent in transient.
 .include benches/package.spice
-.include ip/alrmix_gm.spice
-.include ip/alrmix_quad.spice
+.include ip/alrmix_couple.spice
+.include ip/alrmix_core.spice
 .include ip/alrmix_bias.spice
 .include ip/alrmix_dac.spice
 .include ip/alrmix_comp.spice
@@ -36,8 +36,8 @@ Ccmp cmp 0 5f
 * vlo plus or minus the LO peak it sees.
 Vholdp hp 0 dc 0
 Vholdn hn 0 dc 0
-Rholdp hp xdut.xquad.glp 1e12
-Rholdn hn xdut.xquad.gln 1e12
+Rholdp hp xdut.glp 1e12
+Rholdn hn xdut.gln 1e12
 
 * NOISE REFERENCE: .noise needs an input source; only the output density is used
 Vref ref 0 dc 0 ac 1
@@ -45,13 +45,13 @@ Rref ref 0 1k noisy=0
 
 .control
 set num_threads=1
-save v(ifp) v(ifn) v(xrf.ep) v(xrf.en) v(xdut.xquad.glp)
+save v(ifp) v(ifn) v(xrf.ep) v(xrf.en) v(xdut.glp)
 tran 10p 300n 0 10p
 let ifd = v(ifp)-v(ifn)
 let emf = v(xrf.ep)-v(xrf.en)
 wrdata noise_tran.txt ifd emf
-meas tran gate_pp pp v(xdut.xquad.glp) from=200n to=300n
-meas tran gate_mean avg v(xdut.xquad.glp) from=200n to=300n
+meas tran gate_pp pp v(xdut.glp) from=200n to=300n
+meas tran gate_mean avg v(xdut.glp) from=200n to=300n
 let peak = gate_pp/2
 let high = gate_mean + peak
 let low = gate_mean - peak

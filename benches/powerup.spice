@@ -1,7 +1,7 @@
 powerup: supply ramp, minimum reset time, then the search, whole circuit
 .include benches/package.spice
-.include ip/alrmix_gm.spice
-.include ip/alrmix_quad.spice
+.include ip/alrmix_couple.spice
+.include ip/alrmix_core.spice
 .include ip/alrmix_bias.spice
 .include ip/alrmix_dac.spice
 .include ip/alrmix_comp.spice
@@ -41,21 +41,21 @@ Ccmp cmp 0 5f
 
 .control
 set num_threads=1
-save v(xdut.xgm.gp) v(xdut.xgm.gn) v(xdut.vbg)
+save v(xdut.gp) v(xdut.gn) v(xdut.vbg)
 op
 let bias_on = v(xdut.vbg) gt 0.3
 echo "op_on = $&bias_on"
-set gp_op = $&v(xdut.xgm.gp)
-set gn_op = $&v(xdut.xgm.gn)
+set gp_op = $&v(xdut.gp)
+set gn_op = $&v(xdut.gn)
 delete all
-save v(vdd) v(ifp) v(ifn) v(rstn) v(done) v(clk) v(pre) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(xdut.xgm.gp) v(xdut.xgm.gn)
+save v(vdd) v(ifp) v(ifn) v(rstn) v(done) v(clk) v(pre) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(xdut.gp) v(xdut.gn)
 tran 10p 1.75u 0 10p
 let half = v(vdd)[length(time)-1]/2
 meas tran t_pre when v(pre)=half fall=1
 * gates averaged over 41 LO periods before pre falls: the LO's common mode ripples them by ~35 mV
 let t_from = t_pre - 41/2.44e9
-meas tran gp_at avg v(xdut.xgm.gp) from=$&t_from to=$&t_pre
-meas tran gn_at avg v(xdut.xgm.gn) from=$&t_from to=$&t_pre
+meas tran gp_at avg v(xdut.gp) from=$&t_from to=$&t_pre
+meas tran gn_at avg v(xdut.gn) from=$&t_from to=$&t_pre
 let error_p = abs(gp_at - $gp_op)
 let error_n = abs(gn_at - $gn_op)
 let gate_error_mv = 1000*max(error_p, error_n)

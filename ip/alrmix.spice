@@ -1,7 +1,7 @@
 .subckt alrmix vdd vss rfp rfn lop lon ifp ifn d0 d1 d2 d3 d4 d5 clk cal pre cmp
 * SIGNAL PATH
-Xgm rfp rfn dp dn vbg pre vss alrmix_gm
-Xquad dp dn lop lon vlo ifp ifn vdd vss alrmix_quad
+Xcouple rfp rfn lop lon vbg vlo pre gp gn glp gln vss alrmix_couple
+Xcore gp gn glp gln ifp ifn dp dn vdd vss alrmix_core
 * BIAS
 Xbias vdd vss vbg vlo vbp alrmix_bias
 * OFFSET TRIM

@@ -1,20 +1,4 @@
-.subckt alrmix_gm rfp rfn dp dn vbg pre vss
-* INPUT COUPLING
-XCcp rfp gp sky130_fd_pr__cap_mim_m3_1 w=100 l=100 ; 20 pF: keeps Rb noise below half the source's at 1 MHz
-XCcn rfn gn sky130_fd_pr__cap_mim_m3_1 w=100 l=100 ; 20 pF: as XCcp
-* GATE BIAS
-XRbp vbg gp vss sky130_fd_pr__res_high_po w=0.35 l=220 ; 220 kohm typ, >= 200 kohm at low res: noise (see Cc)
-XRbn vbg gn vss sky130_fd_pr__res_high_po w=0.35 l=220 ; as XRbp
-XSbp_1 gp pre vbg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 x 4 um: at 0.8 V the body effect leaves ~0.8 V of drive at ss_cold; 2 um left them 10 mV short of vbg 3 us after the ramp
-XSbp_2 gp pre vbg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSbp_3 gp pre vbg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSbp_4 gp pre vbg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSbp_5 gp pre vbg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSbn_1 gn pre vbg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as XSbp
-XSbn_2 gn pre vbg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSbn_3 gn pre vbg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSbn_4 gn pre vbg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSbn_5 gn pre vbg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.subckt alrmix_core gp gn glp gln ifp ifn dp dn vdd vss
 * TRANSCONDUCTOR
 XM1_1 dp gp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 32 x 3/0.3 um = 96 um: 0.7 mA at gm/ID 13, fT ~ 5 GHz; L 0.3 for flicker (DR2)
 XM1_2 dp gp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -80,6 +64,26 @@ XM2_29 dn gn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 p
 XM2_30 dn gn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM2_31 dn gn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM2_32 dn gn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* SWITCHING QUAD
+XM3a ifp glp dp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 4 x 5/0.15 um: fast switch, ~0.2 V overdrive at 0.7 mA
+XM3b ifp glp dp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM3c ifp glp dp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM3d ifp glp dp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM4a ifn gln dp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 4 x 5/0.15 um: fast switch, ~0.2 V overdrive at 0.7 mA
+XM4b ifn gln dp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM4c ifn gln dp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM4d ifn gln dp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5a ifp gln dn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 4 x 5/0.15 um: fast switch, ~0.2 V overdrive at 0.7 mA
+XM5b ifp gln dn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5c ifp gln dn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5d ifp gln dn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM6a ifn glp dn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 4 x 5/0.15 um: fast switch, ~0.2 V overdrive at 0.7 mA
+XM6b ifn glp dn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM6c ifn glp dn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM6d ifn glp dn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* LOADS
+XRloadp vdd ifp vss sky130_fd_pr__res_high_po w=5.73 l=13.7 ; 850 ohm: drop <= 0.55 V, 78 um2 for sigma(dR/R) <= 0.5 %
+XRloadn vdd ifn vss sky130_fd_pr__res_high_po w=5.73 l=13.7 ; as XRloadp
 * NEUTRALIZATION
 XCnp gp dn sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25 ; 21 fF: one gm side's Cgd with wiring (iso null at tt; +-5 % still gives 20 dB)
 XCnn gn dp sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25 ; as XCnp, mirrored about the axis
@@ -88,4 +92,8 @@ Cwgp gp vss 8f ; wire estimate
 Cwgn gn vss 8f ; wire estimate
 Cwdp dp vss 15f ; wire estimate, gm drains to quad sources
 Cwdn dn vss 15f ; wire estimate
-.ends alrmix_gm
+Cwglp glp vss 6f ; wire estimate
+Cwgln gln vss 6f ; wire estimate
+Cwifp ifp vss 20f ; wire estimate, loads and DAC
+Cwifn ifn vss 20f ; wire estimate
+.ends alrmix_core

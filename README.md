@@ -23,14 +23,17 @@ SystemVerilog successive-approximation search null the IF offset after reset.
   rfn --Cc--+-gn--+- M1 (gp, dp)  M2 (gn, dn), sources at vss
             Rb    | (a switch across each Rb closes while pre is high)
   bias: constant-gm core (res_high_po Rs) and start-up -> vbg (Rb), vlo (Rl), vbp (DAC)
+
+  alrmix_core (the drawn leaf): RL, the quad, M1 and M2, Cn
+  alrmix_couple (schematic): Cc, Rb and its bypass switch, Cl, Rl
 ```
 
 | cell | file | ports |
 |---|---|---|
 | alrmix | ip/alrmix.spice | vdd vss rfp rfn lop lon ifp ifn d0 d1 d2 d3 d4 d5 clk cal pre cmp |
-| alrmix_gm | ip/alrmix_gm.spice | rfp rfn dp dn vbg pre vss |
-| alrmix_gm_bare | ip/alrmix_gm_bare.spice | rfp rfn dp dn vbg pre vss (no Cn: the isolation reference) |
-| alrmix_quad | ip/alrmix_quad.spice | dp dn lop lon vlo ifp ifn vdd vss |
+| alrmix_core | ip/alrmix_core.spice | gp gn glp gln ifp ifn dp dn vdd vss (gm pair, Cn, quad and loads: the drawn core) |
+| alrmix_core_bare | ip/alrmix_core_bare.spice | as alrmix_core (no Cn: the isolation reference) |
+| alrmix_couple | ip/alrmix_couple.spice | rfp rfn lop lon vbg vlo pre gp gn glp gln vss (Cc, Rb and its bypass, Cl, Rl) |
 | alrmix_bias | ip/alrmix_bias.spice | vdd vss vbg vlo vbp |
 | alrmix_dac | ip/alrmix_dac.spice | vdd vss vbp d0 d1 d2 d3 d4 d5 cal ifp ifn |
 | alrmix_comp | ip/alrmix_comp.spice | vdd vss inp inn clk cal out |
