@@ -85,15 +85,6 @@ XM6d ifn glp dn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 
 XRloadp vdd ifp vss sky130_fd_pr__res_high_po w=5.73 l=13.7 ; 850 ohm: drop <= 0.55 V, 78 um2 for sigma(dR/R) <= 0.5 %
 XRloadn vdd ifn vss sky130_fd_pr__res_high_po w=5.73 l=13.7 ; as XRloadp
 * NEUTRALIZATION
-XCnp gp dn sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25 ; 21 fF: one gm side's Cgd with wiring (iso null at tt; +-5 % still gives 20 dB)
-XCnn gn dp sky130_fd_pr__cap_mim_m3_1 w=3.25 l=3.25 ; as XCnp, mirrored about the axis
-* WIRE ESTIMATES
-Cwgp gp vss 8f ; wire estimate
-Cwgn gn vss 8f ; wire estimate
-Cwdp dp vss 15f ; wire estimate, gm drains to quad sources
-Cwdn dn vss 15f ; wire estimate
-Cwglp glp vss 6f ; wire estimate
-Cwgln gln vss 6f ; wire estimate
-Cwifp ifp vss 20f ; wire estimate, loads and DAC
-Cwifn ifn vss 20f ; wire estimate
+XCnp gp dn sky130_fd_pr__cap_mim_m3_1 w=3.29 l=3.29 ; one gm side's Cgd less the drawn cross-coupling: re-centred on the extracted core (notes/cn-recentre.md)
+XCnn gn dp sky130_fd_pr__cap_mim_m3_1 w=3.29 l=3.29 ; as XCnp, mirrored about the axis
 .ends alrmix_core
