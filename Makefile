@@ -10,7 +10,7 @@ export TMPDIR ?= /tmp
 
 include rtl/sar.mk
 
-.PHONY: all conv deps apt build signoff pytest pending test dr2 powerup-corners clean
+.PHONY: all conv deps apt build layout layout-png signoff pytest pending test dr2 powerup-corners clean
 
 all: conv
 
@@ -25,7 +25,7 @@ apt:
 	else \
 	    for tool in make g++ patch; do command -v $$tool >/dev/null || { echo "missing: $$tool"; exit 1; }; done; \
 	fi
-	@for tool in signoff ngspice verilator; do command -v $$tool >/dev/null || { echo "missing: $$tool"; exit 1; }; done
+	@for tool in signoff ngspice verilator magic; do command -v $$tool >/dev/null || { echo "missing: $$tool"; exit 1; }; done
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -35,7 +35,20 @@ $(VENV)/ready: requirements.txt
 deps: apt $(VENV)/ready
 
 # BUILD
-build: sar-cosim
+build: sar-cosim layout
+
+# The core and its bare twin, drawn by one script into build/layout (GDS only, never committed).
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/alrmix_core.tcl </dev/null > magic.log 2>&1
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/alrmix_core.tcl bare </dev/null > magic_bare.log 2>&1
+	test -s build/layout/alrmix_core.gds && test -s build/layout/alrmix_core_bare.gds
+
+# docs/alrmix_core.png is generated here from the drawn core; commit it with a layout change.
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/png.py build/layout/alrmix_core.gds docs/alrmix_core.png 900
 
 # SIGN-OFF
 signoff: deps build

@@ -16,7 +16,7 @@ def main(argv):
     view.max_hier()
     view.add_missing_layers()
     view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().cell.dbbox()
     height = int(width * box.height() / box.width()) if box.width() > 0 else width
     view.save_image(png, width, max(height, 100))
     return 0

@@ -1,0 +1,54 @@
+lo_leak: LO reaching the RF source with and without the neutralizing capacitors
+.include benches/package.spice
+.include ip/alrmix_couple.spice
+.include ip/alrmix_core.spice
+.include ip/alrmix_core_bare.spice
+.include ip/alrmix_bias.spice
+.include ip/alrmix_dac.spice
+.include ip/alrmix_comp.spice
+.include ip/alrmix.spice
+
+* REFERENCE CIRCUIT
+* The top cell with the bare core in place of the neutralized one; everything else as ip/alrmix.spice.
+.subckt alrmix_reference vdd vss rfp rfn lop lon ifp ifn d0 d1 d2 d3 d4 d5 clk cal pre cmp
+Xcouple rfp rfn lop lon vbg vlo pre gp gn glp gln vss alrmix_couple
+Xcore gp gn glp gln ifp ifn dp dn vdd vss alrmix_core_bare
+Xbias vdd vss vbg vlo vbp alrmix_bias
+Xdac vdd vss vbp d0 d1 d2 d3 d4 d5 cal ifp ifn alrmix_dac
+Xcomp vdd vss ifp ifn clk cal cmp alrmix_comp
+Cwvbg vbg vss 30f
+Cwvlo vlo vss 30f
+Cwvbp vbp vss 60f
+.ends alrmix_reference
+
+* SUPPLY AND CONTROL: code 32, cal and pre low, clock low
+Vdd vdd 0 {vdd}
+Xlow low 0 alrmix_level level=0
+Xhigh high 0 alrmix_level level={vdd}
+
+* NEUTRALIZED: LO running, RF source at rest
+Xrf rfp rfn 0 alrmix_rf_port emf=0
+Xlo lop lon 0 alrmix_lo_port
+Xif ifp ifn 0 alrmix_if_load
+Xdut vdd 0 rfp rfn lop lon ifp ifn low low low low low high low low low cmp alrmix
+Ccmp cmp 0 5f
+
+* BARE: the same
+Xrf2 rfp2 rfn2 0 alrmix_rf_port emf=0
+Xlo2 lop2 lon2 0 alrmix_lo_port
+Xif2 ifp2 ifn2 0 alrmix_if_load
+Xref vdd 0 rfp2 rfn2 lop2 lon2 ifp2 ifn2 low low low low low high low low low cmp2 alrmix_reference
+Ccmp2 cmp2 0 5f
+
+* The decision latches have no reset: start them in one state, not at their balanced midpoint.
+.nodeset v(xdut.xcomp.state)=0 v(xref.xcomp.state)=0
+
+.save v(xrf.sp) v(xrf.sn) v(xrf2.sp) v(xrf2.sn)
+.control
+set num_threads=1
+tran 10p 200n 0 10p
+let with_v = v(xrf.sp)-v(xrf.sn)
+let bare_v = v(xrf2.sp)-v(xrf2.sn)
+wrdata lo_leak.txt with_v bare_v
+.endc
+.end
