@@ -83,7 +83,7 @@ unit_cell sw_unit [list w $sw_w l $sw_l nf 1 guard 1 topc 1 botc 0]
 load load_unit -force
 box values 0 0 0 0
 sky130::sky130_fd_pr__res_high_po_5p73_draw [dict merge [sky130::sky130_fd_pr__res_high_po_5p73_defaults] \
-    [list w $load_w l $load_l guard 0]]
+    [list w $load_w l [expr {$load_l / 2.0}] guard 0]]
 save load_unit
 
 load cn_unit -force
@@ -259,30 +259,38 @@ foreach kind $sw_pattern x $sw_x {
 rect m1 $sw_left $y_sw_bar1 $sw_right $y_sw_bar2
 
 # LOADS
-# Dummy, Rp, Rn, dummy; a dummy's two heads are tied by m2 over its own body.
+# Each load is two series segments of half the length, placed dummy A B B A dummy. A segment's top
+# head goes to vdd or to its IF track, its bottom head to its partner's; a dummy's two heads are
+# tied by m2 over its own body.
+set segment_l [expr {$load_l / 2.0}]
 set load_pitch [expr {$load_w + 0.35 + 1.0}]
-set load_half_l [expr {$load_l / 2.0}]
-set load_y [expr {$y_sw_vss_top + 1.5 + $load_half_l + 2.3}]
-set load_x [list [expr {-1.5 * $load_pitch}] [expr {-0.5 * $load_pitch}] [expr {0.5 * $load_pitch}] [expr {1.5 * $load_pitch}]]
-set head_low [expr {$load_y - $load_half_l - 1.0}]
-set head_high [expr {$load_y + $load_half_l + 1.0}]
+set load_y [expr {$y_sw_vss_top + 3.0 + $segment_l / 2.0 + 2.3}]
+set head_low [expr {$load_y - $segment_l / 2.0 - 1.0}]
+set head_high [expr {$load_y + $segment_l / 2.0 + 1.0}]
 set y_vdd [expr {$head_high + 1.2}]
-foreach x $load_x role {dummy ifp ifn dummy} {
+set y_load_mid [expr {$head_low - 1.2}]
+set load_x {}
+for {set k 0} {$k < 6} {incr k} { lappend load_x [expr {($k - 2.5) * $load_pitch}] }
+foreach x $load_x upper {vdd vdd vdd ifn ifp vdd} lower {dummy ifp_mid ifn_mid ifn_mid ifp_mid dummy} {
     place load_unit $x $load_y
-    rect m1 [expr {$x - 1.5}] [expr {$head_high - 0.5}] [expr {$x + 1.5}] [expr {$head_high + 0.3}]
     via1 $x $head_high
-    rect m2 [expr {$x - 0.3}] $head_high [expr {$x + 0.3}] $y_vdd
-    if {$role eq "dummy"} {
-        via1 $x $head_low
-        rect m2 [expr {$x - 0.3}] $head_low [expr {$x + 0.3}] $head_high
+    via1 $x $head_low
+    if {$upper eq "vdd"} {
+        rect m2 [expr {$x - 0.3}] $head_high [expr {$x + 0.3}] $y_vdd
     } else {
         # the head drops to its quad track on m3
-        via1 $x $head_low
-        via2 $x $head_low
-        rect m3 [expr {$x - 0.3}] [set y_$role] [expr {$x + 0.3}] $head_low
-        via2 $x [set y_$role]
+        via2 $x $head_high
+        rect m3 [expr {$x - 0.3}] [set y_$upper] [expr {$x + 0.3}] $head_high
+        via2 $x [set y_$upper]
+    }
+    switch $lower {
+        dummy { rect m2 [expr {$x - 0.3}] $head_low [expr {$x + 0.3}] $head_high }
+        ifp_mid { rect m2 [expr {$x - 0.3}] $y_load_mid [expr {$x + 0.3}] $head_low }
     }
 }
+# the inner pair's bottom heads meet on m1 across their gap, the outer pair's on an m2 track below
+rect m1 [lindex $load_x 2] [expr {$head_low - 0.5}] [lindex $load_x 3] [expr {$head_low + 0.5}]
+rect m2 [expr {[lindex $load_x 1] - 0.3}] [expr {$y_load_mid - 0.3}] [expr {[lindex $load_x 4] + 0.3}] [expr {$y_load_mid + 0.3}]
 
 # TRACKS
 # Each track runs the whole row and a little beyond, to the straps at both ends.
