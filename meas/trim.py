@@ -12,6 +12,7 @@ LO_HZ = 2.44e9
 CLOCK_PERIOD = 50e-9
 AVERAGE_PERIODS = 41            # 16.8 ns of LO: whole periods, so the ripple averages out
 SETTLE_AFTER_DONE = 40e-9
+DECISIONS = 6
 
 
 def crossings(time, signal, level, rising=True):
@@ -44,7 +45,7 @@ def read_code(record, at_time, vdd):
     return code
 
 
-def measure(record, vdd):
+def release_and_done(record, vdd):
     time = record["time"]
     half = vdd / 2
     releases = crossings(time, record["rstn"], half, rising=True)
@@ -55,13 +56,36 @@ def measure(record, vdd):
     finishes = finishes[finishes > release]
     if finishes.size == 0:
         raise MeasurementError("the search did not finish: done never rose after the release")
-    done = finishes[0]
-    edges = crossings(time, record["clk"], half, rising=True)
-    cycles = int(np.count_nonzero((edges > release) & (edges <= done + 0.5e-9)))
+    return release, finishes[0]
+
+
+def signed_offsets(record, vdd, settle=SETTLE_AFTER_DONE):
+    """Mean IF difference before the release and after the search, in volts, with their signs."""
+    time = record["time"]
+    release, done = release_and_done(record, vdd)
     untrimmed = mean_value(time, record["ifd"], *lo_window_before(release))
-    settled = done + SETTLE_AFTER_DONE
-    residual = mean_value(time, record["ifd"], *lo_window_after(settled))
-    code = read_code(record, settled, vdd)
+    residual = mean_value(time, record["ifd"], *lo_window_after(done + settle))
+    return untrimmed, residual
+
+
+def decision_levels(record, vdd):
+    """IF difference at each decision instant, the last six falling clock edges before done."""
+    time = record["time"]
+    release, done = release_and_done(record, vdd)
+    falls = crossings(time, record["clk"], vdd / 2, rising=False)
+    falls = falls[(falls > release) & (falls < done)]
+    if falls.size < DECISIONS:
+        raise MeasurementError(f"{falls.size} falling clock edges between the release and done, expected {DECISIONS}")
+    return np.interp(falls[-DECISIONS:], time, record["ifd"])
+
+
+def measure(record, vdd):
+    time = record["time"]
+    release, done = release_and_done(record, vdd)
+    edges = crossings(time, record["clk"], vdd / 2, rising=True)
+    cycles = int(np.count_nonzero((edges > release) & (edges <= done + 0.5e-9)))
+    untrimmed, residual = signed_offsets(record, vdd)
+    code = read_code(record, done + SETTLE_AFTER_DONE, vdd)
     return {
         "untrimmed_mv": abs(untrimmed) * 1e3,
         "residual_mv": abs(residual) * 1e3,

@@ -1,0 +1,56 @@
+alrmix bias start-up from its zero-current state with the supply already up
+.param tsettle=30u
+
+* SUPPLY
+vsup vdd 0 {vdd}
+
+xbias vdd 0 vbg vlo vbp alrmix_bias
+
+* NEXT STAGES
+* as in the ramp deck: the gm and quad gate feeds and the DAC gates
+xrbp vbg gbp 0 sky130_fd_pr__res_high_po w=0.35 l=220
+xrbn vbg gbn 0 sky130_fd_pr__res_high_po w=0.35 l=220
+xcbp gbp 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xcbn gbn 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xrlp vlo glp 0 sky130_fd_pr__res_high_po w=0.35 l=19.5
+xrln vlo gln 0 sky130_fd_pr__res_high_po w=0.35 l=19.5
+xclp glp 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcln gln 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcdac vbp 0 sky130_fd_pr__cap_mim_m3_1 w=66 l=66
+
+* REFERENCE CURRENT
+vrcopy rcopy 0 0.12
+xrcopy rcopy 0 0 sky130_fd_pr__res_high_po w=1.41 l=35
+
+.include ip/alrmix_bias.spice
+
+* The on-state operating point is the reference. The transient then starts from the other
+* solution: .ic holds the PMOS gates at vdd and the NMOS core at ground for its initial point
+* and lets go at t = 0, so only the start-up device can leave it.
+.nodeset v(vbp)={vdd-1.15} v(xbias.ng)=0.9 v(vbg)=0.78 v(vlo)=1.4
+.ic v(vbp)={vdd} v(xbias.ng)=0 v(xbias.ns)=0
+.tran 10n {tsettle} 0 100n
+.save v(xbias.ns) i(vrcopy) v(vbg) v(vlo) v(vbp)
+
+.control
+set num_threads=1
+op
+let rs_ohm = 0.12/(-i(vrcopy))
+let iref_op = v(xbias.ns)/rs_ohm
+let op_on = iref_op*1e6 gt 1
+echo "op_on = $&op_on"
+set iref_op_value = $&iref_op
+set rs_value = $&rs_ohm
+run
+let iref = v(xbias.ns)/$rs_value
+let iref_start_ua = iref[0]*1e6
+echo "iref_start_ua = $&iref_start_ua"
+let nend = length(time) - 1
+let ratio = iref[nend]/$iref_op_value
+let iref_ua = iref[nend]*1e6
+echo "ratio = $&ratio"
+echo "iref_ua = $&iref_ua"
+echo "vbg_end = $&v(vbg)[nend]"
+echo "vbp_end = $&v(vbp)[nend]"
+.endc
+.end
