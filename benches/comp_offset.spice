@@ -78,7 +78,7 @@ if bracket_ok
     set first_value = $&level_first
     set second_value = $&level_second
     destroy all
-    if $second_value < 0
+    if $second_value lt -0.5
       let unsampled = unsampled + 1
     end
     if ($first_value > $half_value) <> ($second_value > $half_value)

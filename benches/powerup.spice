@@ -49,7 +49,8 @@ set gp_op = $&v(xdut.gp)
 set gn_op = $&v(xdut.gn)
 delete all
 save v(vdd) v(ifp) v(ifn) v(rstn) v(done) v(clk) v(pre) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(xdut.gp) v(xdut.gn)
-tran 10p 1.75u 0 10p
+* The run ends 50 ns after done rises near 1.48 us (trelease 1.1 us), once the residual window has passed.
+tran 10p 1.53u 0 10p
 let half = v(vdd)[length(time)-1]/2
 meas tran t_pre when v(pre)=half fall=1
 * gates averaged over 41 LO periods before pre falls: the LO's common mode ripples them by ~35 mV

@@ -15,10 +15,10 @@ Xlo lop lon 0 alrmix_lo_port
 Xif ifp ifn 0 alrmix_if_load
 
 * CLOCK AND RESET
-* 20 MHz with rising edges at 25 + 50k ns; rst_n released at 100 ns, mid-cycle.
+* 20 MHz with rising edges at 25 + 50k ns; rst_n released at 50 ns, mid-cycle.
 Vclk clk_source 0 pulse(0 {vdd} 25n 1n 1n 24n 50n)
 Rclk clk_source clk 50
-Vrst rst_source 0 pwl(0 0 100n 0 101n {vdd})
+Vrst rst_source 0 pwl(0 0 50n 0 51n {vdd})
 Rrst rst_source rstn 50
 
 * SEARCH
@@ -33,7 +33,9 @@ Ccmp cmp 0 5f
 .save v(ifp) v(ifn) v(rstn) v(done) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 .control
 set num_threads=1
-tran 10p 580n 0 10p
+* The run ends 40 ns after done rises near 428 ns, once the residual window has passed. A 20 ps
+* step was no faster and moved the IF at the decision instants by up to 0.6 mV, so 10 ps stays.
+tran 10p 470n 0 10p
 let ifd = v(ifp)-v(ifn)
 let rst = v(rstn)
 let done = v(done)

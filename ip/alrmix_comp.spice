@@ -18,26 +18,37 @@ Cwire_clk clk vss 1f ; wire estimate
 
 * TAIL
 XMtail tail eval vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; VDS < 0.1 V at full pair current, so 0.75 V common mode keeps its headroom
-Cwire_tail tail vss 2f ; wire estimate
+Cwire_tail tail vss 3f ; wire estimate
 
 * INPUT PAIR
-* 4 fingers of 6.5 x 0.5 um a side: W*L 13 um2, sigma(VT) 0.94 mV at A_VT 3.4 mV*um
-XMinp_a p inp tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58 ; finger 1 of 4
-XMinp_b p inp tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58 ; finger 2 of 4
-XMinp_c p inp tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58 ; finger 3 of 4
-XMinp_d p inp tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58 ; finger 4 of 4
-XMinn_a q inn tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58 ; finger 1 of 4
-XMinn_b q inn tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58 ; finger 2 of 4
-XMinn_c q inn tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58 ; finger 3 of 4
-XMinn_d q inn tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58 ; finger 4 of 4
-Cwire_p p vss 3f ; wire estimate
-Cwire_q q vss 3f ; wire estimate
+* 8 fingers of 6.5 x 0.5 um a side, W*L 26 um2. At 13 um2 the comparator alone showed an offset
+* sigma of 3.4 mV at ss_cold and a 1.27 V common mode, where the pair runs at a large overdrive.
+XMinp_a p inp tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58 ; finger 1 of 8
+XMinp_b p inp tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMinp_c p inp tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMinp_d p inp tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMinp_e p inp tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMinp_f p inp tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMinp_g p inp tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMinp_h p inp tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMinn_a q inn tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58 ; finger 1 of 8
+XMinn_b q inn tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMinn_c q inn tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMinn_d q inn tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMinn_e q inn tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMinn_f q inn tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMinn_g q inn tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
+XMinn_h q inn tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
+Cwire_p p vss 5f ; wire estimate, eight fingers
+Cwire_q q vss 5f ; wire estimate, eight fingers
 
 * LATCH
 * x falls when inp is above inn
-XMlatch_xn x y p vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; L 0.3: mismatch divided by the pair's gain
-XMlatch_yn y x q vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as x side
-XMlatch_xp x y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the high side after regeneration
+XMlatch_xn_a x y p vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.6 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 2 x 2.5/0.6: a VT step here reaches the input divided by only ~4.5, so 1/0.3 added ~2.8 mV sigma
+XMlatch_xn_b x y p vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.6 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMlatch_yn_a y x q vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.6 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; as x side
+XMlatch_yn_b y x q vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.6 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMlatch_xp x y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the high side; a 10 mV VT step here moved the trip point 0.04 mV
 XMlatch_yp y x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as x side
 Cwire_x x vss 2f ; wire estimate
 Cwire_y y vss 2f ; wire estimate

@@ -11,7 +11,7 @@ from meas.tone import MeasurementError, mean_value, read_columns
 LO_HZ = 2.44e9
 CLOCK_PERIOD = 50e-9
 AVERAGE_PERIODS = 41            # 16.8 ns of LO: whole periods, so the ripple averages out
-SETTLE_AFTER_DONE = 40e-9
+SETTLE_AFTER_DONE = 15e-9     # the mean IF moved by 2.4 uV at most from 10 to 40 ns after done
 DECISIONS = 6
 
 
