@@ -1,6 +1,6 @@
 """Write gm-length variants of the pair and its bias replica for the DR2 noise comparison.
 
-Generated into build/dr2 (never committed): for each gate length, alrmix_gm with the finger count
+Generated into build/dr2 (never committed): for each gate length, alrmix_core with the 3 um finger count
 that carries 0.7 mA at gm/ID 13, Cn scaled with the pair's width, the bias replica at the same
 length and current density, and a configuration that runs the project's benches on them.
 """
@@ -41,15 +41,19 @@ def bias_variant(text, length, fingers):
     replica = len(re.findall(r"^XMR\S* ", text, re.M))
     feeds = len(re.findall(r"^XMP3_\d+ ", text, re.M))
     units = round(0.7e-3 / fingers * replica / (UNIT_UA * 1e-6))
-    if replica == 0 or units > feeds:
-        raise SystemExit(f"bias replica: {replica} fingers and {feeds} feed units cannot give {units} units")
+    if replica == 0 or feeds == 0:
+        raise SystemExit(f"bias replica: {replica} fingers and {feeds} feed units")
     lines = []
     for line in text.splitlines():
         match = re.match(r"XMP3_(\d+) ", line)
         if match and int(match.group(1)) > units:
             continue
+        if match and int(match.group(1)) == feeds:
+            unit = line.split(" ;")[0]
+            lines.extend(unit.replace(f"XMP3_{feeds} ", f"XMP3_{extra} ") for extra in range(feeds + 1, units + 1))
         if line.startswith("XMR"):
-            line = line.replace("l=0.3", f"l={length}")
+            line = re.sub(r" w=\S+ l=\S+ ad=\S+ as=\S+ pd=\S+ ps=\S+",
+                          f" w=3 l={length} ad=0.87 as=0.87 pd=6.58 ps=6.58", line)
         if line.startswith("XMC "):
             width = float(re.search(r" w=(\S+)", line).group(1)) * units / feeds
             line = re.sub(r" w=\S+", f" w={width:.2f}", line, count=1)
@@ -62,22 +66,22 @@ def bias_variant(text, length, fingers):
 
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
-    gm = (ROOT / "ip" / "alrmix_gm.spice").read_text()
+    gm = (ROOT / "ip" / "alrmix_core.spice").read_text()
     bias = (ROOT / "ip" / "alrmix_bias.spice").read_text()
     for length, fingers in FINGERS.items():
         tag = "l" + length.replace(".", "p")
-        (OUT / f"alrmix_gm_{tag}.spice").write_text(gm_variant(gm, length, fingers))
+        (OUT / f"alrmix_core_{tag}.spice").write_text(gm_variant(gm, length, fingers))
         (OUT / f"alrmix_bias_{tag}.spice").write_text(bias_variant(bias, length, fingers))
         (OUT / f"{tag}.toml").write_text(f'''include = "signoff/alrmix.limits.toml"
 name = "dr2_{tag}"
 [library]
-cells = ["alrmix_gm", "alrmix_quad", "alrmix_bias", "alrmix_dac", "alrmix_comp"]
+cells = ["alrmix_core", "alrmix_couple", "alrmix_bias", "alrmix_dac", "alrmix_comp"]
 schematic = "ip/{{cell}}.spice"
 bench = "noise"
 reason = "a gm-length variant for the DR2 comparison"
 [[cell]]
-name = "alrmix_gm"
-schematic = "build/dr2/alrmix_gm_{tag}.spice"
+name = "alrmix_core"
+schematic = "build/dr2/alrmix_core_{tag}.spice"
 [[cell]]
 name = "alrmix_bias"
 schematic = "build/dr2/alrmix_bias_{tag}.spice"

@@ -52,7 +52,7 @@ Ccmp cmp 0 5f
 .nodeset v(xdut.xcomp.state)=0
 
 * Two levels on the 3:1 slope, each a 100 ns settle and a 1 us window (whole periods of 1 MHz).
-* A 20 ps step was checked against 5 ps once (notes/iip3-bench.md).
+* 20 ps steps, about 5 minutes a level on one core (notes/iip3-bench.md).
 .options reltol=1e-4
 .save v(ifp) v(ifn) v(xrf.ep) v(xrf.en)
 .control
