@@ -47,3 +47,10 @@ larger gate capacitance as they save in flicker noise: the worst corner moves fr
 keeps fT just above 4 GHz and L = 0.5 um fails it. The 20 dB row is missed at ss_hot by 0.35 dB (20.35 dB, here and in the CI run) and stays in
 signoff/pending with that figure. The quad's headroom at ss_hot costs 2 dB of gain there (IF common mode
 0.95 V), and that gain is where the corner should be closed.
+
+## Later change
+
+Once the quad's headroom was restored (notes/linearity-headroom.md), gain at ss_hot no longer hid the area
+gain, and the pair became 40 x 3.5/0.35 um a side (49 um2, 1.7x the area above) at the same 0.7 mA. The
+noise-figure estimate is now 17.17 dB at tt and 18.29 dB at ss_hot (noise bench, schematic). The tables above
+are from the first cut's core and were not rerun (`make dr2` now generates its variants from alrmix_core).
