@@ -55,7 +55,8 @@ rest, code 32); at the res-low crossing only that .op was run, so its gain and n
 | ff_hot | 10.55 | 4.96 | 17.65 | 1.41 | 0.51 |
 | ss, 105 C, 1.62 V, res low | | 4.41 | | 0.99 | 0.53 |
 
-IIP3 from `make iip3` is in runs/iip3.txt. The probe gave -3.3 (tt), -3.6 (ss_hot) and -3.4 dBm (ff_hot).
+IIP3 (`make iip3`, runs/iip3.txt, -30 and -25 dBm a tone): -3.67 dBm at tt, -3.65 dBm at ss_hot and
+-3.39 dBm at ff_hot, with IM3 slopes of 3.11, 3.14 and 3.29.
 
 ## Open
 
@@ -64,4 +65,4 @@ IIP3 from `make iip3` is in runs/iip3.txt. The probe gave -3.3 (tt), -3.6 (ss_ho
   by a further ~50 mV. The first cut was already at 1.25 V. The load drop spreads 2.3x between ss_cold and
   the res-low crossing under constant-gm bias, which is wider than the 0.75 V to vdd - 0.35 V window allows
   at 1.62 V, so the window needs a bias with a narrower I·RL spread or a comparator and DAC that work higher.
-- IIP3 misses -3 dBm by 0.3 to 0.6 dB at the probe's figures.
+- IIP3 misses -3 dBm by 0.39 to 0.67 dB.
