@@ -3,17 +3,17 @@
 
 # SIZES
 # These must equal ip/alrmix_core.spice: LVS compares every device's size.
-set gm_w 3.0            ;# gm finger width, um
-set gm_l 0.3            ;# gm finger length, um
-set gm_fingers 32       ;# fingers a side
-set gm_group 8          ;# fingers a unit: units a side = gm_fingers / gm_group, an even count
+set gm_w 3.5            ;# gm finger width, um
+set gm_l 0.35           ;# gm finger length, um
+set gm_fingers 40       ;# fingers a side
+set gm_group 10         ;# fingers a unit: units a side = gm_fingers / gm_group, an even count
 set sw_w 5.0            ;# quad finger width, um
 set sw_l 0.15           ;# quad finger length, um
-set sw_fingers 4        ;# fingers of each quad device, an even count
+set sw_fingers 8        ;# fingers of each quad device, an even count
 set load_w 5.73         ;# res_high_po load, um
-set load_l 13.7
-set cn_w 3.29           ;# neutralizing MIM capacitor, um
-set cn_l 3.29
+set load_l 10.0
+set cn_w 4.05           ;# neutralizing MIM capacitor, um
+set cn_l 4.05
 
 set bare [expr {[lsearch -exact $argv bare] >= 0}]
 set top [expr {$bare ? "alrmix_core_bare" : "alrmix_core"}]
@@ -339,16 +339,17 @@ foreach y [list $y_gm_vss_top $y_sw_vss_top] {
 # Cnp (gp to dn) left of the gm row and Cnn (gn to dp) its mirror on the right. The top plate
 # (m4) comes first in the schematic and goes to the gate.
 if {!$bare} {
-    set cn_x [expr {$vss_strap - 7.0}]
+    set cn_x [expr {$vss_strap - $cn_w / 2.0 - 5.0}]
     set cn_y [expr {($y_dn + $y_gp) / 2}]
     foreach side {-1 1} gate {gp gn} drain {dn dp} {
         set x [expr {-$side * $cn_x}]
         place cn_unit $x $cn_y [expr {$side < 0 ? 0 : "h"}]
-        # both plates leave on m4, then drop to their tracks clear of the MIM's spacing to m3
-        set top_plate [expr {$x + $side * 0.73}]
-        set top_drop [expr {$x + $side * 4.5}]
-        set bottom_pickup [expr {$x - $side * 2.295}]
-        set bottom_drop [expr {$x - $side * 4.5}]
+        # both plates leave on m4 (the bottom plate through the generator's own pickup strip, w/2 + 0.43
+        # to w/2 + 0.91 out), then drop to their tracks clear of the MIM's spacing to m3
+        set top_plate $x
+        set top_drop [expr {$x + $side * ($cn_w / 2.0 + 2.6)}]
+        set bottom_pickup [expr {$x - $side * ($cn_w / 2.0 + 0.67)}]
+        set bottom_drop [expr {$x - $side * ($cn_w / 2.0 + 2.6)}]
         foreach {from to net} [list $top_plate $top_drop $gate $bottom_pickup $bottom_drop $drain] {
             rect m4 [expr {min($from, $to) - 0.24}] [expr {$cn_y - 0.35}] [expr {max($from, $to) + 0.24}] [expr {$cn_y + 0.35}]
             via3 $to $cn_y

@@ -27,3 +27,22 @@ We swept Cn's side in layout/alrmix_core.tcl and ip/alrmix_core.spice together (
 
 Cn is now 3.29 x 3.29 um. The row asks for 10 dB, so a shift of about 0.15 um in the side, or
 several fF of extra routing on one side, still passes.
+
+## After the signal path was resized
+
+The gm pair grew to 40 fingers of 3.5 x 0.35 um a side and the quad to 8 fingers a device, so the
+drawn Cgd and routing changed and the sweep was repeated (same command, sides in um):
+
+| side | 3.85 | 3.90 | 3.93 | 3.96 | 3.99 | 4.02 | 4.05 | 4.06 | 4.07 | 4.09 | 4.12 | 4.15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| improvement (dB) | 20.9 | 23.3 | 25.2 | 27.7 | 31.3 | 37.4 | 65.2 | 45.8 | 40.2 | 34.3 | 29.5 | 26.4 |
+
+Cn is now 4.05 x 4.05 um; the schematic's own null was at 3.96 um. With the plate routes then
+sized from Cn's side, the final layout gives 69.3 dB. The extracted wiring capacitance (fF):
+
+| pair | core | bare twin |
+|---|---|---|
+| gp to dp | 5.54 | 4.97 |
+| gp to dn | 5.22 | 2.26 |
+| gn to dn | 5.36 | 5.05 |
+| gn to dp | 2.77 | 0.51 |
