@@ -107,17 +107,18 @@ powerup-corners: deps build
 	@cat runs/powerup-corners.txt
 	@! grep -q "missed\|no figures\|not measured" runs/powerup-corners.txt
 
-# Each block's shortest bench at the crossing corners, two runs at a time, one run folder each;
+# Each block's shortest bench at the crossing corners, CROSSING_JOBS runs at a time, one run folder each;
 # trim takes two seeds, the fewest a mismatch run allows.
 # The figures go to runs/crossings.txt (generated here; commit it with the change).
 CROSSINGS        := benches/crossings.toml
 CROSSING_CORNERS := ss_cold_low ss_hot_low ff_hot_low ff_cold_high sf_hot fs_hot
 CROSSING_BENCHES := conv comp startup startup_held trim
+CROSSING_JOBS    ?= 2
 crossings: deps build
 	@mkdir -p runs build/crossings
 	@for corner in $(CROSSING_CORNERS); do \
 	    for bench in $(CROSSING_BENCHES); do echo "$$corner $$bench"; done; \
-	done | xargs -P 2 -n 2 sh -c 'seeds=; [ $$1 = trim ] && seeds="--samples 2"; \
+	done | xargs -P $(CROSSING_JOBS) -n 2 sh -c 'seeds=; [ $$1 = trim ] && seeds="--samples 2"; \
 	    signoff sim $(CROSSINGS) $$1 --corner $$0 -j 1 $$seeds --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; true'
 	@$(MAKE) --no-print-directory crossings-record
 

@@ -1,31 +1,148 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut. The first round's eight findings (DR1 to
-DR8) are stated with their tests and results in ``docs/review.md``. The second round read the plan and
-the specification and worked one case through power-up. It was then run on the first cut.
+The plan and the first cut were reviewed three times. The plan's review found DR1 to DR8 before any
+circuit was drawn. A second review worked power-up through the plan and the first cut (PU1). The review
+of the first cut at four corners found R1 to R9, with probes run outside the project's benches. Each case
+below names the test or run that covers it and that run's result.
+
+Runs named here:
+
+- run A: ``signoff run`` on both configurations in ``.ci/run`` on a clean clone (the README names the
+  commit);
+- run B: ``make powerup-corners`` (runs/powerup-corners.txt);
+- run C: ``make dr2`` (notes/gm-length.md);
+- run X: ``make crossings`` (runs/crossings.txt);
+- run L: ``signoff run signoff/alrmix_core.toml`` while the core was drawn (notes/cn-recentre.md).
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
+   :widths: 30 8 27 35
 
    * - Case
      - Severity
      - Fix
-     - Test or run
-   * - R2.1 After a 100 ns supply ramp and a 1 us reset, the search could run on half-charged gm gates.
-       Charging both Cc (2 x 20 pF to ~0.78 V) from the bias takes ~31 pC, and the vbg branch of the first
-       cut gave 22 uA, so the gates were still low when pre fell: 318 mV short at tt, and after a first fix
-       still 181 mV at ss_cold and 124 mV at ss_hot, where the core itself started late. The trim bench
-       starts from the operating point and the start-up bench reads the bias 30 us after the ramp, so
-       neither saw it.
-     - High: the code found is wrong once the gates settle through Rb·Cc (4 us).
-     - The gm replica takes 66 uA (three gm fingers at a side's density, so vbg is unchanged) and
-       charges both Cc in ~0.5 us; the vlo feed doubled to 32 uA over half the resistor; the start-up
-       pull-down is strong enough to start the core within the ramp; the bypass switch is 5 x 4 um a
-       side. The minimum reset time, 1 us after vdd is valid, is stated in the README. The powerup bench
-       averages each gate over 41 LO periods before pre falls, since the LO ripples the gates as common
-       mode (notes/powerup-gate-settling.md). The bench has no mismatch seed: the gate error is read
-       directly instead of the offset it would cause.
-     - powerup bench (rows powerup_gates, at most 5 mV, and powerup_residual); tt in CI, the other
-       corners by ``make powerup-corners`` (runs/powerup-corners.txt): 0.49, 2.41, 3.00 and 0.09 mV at
-       tt, ss_cold, ss_hot and ff_hot.
+     - Test or run, result
+   * - DR1. Under constant-gm bias I·RL goes as 1/(mu·R). With a 0.76 V drop the IF common mode fell to
+       about 0.65 V at ss_hot and 0.5 V at the ss, 105 C, 1.62 V, res-low crossing, where the comparator
+       barely conducts and the gain collapses.
+     - High
+     - RL about 0.85 kohm (drop at most 0.55 V typical); a comparator that works from 0.75 V to
+       vdd - 0.35 V.
+     - conv at every corner (row gain); comp at both ends of the window and every corner (rows
+       comp_decide, comp_errors); the crossings (run X). Results: see the README (run A) and R1.
+   * - DR2. At L = 0.15 um the gm pair's flicker noise is about 15 times its channel thermal noise over 1
+       to 15 MHz, and a held switch passes it to the loads: the estimate reached about 23 dB.
+     - High
+     - gm L of 0.3 to 0.5 um, chosen on the noise bench with fT of at least 4 GHz; gm/ID 12 to 15.
+     - notes/gm-length.md (run C): L = 0.3 um chosen, 9.1 mS, fT 7.2 GHz. Row nf at every corner: see R8.
+   * - DR3. A plain search stops one-sided, up to a whole LSB below the comparator's trip point. With the
+       LSB growing hot, a 4 um2 comparator pair and LO ripple that a coherent clock never averages, the
+       residual reached 15 to 16 mV.
+     - High
+     - A half-LSB cell on while cal is high; LSB about 4 mV typical and at most 5.5 mV; comparator pair of
+       at least 12 um2 with L at least 0.5 um.
+     - trim, 10 seeds at every corner (rows offset_trimmed, trim_cycles, trim_range; run A). The
+       logic-bench case within a quarter LSB of a code boundary waits for the logic bench
+       (signoff/pending: logic_bench).
+   * - DR4. Rb·Cc is 4 us, so a search released soon after power-up runs on gates at a few per cent of
+       vbg.
+     - High
+     - A switch across each Rb, closed while pre is high.
+     - powerup at tt in CI (rows powerup_gates, powerup_residual; run A) and at the other corners (run B).
+   * - DR5. If the operating point and the ramp both end in the zero-current state, the start-up ratio
+       reads about 1 with a dead core.
+     - Medium
+     - .nodeset on the on-state; row bias_alive holds the reference current above 1 uA.
+     - startup at both ramps and every corner (rows bias_startup, bias_alive; run A). The planted
+       start-up fault: see R6.
+   * - DR6. An asynchronous reset released at the clock edge lets flops leave reset in different cycles,
+       and d_cosim's event order hides it.
+     - Medium
+     - Assert asynchronously, release through two flops in alrmix_sar; trim releases rst_n mid-cycle.
+     - tests/test_sar_cosim.py (releases 0.2 ns either side of an edge) passes in run A. The Icarus reset
+       test waits for the logic work (signoff/pending: logic_reset).
+   * - DR7. ngspice gives a supplying source's current as negative, so mean(v·i) reads about -3 mW and
+       always meets a 5 mW maximum.
+     - Medium
+     - power_mw = -mean(v(vdd)·i(vdd)).
+     - tests/test_meas_tone.py, test_power_of_a_known_resistor_load_is_positive: passes.
+   * - DR8. A trim run of at least 750 ns, 40 such runs, 120 model seeds, the flow and the layout checks
+       came to about 32 minutes on 8 cores.
+     - Medium
+     - trim at most 650 ns; 20 model seeds; a core-second budget; the wall time of each configuration
+       printed.
+     - The wall times in run A's log: see R7.
+
+Review of power-up
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 27 35
+
+   * - Case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - PU1. After a 100 ns supply ramp and a 1 us reset the search could run on half-charged gm gates:
+       charging both Cc takes about 31 pC, and the first cut's vbg branch gave 22 uA, so the gates were
+       318 mV short at tt when pre fell (181 mV at ss_cold after a first fix). The trim bench starts from
+       the operating point and the start-up bench reads the bias 30 us after the ramp, so neither saw it.
+     - High
+     - gm replica feed 66 uA, vlo feed 32 uA over half the resistor, a start-up pull-down that starts the
+       core within the ramp, a bypass switch of 5 x 4 um a side; minimum reset time 1 us after vdd is
+       valid (README).
+     - powerup (rows powerup_gates, at most 5 mV, and powerup_residual): tt in run A, the other corners
+       in run B (notes/powerup-gate-settling.md).
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 27 35
+
+   * - Case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - R1. At ss, 105 C, 1.62 V, res and cap low the first cut's IF common mode was 0.733 V, below the comparator's 0.75 V window, with 7.96 dB of gain.
+     - High
+     - vlo referred to the switch's own Vgs over an lvt diode; 640 ohm loads; LO divider at the switch gates (notes/linearity-headroom.md).
+     - IF common mode 0.99 V at that crossing (.op, notes/linearity-headroom.md). make crossings (run X, runs/crossings.txt): every row met at all six crossings; lowest gain 7.97 dB was the first cut's, see runs/crossings.txt. Run X used the comparator before its tail was shortened. Open: at ss_cold the IF at rest is 1.35 V, above vdd - 0.35 V; the trim rows at ss_cold (run A) cover it, the comparator bench does not.
+   * - R2. The transistor two-tone IIP3 was -5.8 dBm at tt and -9.4 dBm at ss_hot: the on switches ran in triode and the drains' LO ripple reached the gates as common mode.
+     - High
+     - Headroom restored (vlo, loads), 0.29 pF gate shunts, 40 x 3.5/0.35 um pair, 8-finger quad switches (notes/linearity-headroom.md).
+     - make iip3 (runs/iip3.txt, schematic core): -3.67, -3.65 and -3.39 dBm at tt, ss_hot and ff_hot. The -3 dBm aim is missed by 0.4 to 0.7 dB; the specification's -6 dBm row is judged on the model, not built yet (signoff/pending).
+   * - R3. The worst trimmed residual, 9.39 mV, was the comparator's own offset.
+     - High
+     - Input pair 8 x 6.5/0.5 um a side, latch NMOS 2 x 2.5/0.6 um, tail 1/0.5 um (notes/comp-offset.md).
+     - Row comp_offset (30 samples, tt and ss_cold, both window ends): sigma 0.89 to 1.04 mV (signoff sim signoff/alrmix.toml comp_offset --corner tt,ss_cold --samples 30); residual rows in run A.
+   * - R4. Neutralization does not raise the gain in this topology.
+     - Low
+     - None needed; the datasheet will state what it buys.
+     - lo_leak bench (signoff sim signoff/alrmix.toml lo_leak --corner tt, schematic core): LO at the RF source -151.0 dBm with Cn, -103.5 dBm without.
+   * - R5. Two review tables existed.
+     - Low
+     - One table, this file; the other was removed.
+     - This file.
+   * - R6. The start-up fault could not be planted: the core started from every ramp without its start-up device.
+     - Medium
+     - benches/startup_held.spice starts from the zero-current state with the supply up; row bias_alive_held; fault tests/faults/no_startup.patch.
+     - notes/bias-startup-fault.md: 8.4 to 22 uA with the device, leakage level without it, at every corner; the fault runs in run A.
+   * - R7. CI took 27.5 minutes for the schematic configuration alone.
+     - Medium
+     - rst_n released at 50 ns and the trim run ended at 470 ns, judged on continuous figures over 10 seeds (notes/trim-run-time.md); powerup ends at 1.53 us; each configuration's wall time printed.
+     - Wall times in run A's log.
+   * - R8. The noise-figure estimate was 20.35 dB at ss_hot, and layout loses gain but not IF noise.
+     - High
+     - Pair area 49 um2 a side, quad headroom (notes/linearity-headroom.md).
+     - noise with the extracted core (signoff sim signoff/alrmix.toml conv noise --corner tt,ss_cold,ss_hot,ff_hot): 17.8 to 18.9 dB, worst at ss_hot; gain 9.33 to 10.73 dB, worst at ss_cold.
+   * - R9. The neutralization null moves when the core is drawn.
+     - High
+     - Cn is a variable of layout/alrmix_core.tcl, swept on the extracted core and re-centred at 4.05 um (notes/cn-recentre.md).
+     - Row core_isolation (run L and run A): 69.3 dB at tt, extracted core against its extracted bare twin.

@@ -17,7 +17,7 @@ Cwire_eval eval vss 3f ; wire estimate
 Cwire_clk clk vss 1f ; wire estimate
 
 * TAIL
-XMtail tail eval vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; VDS < 0.1 V at full pair current, so 0.75 V common mode keeps its headroom
+XMtail tail eval vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; limits the pair current at a high common mode: 4/0.15 left 1.92 mV offset sigma at tt, vdd - 0.35 V; decision 7.3 ns at ss_cold, 0.75 V
 Cwire_tail tail vss 3f ; wire estimate
 
 * INPUT PAIR
