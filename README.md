@@ -50,6 +50,10 @@ gates and the quad bias have settled, and the code it finds is then wrong.
 
 ## Results
 
+The table below is from the first cut (schematics, before the core was drawn and the signal path and
+comparator were resized). It has not been rerun on the present circuits: see doc/design_review.rst and
+notes/ for the figures of the present design, each with its run.
+
 Figures from run A unless named: A is `signoff run signoff/alrmix.toml` in .ci/run on a clean clone of
 commit 1f4e502 (2026-12-23, every corner, 10 fixed mismatch seeds a corner where the row has samples;
 repeated on cb5333a, whose circuits differ only in a comment, with every figure the same); B
