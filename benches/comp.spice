@@ -1,7 +1,7 @@
 Comparator alone: decision time, errors and current on the IF source impedance
 
 .param cmsel=0
-.param cm={cmsel < 0.5 ? 0.75 : vdd - 0.35}
+.param cm={cmsel < 0.5 ? 0.75 : vdd - 0.25}
 .param dv=1m
 .include ip/alrmix_comp.spice
 

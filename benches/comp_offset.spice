@@ -1,7 +1,7 @@
 Comparator alone: input-referred offset on the IF source impedance, by bisection
 
 .param cmsel=0
-.param cm={cmsel < 0.5 ? 0.75 : vdd - 0.35}
+.param cm={cmsel < 0.5 ? 0.75 : vdd - 0.25}
 .param dv=0
 .include ip/alrmix_comp.spice
 

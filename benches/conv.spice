@@ -39,5 +39,11 @@ let rfd = v(rfp)-v(rfn)
 let vsup = v(vdd)
 let isup = i(Vdd)
 wrdata conv.txt ifd rfd vsup isup
+
+* IF common mode against the comparator's window (0.75 V to vdd - 0.25 V)
+let ifcm = (v(ifp)+v(ifn))/2
+meas tran if_cm_v avg ifcm from=200n to=300n
+let if_headroom_v = v(vdd)[0] - if_cm_v
+print if_headroom_v
 .endc
 .end

@@ -12,7 +12,7 @@ Runs named here:
   commit);
 - run B: ``make powerup-corners`` (runs/powerup-corners.txt);
 - run C: ``make dr2`` (notes/gm-length.md);
-- run X: ``make crossings`` (runs/crossings.txt);
+- run X: ``make crossings`` (runs/crossings.txt, CROSSING_JOBS=5);
 - run L: ``signoff run signoff/alrmix_core.toml`` while the core was drawn (notes/cn-recentre.md).
 
 Review of the plan
@@ -31,9 +31,10 @@ Review of the plan
        barely conducts and the gain collapses.
      - High
      - RL about 0.85 kohm (drop at most 0.55 V typical); a comparator that works from 0.75 V to
-       vdd - 0.35 V.
-     - conv at every corner (row gain); comp at both ends of the window and every corner (rows
-       comp_decide, comp_errors); the crossings (run X). Results: see the README (run A) and R1.
+       vdd - 0.35 V, widened to vdd - 0.25 V after the first cut (notes/if-window.md).
+     - conv at every corner (rows gain, if_window_low, if_window_high); comp at both ends of the
+       window and every corner (rows comp_decide, comp_errors); the crossings (run X). Results: see the
+       README (run A) and R1.
    * - DR2. At L = 0.15 um the gm pair's flicker noise is about 15 times its channel thermal noise over 1
        to 15 MHz, and a held switch passes it to the loads: the estimate reached about 23 dB.
      - High
@@ -113,11 +114,11 @@ Review of the first cut
    * - R1. At ss, 105 C, 1.62 V, res and cap low the first cut's IF common mode was 0.733 V, below the comparator's 0.75 V window, with 7.96 dB of gain.
      - High
      - vlo referred to the switch's own Vgs over an lvt diode; 640 ohm loads; LO divider at the switch gates (notes/linearity-headroom.md).
-     - IF common mode 0.99 V at that crossing (.op, notes/linearity-headroom.md). make crossings (run X, runs/crossings.txt): every row met at all six crossings; lowest gain 7.97 dB was the first cut's, see runs/crossings.txt. Run X used the comparator before its tail was shortened. Open: at ss_cold the IF at rest is 1.35 V, above vdd - 0.35 V; the trim rows at ss_cold (run A) cover it, the comparator bench does not.
+     - While converting, the IF common mode lies from 0.90 V (that crossing) to 1.64 V (ff, -40 C, 1.98 V, res high) and at least 0.318 V below the supply (ss_cold), so the comparator window's upper end moved from vdd - 0.35 V to vdd - 0.25 V (notes/if-window.md). Rows if_window_low and if_window_high on conv at every corner (run A). make crossings (run X, runs/crossings.txt, extracted core, final comparator): every row met at all six crossings, gain at least 9.48 dB, decision at most 7.26 ns.
    * - R2. The transistor two-tone IIP3 was -5.8 dBm at tt and -9.4 dBm at ss_hot: the on switches ran in triode and the drains' LO ripple reached the gates as common mode.
      - High
      - Headroom restored (vlo, loads), 0.29 pF gate shunts, 40 x 3.5/0.35 um pair, 8-finger quad switches (notes/linearity-headroom.md).
-     - make iip3 (runs/iip3.txt, schematic core): -3.67, -3.65 and -3.39 dBm at tt, ss_hot and ff_hot. The -3 dBm aim is missed by 0.4 to 0.7 dB; the specification's -6 dBm row is judged on the model, not built yet (signoff/pending).
+     - make iip3 (runs/iip3.txt, schematic core): -3.67, -3.65 and -3.39 dBm at tt, ss_hot and ff_hot. The -3 dBm aim is missed by 0.4 to 0.7 dB and stays listed in signoff/pending (iip3_transistors); the specification's -6 dBm row is judged on the model, not built yet (signoff/pending).
    * - R3. The worst trimmed residual, 9.39 mV, was the comparator's own offset.
      - High
      - Input pair 8 x 6.5/0.5 um a side, latch NMOS 2 x 2.5/0.6 um, tail 1/0.5 um (notes/comp-offset.md).
@@ -125,7 +126,7 @@ Review of the first cut
    * - R4. Neutralization does not raise the gain in this topology.
      - Low
      - None needed; the datasheet will state what it buys.
-     - lo_leak bench (signoff sim signoff/alrmix.toml lo_leak --corner tt, schematic core): LO at the RF source -151.0 dBm with Cn, -103.5 dBm without.
+     - lo_leak bench (signoff sim signoff/alrmix.toml lo_leak --corner tt, extracted core and its extracted bare twin): LO at the RF source -117.7 dBm with Cn, -101.3 dBm without, 16.4 dB less. On the schematic core, where Cn equals Cgd by construction, it was -151.0 against -103.5 dBm.
    * - R5. Two review tables existed.
      - Low
      - One table, this file; the other was removed.

@@ -46,6 +46,14 @@ window. The offset is printed with its sign, since the statistic is the sigma ab
 | ss_cold | 0.90 mV | 1.36 mV |
 
 At tt the upper end of the window is 1.45 V, a larger overdrive than at ss_cold, and the first and second
-decision of a trial still disagreed in up to 3 of 12 trials there. The next step is a tail that limits the
-pair's current at a high common mode, so p and q fall more slowly and the input builds up more signal before
-the latch regenerates. It has not been run.
+decision of a trial still disagreed in up to 3 of 12 trials there.
+
+## Tail
+
+The tail was 4/0.15 um. At 1/0.5 um it limits the pair's current at a high common mode, so p and q fall more
+slowly and the input builds up more signal before the latch regenerates. Over 30 samples the sigma was then
+0.89 to 1.04 mV at tt and ss_cold at both ends of the window (`signoff sim signoff/alrmix.toml comp_offset
+--corner tt,ss_cold --samples 30`), and the slowest decision 7.26 ns (ss_cold, 0.75 V).
+
+The window's upper end has since moved to vdd - 0.25 V (notes/if-window.md), where the sigma is 1.29 mV at tt
+and 1.10 mV at ss_cold.

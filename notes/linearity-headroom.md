@@ -65,4 +65,5 @@ IIP3 (`make iip3`, runs/iip3.txt, -30 and -25 dBm a tone): -3.67 dBm at tt, -3.6
   by a further ~50 mV. The first cut was already at 1.25 V. The load drop spreads 2.3x between ss_cold and
   the res-low crossing under constant-gm bias, which is wider than the 0.75 V to vdd - 0.35 V window allows
   at 1.62 V, so the window needs a bias with a narrower I·RL spread or a comparator and DAC that work higher.
+  The comparator was shown to work higher, and the window now ends at vdd - 0.25 V (notes/if-window.md).
 - IIP3 misses -3 dBm by 0.39 to 0.67 dB.
