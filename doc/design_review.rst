@@ -96,7 +96,8 @@ Review of power-up
      - High
      - gm replica feed 66 uA, vlo feed 32 uA over half the resistor, a start-up pull-down that starts the
        core within the ramp, a bypass switch of 5 x 4 um a side; minimum reset time 1 us after vdd is
-       valid (README).
+       valid (README). After the signal path was resized the DAC's kick on vbp, as the pair turns on, left
+       5.45 mV at ss_hot: the gm replica feed is now 104 uA into six fingers, so the kick comes earlier.
      - powerup (rows powerup_gates, at most 5 mV, and powerup_residual): tt in run A, the other corners
        in run B (notes/powerup-gate-settling.md).
 

@@ -50,47 +50,62 @@ gates and the quad bias have settled, and the code it finds is then wrong.
 
 ## Results
 
-The table below is from the first cut (schematics, before the core was drawn and the signal path and
-comparator were resized). It has not been rerun on the present circuits: see doc/design_review.rst and
-notes/ for the figures of the present design, each with its run.
+Run A is `.ci/run` on a clean clone of commit 6cfe648 with an empty HOME (2026-12-23): `signoff run` on
+signoff/alrmix.toml and signoff/alrmix_core.toml at every corner, with 10 fixed mismatch seeds a corner on
+the trim rows and 30 on comp_offset. The core (alrmix_core: the gm pair, Cn, the quad and the loads) is drawn,
+and every bench that holds it simulates its capacitance-only extraction. The coupling networks, the bias,
+the DAC and the comparator are schematics. The column "core" says which netlist of the core a figure comes
+from, and "-" marks a bench without the core. The noise figure is an estimate from .noise with the quad
+held in each state.
 
-Figures from run A unless named: A is `signoff run signoff/alrmix.toml` in .ci/run on a clean clone of
-commit 1f4e502 (2026-12-23, every corner, 10 fixed mismatch seeds a corner where the row has samples;
-repeated on cb5333a, whose circuits differ only in a comment, with every figure the same); B
-is `make powerup-corners` (runs/powerup-corners.txt, same circuits); C is notes/gm-length.md (`make dr2`).
-Every figure is from the schematics: nothing is laid out yet. The noise figure is an estimate.
+| row | limit | result | worst at | core | run |
+|---|---|---|---|---|---|
+| gain_tt: conversion gain at tt | >= 5 dB | 10.54 dB | tt | extracted | A |
+| gain: conversion gain, every corner | >= 5 dB | 9.33 to 10.73 dB | ss_cold | extracted | A |
+| gain_tt_stretch (stretch) | >= 8 dB | 10.54 dB | tt | extracted | A |
+| power_tt: supply power while converting | <= 5 mW | 2.85 mW | tt | extracted | A |
+| isolation: neutralization's isolation gain | >= 10 dB | 69.3 dB | tt | extracted | A |
+| core_isolation (alrmix_core.toml) | >= 10 dB | 69.3 dB | tt | extracted | A |
+| nf: SSB noise-figure estimate, every corner | <= 20 dB | 17.79 to 18.94 dB | ss_hot | extracted | A |
+| nf_tt_stretch (stretch) | <= 16 dB | 17.81 dB, missed | tt | extracted | A |
+| offset_trimmed: offset after the search | <= 15 mV | 3.41 mV worst of 40 seeds | ss_cold sample 3 | extracted | A |
+| trim_cycles | <= 16 cycles | 8 cycles, every seed | all | extracted | A |
+| trim_range: codes to spare | >= 1 code | 28 codes | ss_cold sample 9 | extracted | A |
+| offset_untrimmed (reported) | none | 0.05 to 12.06 mV | ss_hot sample 3 | extracted | A |
+| bias_startup: reference after a ramp over its operating point | 0.95 to 1.05 | 0.99995 to 1.0017 | tt, 100 ns ramp | - | A |
+| bias_alive: reference current after a ramp | >= 1 uA | 8.68 uA | ss_cold, 1 ms ramp | - | A |
+| bias_alive_held: reference current released from zero current | >= 1 uA | 8.36 uA | ss_cold | - | A |
+| if_window_low: IF common mode while converting | >= 0.75 V | 1.08 V | ss_hot | extracted | A |
+| if_window_high: supply less IF common mode | >= 0.25 V | 0.318 V | ss_cold | extracted | A |
+| comp_decide: decision at 0.75 V and vdd - 0.25 V | <= 10 ns | 7.26 ns | ss_cold, 0.75 V | - | A |
+| comp_errors: wrong decisions for +-1 mV | 0 | 0 | all | - | A |
+| comp_idle: comparator current with cal low | <= 1 uA | 1.8 nA | ff_hot | - | A |
+| comp_offset: comparator offset sigma, 30 samples | <= 1.5 mV | 0.89 to 1.29 mV | tt, vdd - 0.25 V | - | A |
+| powerup_gates: gm gates' error when pre falls | <= 5 mV | TT_GATES mV (tt); 3.58, 2.19, 0.30 mV (ss_cold, ss_hot, ff_hot) | ss_cold | extracted | A; B |
+| powerup_residual: offset after power-up and the search | <= 15 mV | TT_RESIDUAL mV (tt); 1.13, 1.96, 2.22 mV (ss_cold, ss_hot, ff_hot) | ff_hot | extracted | A; B |
+| model, logic and flow rows | see the specification | not built yet | | | signoff/pending |
 
-| row | limit | result | worst at | run |
-|---|---|---|---|---|
-| gain_tt: conversion gain at tt | >= 5 dB | 12.80 dB | tt | A |
-| gain: conversion gain, every corner | >= 5 dB | 10.69 to 12.80 dB | ss_hot | A |
-| power_tt: supply power while converting | <= 5 mW | 2.96 mW | tt | A |
-| isolation: neutralization's isolation gain | >= 10 dB | 60.95 dB | tt | A |
-| nf: SSB noise-figure estimate, every corner | <= 20 dB | 17.85 to 20.35 dB, **missed** | ss_hot | A (pending) |
-| nf_tt_stretch | <= 16 dB (stretch) | 18.17 dB, missed | tt | A |
-| offset_trimmed: offset after the search | <= 15 mV | 9.39 mV worst of 40 seeds | ss_cold seed 9 | A |
-| trim_cycles | <= 16 cycles | 8 cycles, every seed | all | A |
-| trim_range: codes to spare | >= 1 code | 11 codes | ss_cold seed 9 | A |
-| offset_untrimmed (reported) | none | 0.0016 to 6.75 mV | tt seed 2 | A |
-| bias_startup: reference after a ramp over its operating point | 0.95 to 1.05 | 0.9989 to 1.0001 | ss_cold, 100 ns ramp | A |
-| bias_alive: reference current after a ramp | >= 1 uA | 8.67 uA | ss_cold, 100 ns ramp | A |
-| comp_decide: comparator decision, both ends of the IF window | <= 10 ns | 1.95 ns | ss_cold, 0.75 V | A |
-| comp_errors: wrong decisions for +-1 mV | 0 | 0 | all | A |
-| powerup_gates: gm gates' error when pre falls | <= 5 mV | 0.49 mV (tt); 2.41, 3.00, 0.09 mV (ss_cold, ss_hot, ff_hot) | ss_hot | A; B |
-| powerup_residual: offset after power-up and the search | <= 15 mV | 1.57 mV (tt); 1.09 to 1.90 mV (other corners) | ff_hot | A; B |
-| model, logic and flow rows | see the specification | not built yet | | signoff/pending |
+Run B is `make powerup-corners` on the same commit (runs/powerup-corners.txt). The comparator's offset is
+0.89 mV (sigma) at the 0.75 V end of the IF window and 1.10 to 1.29 mV at the upper end. The DAC keeps at least
+28 codes in hand at every corner, and the trimmed residual is mostly the comparator's own trip point.
 
-The trimmed offset is mostly the comparator's own offset: the search ends at the comparator's trip point, and
-at ss_cold seed 9 that lies 9.4 mV from zero, above the 1.2 mV sigma the plan budgets for the comparator.
-The DAC LSB, read off the trim runs from the step of 16 codes, is 2.5 mV at tt, 1.6 mV at ss_cold and
-3.3 mV at ff_hot (run A, seed 1).
+Figures outside CI, each from its own recorded run:
+
+| figure | result | core | run |
+|---|---|---|---|
+| two-tone IIP3, -30 and -25 dBm a tone (aim -3 dBm, listed in signoff/pending) | -3.67 dBm (tt), -3.65 dBm (ss_hot), -3.39 dBm (ff_hot) | schematic with wire estimates | `make iip3`, runs/iip3.txt |
+| LO reaching the RF source, with and without Cn | -117.7 and -101.3 dBm (tt) | extracted and its extracted bare twin | `signoff sim signoff/alrmix.toml lo_leak --corner tt` |
+| each block's shortest bench at six crossings | every row met; gain at least 9.48 dB; IF common mode 0.90 to 1.64 V | extracted | `make crossings`, runs/crossings.txt |
+
+CI's wall time in run A was 1727 s for signoff/alrmix.toml and 9 s for signoff/alrmix_core.toml.
 
 ## Commands
 
 `make` runs the conversion bench at tt and prints its figures. `make test` is what CI runs (.ci/run): it
 installs what the project uses (apt packages as root, a Python venv under build/), builds the search for
-d_cosim, runs `signoff run signoff/alrmix.toml`, runs pytest and prints signoff/pending with the
-configuration's wall time. `make dr2` and `make powerup-corners` are the recorded runs outside CI.
+d_cosim, draws the core and its bare twin (`make layout`), runs `signoff run` on both configurations with
+each one's wall time, runs pytest and prints signoff/pending. The recorded runs outside CI are `make iip3`,
+`make powerup-corners`, `make crossings` and `make dr2`; `make layout-png` renders docs/alrmix_core.png.
 
 The sign-off tool `signoff` is installed on the machine and is needed by the project. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the

@@ -65,3 +65,35 @@ A second failure on the way: with trapezoidal integration the powerup transient 
 falling clock edge while the supply ramped (time step too small at the search's output bridge). The bench
 runs Gear integration. And with a single threshold at vdd/2 the search's input bridges chattered on the
 slowly rising clock and reset; they now switch at 35 and 65 % of vdd, as a CMOS input with hysteresis.
+
+## Third round: the resized signal path
+
+After the pair grew to 40 x 3.5/0.35 um with 0.29 pF gate shunts and the gm replica became three such
+fingers fed 26 units (52 uA), make powerup-corners gave 5.45 mV at ss_hot against the 5 mV row (3.77 mV at
+ss_cold, 0.27 mV at ff_hot; 1.21 mV at tt in CI).
+
+Cause, from a copy of the powerup bench that averages the gates, vbg, vbp and vlo over 41 LO periods every
+100 ns: the gates come up from below and pass their operating point at about 0.8 us. As the pair turns on,
+the IF falls from 1.62 V to 1.04 V (ss_hot), the 64 DAC sources leave triode, and their gate charge pulls vbp
+23 mV low. The feeds then run high, vbg overshoots by 9 mV at 1.0 us and relaxes with the bias loop's time
+constant of about 230 ns (4.9 mV at 1.2 us; 0.2 mV at 2.2 us with the reset held longer). Nothing is left
+once it has settled, so the error is the timing of the kick and not a bias error.
+
+Attempts, each a gm replica at the same current density, so vbg and the core's operating point stay put:
+
+| feed (units) | replica fingers | ss_cold | ss_hot | run |
+|---|---|---|---|---|
+| 26 | 3 | 3.77 mV | 5.45 mV | make powerup-corners |
+| 35 | 4 | 5.33 mV | 3.18 mV | make powerup-corners |
+| 44 | 5 | ~4.0 mV | ~2.2 mV | probe, read at 1.18 us |
+| 52 | 6 | ~3.4 mV | ~2.0 mV | probe, read at 1.18 us |
+
+A faster charge of both Cc brings the kick earlier. At ss_cold the gates of the first sizing were still
+rising when pre fell, which hid part of the overshoot, so 35 units moved the miss from ss_hot to ss_cold.
+Fix: 52 units (104 uA) into six replica fingers, the cascode scaled with them. The bias then draws about
+166 uA at tt, over its 0.15 mA budget but inside the power row. Figures: runs/powerup-corners.txt.
+
+A variant with 2 pF more on vbp did not run through the ramp: the transient stopped at 50 ns, time step too
+small. The same stall then hit the tt run of the 35-unit sizing at the search's output bridge, at the first
+falling clock edge while vdd was still ramping. The bench's clock now starts once vdd is valid (first rising
+edge at 125 ns, same phase as before), and every run since has gone through.
