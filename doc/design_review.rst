@@ -123,7 +123,7 @@ Review of the first cut
    * - R3. The worst trimmed residual, 9.39 mV, was the comparator's own offset.
      - High
      - Input pair 8 x 6.5/0.5 um a side, latch NMOS 2 x 2.5/0.6 um, tail 1/0.5 um (notes/comp-offset.md).
-     - Row comp_offset (30 samples, tt and ss_cold, both window ends): sigma 0.89 to 1.04 mV (signoff sim signoff/alrmix.toml comp_offset --corner tt,ss_cold --samples 30); residual rows in run A.
+     - Row comp_offset (30 samples, tt and ss_cold, at 0.75 V and vdd - 0.25 V): sigma 0.89 to 1.29 mV in run A. Row offset_trimmed: 3.60 mV worst of 40 seeds in run A, inside the 7.5 mV aim.
    * - R4. Neutralization does not raise the gain in this topology.
      - Low
      - None needed; the datasheet will state what it buys.
@@ -139,11 +139,11 @@ Review of the first cut
    * - R7. CI took 27.5 minutes for the schematic configuration alone.
      - Medium
      - rst_n released at 50 ns and the trim run ended at 470 ns, judged on continuous figures over 10 seeds (notes/trim-run-time.md); powerup ends at 1.53 us; each configuration's wall time printed.
-     - Wall times in run A's log.
+     - Run A: 1999 s for signoff/alrmix.toml and 11 s for signoff/alrmix_core.toml. The powerup run started last, after the comparator's 120 offset runs, and ran alone for its last 11 minutes, so the configuration ends about 3 minutes over the 30-minute aim.
    * - R8. The noise-figure estimate was 20.35 dB at ss_hot, and layout loses gain but not IF noise.
      - High
      - Pair area 49 um2 a side, quad headroom (notes/linearity-headroom.md).
-     - noise with the extracted core (signoff sim signoff/alrmix.toml conv noise --corner tt,ss_cold,ss_hot,ff_hot): 17.8 to 18.9 dB, worst at ss_hot; gain 9.33 to 10.73 dB, worst at ss_cold.
+     - Rows nf and gain on the extracted core in run A: 17.79 to 18.94 dB, worst at ss_hot; gain 9.33 to 10.73 dB, worst at ss_cold.
    * - R9. The neutralization null moves when the core is drawn.
      - High
      - Cn is a variable of layout/alrmix_core.tcl, swept on the extracted core and re-centred at 4.05 um (notes/cn-recentre.md).

@@ -50,7 +50,7 @@ gates and the quad bias have settled, and the code it finds is then wrong.
 
 ## Results
 
-Run A is `.ci/run` on a clean clone of commit 6cfe648 with an empty HOME (2026-12-23): `signoff run` on
+Run A is `.ci/run` on a clean clone of commit 8f06634 with an empty HOME (2026-12-23): `signoff run` on
 signoff/alrmix.toml and signoff/alrmix_core.toml at every corner, with 10 fixed mismatch seeds a corner on
 the trim rows and 30 on comp_offset. The core (alrmix_core: the gm pair, Cn, the quad and the loads) is drawn,
 and every bench that holds it simulates its capacitance-only extraction. The coupling networks, the bias,
@@ -63,41 +63,42 @@ held in each state.
 | gain_tt: conversion gain at tt | >= 5 dB | 10.54 dB | tt | extracted | A |
 | gain: conversion gain, every corner | >= 5 dB | 9.33 to 10.73 dB | ss_cold | extracted | A |
 | gain_tt_stretch (stretch) | >= 8 dB | 10.54 dB | tt | extracted | A |
-| power_tt: supply power while converting | <= 5 mW | 2.85 mW | tt | extracted | A |
+| power_tt: supply power while converting | <= 5 mW | 2.94 mW | tt | extracted | A |
 | isolation: neutralization's isolation gain | >= 10 dB | 69.3 dB | tt | extracted | A |
 | core_isolation (alrmix_core.toml) | >= 10 dB | 69.3 dB | tt | extracted | A |
 | nf: SSB noise-figure estimate, every corner | <= 20 dB | 17.79 to 18.94 dB | ss_hot | extracted | A |
 | nf_tt_stretch (stretch) | <= 16 dB | 17.81 dB, missed | tt | extracted | A |
-| offset_trimmed: offset after the search | <= 15 mV | 3.41 mV worst of 40 seeds | ss_cold sample 3 | extracted | A |
+| offset_trimmed: offset after the search | <= 15 mV | 3.60 mV worst of 40 seeds | ss_hot sample 4 | extracted | A |
 | trim_cycles | <= 16 cycles | 8 cycles, every seed | all | extracted | A |
-| trim_range: codes to spare | >= 1 code | 28 codes | ss_cold sample 9 | extracted | A |
-| offset_untrimmed (reported) | none | 0.05 to 12.06 mV | ss_hot sample 3 | extracted | A |
-| bias_startup: reference after a ramp over its operating point | 0.95 to 1.05 | 0.99995 to 1.0017 | tt, 100 ns ramp | - | A |
+| trim_range: codes to spare | >= 1 code | 28 codes | ss_cold sample 3 | extracted | A |
+| offset_untrimmed (reported) | none | 0.16 to 12.26 mV | ss_hot sample 3 | extracted | A |
+| bias_startup: reference after a ramp over its operating point | 0.95 to 1.05 | 0.9997 to 1.0008 | ss_cold, 100 ns ramp | - | A |
 | bias_alive: reference current after a ramp | >= 1 uA | 8.68 uA | ss_cold, 1 ms ramp | - | A |
-| bias_alive_held: reference current released from zero current | >= 1 uA | 8.36 uA | ss_cold | - | A |
+| bias_alive_held: reference current released from zero current | >= 1 uA | 8.98 uA | ss_cold | - | A |
 | if_window_low: IF common mode while converting | >= 0.75 V | 1.08 V | ss_hot | extracted | A |
 | if_window_high: supply less IF common mode | >= 0.25 V | 0.318 V | ss_cold | extracted | A |
 | comp_decide: decision at 0.75 V and vdd - 0.25 V | <= 10 ns | 7.26 ns | ss_cold, 0.75 V | - | A |
 | comp_errors: wrong decisions for +-1 mV | 0 | 0 | all | - | A |
 | comp_idle: comparator current with cal low | <= 1 uA | 1.8 nA | ff_hot | - | A |
 | comp_offset: comparator offset sigma, 30 samples | <= 1.5 mV | 0.89 to 1.29 mV | tt, vdd - 0.25 V | - | A |
-| powerup_gates: gm gates' error when pre falls | <= 5 mV | TT_GATES mV (tt); 3.58, 2.19, 0.30 mV (ss_cold, ss_hot, ff_hot) | ss_cold | extracted | A; B |
-| powerup_residual: offset after power-up and the search | <= 15 mV | TT_RESIDUAL mV (tt); 1.13, 1.96, 2.22 mV (ss_cold, ss_hot, ff_hot) | ff_hot | extracted | A; B |
+| powerup_gates: gm gates' error when pre falls | <= 5 mV | 0.75 mV (tt); 3.58, 2.19, 0.30 mV (ss_cold, ss_hot, ff_hot) | ss_cold | extracted | A; B |
+| powerup_residual: offset after power-up and the search | <= 15 mV | 1.65 mV (tt); 1.13, 1.96, 2.22 mV (ss_cold, ss_hot, ff_hot) | ff_hot | extracted | A; B |
 | model, logic and flow rows | see the specification | not built yet | | | signoff/pending |
 
-Run B is `make powerup-corners` on the same commit (runs/powerup-corners.txt). The comparator's offset is
-0.89 mV (sigma) at the 0.75 V end of the IF window and 1.10 to 1.29 mV at the upper end. The DAC keeps at least
-28 codes in hand at every corner, and the trimmed residual is mostly the comparator's own trip point.
+Run B is `make powerup-corners` on the circuits of 8f06634 (runs/powerup-corners.txt). The comparator's offset
+is 0.89 mV (sigma) at the 0.75 V end of the IF window and 1.10 to 1.29 mV at the upper end. The DAC keeps at
+least 28 codes in hand at every corner.
 
 Figures outside CI, each from its own recorded run:
 
 | figure | result | core | run |
 |---|---|---|---|
-| two-tone IIP3, -30 and -25 dBm a tone (aim -3 dBm, listed in signoff/pending) | -3.67 dBm (tt), -3.65 dBm (ss_hot), -3.39 dBm (ff_hot) | schematic with wire estimates | `make iip3`, runs/iip3.txt |
-| LO reaching the RF source, with and without Cn | -117.7 and -101.3 dBm (tt) | extracted and its extracted bare twin | `signoff sim signoff/alrmix.toml lo_leak --corner tt` |
-| each block's shortest bench at six crossings | every row met; gain at least 9.48 dB; IF common mode 0.90 to 1.64 V | extracted | `make crossings`, runs/crossings.txt |
+| two-tone IIP3, -30 and -25 dBm a tone (aim -3 dBm, listed in signoff/pending) | -3.67 dBm (tt), -3.65 dBm (ss_hot), -3.39 dBm (ff_hot) | schematic with wire estimates | `make iip3` on commit fe3fcb1, before the core was drawn, runs/iip3.txt |
+| LO reaching the RF source, with and without Cn | -117.7 and -101.3 dBm (tt) | extracted and its extracted bare twin | `signoff sim signoff/alrmix.toml lo_leak --corner tt` on the circuits of 8f06634 |
+| each block's shortest bench at six crossings | every row met; gain at least 9.48 dB; IF common mode 0.90 to 1.64 V | extracted | `make crossings` on the circuits of 8f06634, runs/crossings.txt |
 
-CI's wall time in run A was 1727 s for signoff/alrmix.toml and 9 s for signoff/alrmix_core.toml.
+CI's wall time in run A was 1999 s for signoff/alrmix.toml and 11 s for signoff/alrmix_core.toml. The powerup run
+started last, after the comparator's offset runs, and ran alone for its last 11 minutes.
 
 ## Commands
 
