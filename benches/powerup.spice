@@ -19,8 +19,8 @@ Xif ifp ifn 0 alrmix_if_load
 
 * CLOCK AND RESET
 * 20 MHz with rising edges at 125 + 50k ns; rst_n released at trelease, mid-cycle. The clock starts once
-* vdd is valid: an edge during the ramp stalled the transient at the search's output bridge (time step
-* too small) whenever the bias was changed.
+* vdd is valid: with two bias variants a clock edge during the ramp stalled the transient at the search's
+* output bridge (time step too small).
 Vclk clk_source 0 pulse(0 {vdd} 125n 1n 1n 24n 50n)
 Rclk clk_source clk 50
 Vrst rst_source 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd})
