@@ -51,9 +51,9 @@ gates and the quad bias have settled, and the code it finds is then wrong.
 ## Results
 
 Run A is `.ci/run` on a clean clone of commit 8f06634 with an empty HOME (2026-12-23; later commits change
-only documents and a comment in benches/powerup.spice): `signoff run` on
-signoff/alrmix.toml and signoff/alrmix_core.toml at every corner, with 10 fixed mismatch seeds a corner on
-the trim rows and 30 on comp_offset. The core (alrmix_core: the gm pair, Cn, the quad and the loads) is drawn,
+only documents and a comment in benches/powerup.spice): `signoff run` on signoff/alrmix.toml and
+signoff/alrmix_core.toml at every corner, with 10 fixed mismatch seeds a corner on the trim rows and 30 on
+comp_offset. The core (alrmix_core: the gm pair, Cn, the quad and the loads) is drawn,
 and every bench that holds it simulates its capacitance-only extraction. The coupling networks, the bias,
 the DAC and the comparator are schematics. The column "core" says which netlist of the core a figure comes
 from, and "-" marks a bench without the core. The noise figure is an estimate from .noise with the quad
