@@ -99,7 +99,8 @@ Review of power-up
        valid (README). After the signal path was resized the DAC's kick on vbp, as the pair turns on, left
        5.45 mV at ss_hot: the gm replica feed is now 104 uA into six fingers, so the kick comes earlier.
      - powerup (rows powerup_gates, at most 5 mV, and powerup_residual): tt in run A, the other corners
-       in run B (notes/powerup-gate-settling.md).
+       in run B (notes/powerup-gate-settling.md). Gate error 0.75 mV at tt (run A) and 3.58, 2.19 and
+       0.30 mV at ss_cold, ss_hot and ff_hot (run B); residual 1.13 to 2.22 mV.
 
 Review of the first cut
 -----------------------
