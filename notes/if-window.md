@@ -24,7 +24,8 @@ running (conv, code 32, extracted core) the IF common mode is:
 | fs, 105 C, 1.62 V | 1.077 | 0.543 |
 
 (`signoff sim signoff/alrmix.toml conv --corner tt,ss_cold,ss_hot,ff_hot` and `signoff sim
-benches/crossings.toml conv` at the six crossings.) The top end of the spread, 0.32 V below the supply, is
+benches/crossings.toml conv` at the six crossings, on the circuits of 6cfe648; the later bias change moved
+them by less than 1 mV, see run A in the README and runs/crossings.txt.) The top end of the spread, 0.32 V below the supply, is
 30 mV above the old window.
 
 ## Fix
