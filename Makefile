@@ -11,7 +11,7 @@ export TMPDIR ?= /tmp
 
 include rtl/sar.mk
 
-.PHONY: all conv deps apt build layout layout-png signoff pytest pending test dr2 iip3 powerup-corners crossings crossings-record clean
+.PHONY: all conv deps apt build model-osdi layout layout-png signoff pytest pending test dr2 iip3 powerup-corners crossings crossings-record clean
 
 all: conv
 
@@ -26,7 +26,7 @@ apt:
 	else \
 	    for tool in make g++ patch; do command -v $$tool >/dev/null || { echo "missing: $$tool"; exit 1; }; done; \
 	fi
-	@for tool in signoff ngspice verilator magic; do command -v $$tool >/dev/null || { echo "missing: $$tool"; exit 1; }; done
+	@for tool in signoff ngspice verilator magic openvaf; do command -v $$tool >/dev/null || { echo "missing: $$tool"; exit 1; }; done
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -36,7 +36,15 @@ $(VENV)/ready: requirements.txt
 deps: apt $(VENV)/ready
 
 # BUILD
-build: sar-cosim layout
+build: sar-cosim model-osdi layout
+
+# The Verilog-A model, compiled by OpenVAF for ngspice's OSDI loader.
+MODEL_OSDI := build/model/alrmix.osdi
+model-osdi: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/alrmix.va
+	mkdir -p build/model
+	openvaf model/alrmix.va -o $@
 
 # The core and its bare twin, drawn by one script into build/layout (GDS only, never committed).
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
