@@ -7,9 +7,12 @@ conv: conversion gain and supply power, whole circuit
 .include ip/alrmix_comp.spice
 .include ip/alrmix.spice
 
+* Available RF power from 100 ohm differential: emf = sqrt(8 * 100 ohm * P).
+.param rf_dbm=-30
+
 * SUPPLY AND SOURCES
 Vdd vdd 0 {vdd}
-Xrf rfp rfn 0 alrmix_rf_port
+Xrf rfp rfn 0 alrmix_rf_port emf={sqrt(0.8*pow(10,rf_dbm/10))}
 Xlo lop lon 0 alrmix_lo_port
 Xif ifp ifn 0 alrmix_if_load
 

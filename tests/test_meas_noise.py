@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from meas.noise import BOLTZMANN, T0, band_average, nf_ssb_db
+from meas.noise import BOLTZMANN, T0, band_average, nf_ssb_db, state_mean
 from meas.tone import MeasurementError
 
 
@@ -34,3 +34,21 @@ def test_noise_figure_of_a_known_density():
     assert nf_ssb_db(gain * gain * source, 2 * gain) == pytest.approx(10 * math.log10(2.25))
     with pytest.raises(MeasurementError):
         nf_ssb_db(1e-16, 0.0)
+
+
+def test_state_mean_averages_both_states_point_by_point():
+    frequency = np.linspace(1e6, 15e6, 5)
+    low = np.array([1.0, 2.0, 3.0, 4.0, 5.0]) * 1e-16
+    high = np.array([3.0, 2.0, 1.0, 0.0, 1.0]) * 1e-16
+    for first, second in ((low, high), (high, low)):
+        grid, mean = state_mean((frequency, first), (frequency, second))
+        assert np.allclose(grid, frequency)
+        assert np.allclose(mean, np.array([2.0, 2.0, 2.0, 2.0, 3.0]) * 1e-16)
+
+
+def test_state_mean_rejects_unlike_grids():
+    frequency = np.linspace(1e6, 15e6, 5)
+    with pytest.raises(MeasurementError):
+        state_mean((frequency, np.ones(5)), (frequency * 2, np.ones(5)))
+    with pytest.raises(MeasurementError):
+        state_mean((frequency, np.ones(5)), (frequency[:4], np.ones(4)))
