@@ -26,7 +26,7 @@ apt:
 	else \
 	    for tool in make g++ patch; do command -v $$tool >/dev/null || { echo "missing: $$tool"; exit 1; }; done; \
 	fi
-	@for tool in signoff ngspice verilator magic openvaf; do command -v $$tool >/dev/null || { echo "missing: $$tool"; exit 1; }; done
+	@for tool in signoff ngspice verilator magic openvaf iverilog vvp openroad yosys klayout; do command -v $$tool >/dev/null || { echo "missing: $$tool"; exit 1; }; done
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON) -m venv $(VENV)
