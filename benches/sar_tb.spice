@@ -4,7 +4,6 @@ sar_tb: the search in d_cosim against the Verilog-A model, final code and cycle 
 .include search.spice
 
 * MODEL
-* Every case sets its own offset, trim and comparator terms with altermod.
 .model mixer alrmix vos=0 step0=3.4m step1=6.8m step2=13.6m step3=27.2m step4=54.4m step5=108.8m vcal=1.7m vcmp=0
 
 * SUPPLY AND SOURCES
@@ -48,100 +47,91 @@ compose c_step5 values  108.8m 108.8m 108.8m 108.8m 108.8m 108.8m 108.8m 108.8m 
 compose c_vcal  values  1.7m  1.7m   1.7m  1.7m   1.7m  1.7m   1.7m   1.7m   1.7m    1.7m    1.5m   1.5m
 compose c_vcmp  values  0     0      0     0      0     0      0      0      0       0       2.3m   (-1.8m)
 
-* done rises at the 8th rising edge from the release: two in the synchroniser, six decisions
+* done rises on the 8th rising edge after the release, two for the synchroniser and six decisions
 let cycles_expected = 8
 let period = 50n
 let half = 0.9
 let cases = length(c_vos)
-let failures = 0
-let index = 0
+echo "cases = $&cases"
 
-while index lt cases
-  let vos = c_vos[index]
-  let step0 = c_step0[index]
-  let step1 = c_step1[index]
-  let step2 = c_step2[index]
-  let step3 = c_step3[index]
-  let step4 = c_step4[index]
-  let step5 = c_step5[index]
-  let vcal = c_vcal[index]
-  let vcmp = c_vcmp[index]
-  reset
-  altermod mixer vos = $&vos
-  altermod mixer step0 = $&step0
-  altermod mixer step1 = $&step1
-  altermod mixer step2 = $&step2
-  altermod mixer step3 = $&step3
-  altermod mixer step4 = $&step4
-  altermod mixer step5 = $&step5
-  altermod mixer vcal = $&vcal
-  altermod mixer vcmp = $&vcmp
+* ONE CASE
+* benches/sar_tb.sh runs each case in an ngspice of its own and writes its index here. Within one
+* ngspice, d_cosim after a reset gave the model codes that the search never drove
+* (notes/sar-tb-cosim-reset.md).
+let index = $CASE
+let vos = c_vos[index]
+let step0 = c_step0[index]
+let step1 = c_step1[index]
+let step2 = c_step2[index]
+let step3 = c_step3[index]
+let step4 = c_step4[index]
+let step5 = c_step5[index]
+let vcal = c_vcal[index]
+let vcmp = c_vcmp[index]
+altermod mixer vos = $&vos
+altermod mixer step0 = $&step0
+altermod mixer step1 = $&step1
+altermod mixer step2 = $&step2
+altermod mixer step3 = $&step3
+altermod mixer step4 = $&step4
+altermod mixer step5 = $&step5
+altermod mixer vcal = $&vcal
+altermod mixer vcmp = $&vcmp
 
-  * REFERENCE SEARCH
-  * ifp - ifn with cal high at each trial code, against the comparator's trip point
-  let expected = 32
-  let trial = 32
-  repeat 6
-    let difference = vos - vcal + step5 * (floor(expected / 32) - 1)
-    let difference = difference + step4 * (floor(expected / 16) - 2 * floor(expected / 32))
-    let difference = difference + step3 * (floor(expected / 8) - 2 * floor(expected / 16))
-    let difference = difference + step2 * (floor(expected / 4) - 2 * floor(expected / 8))
-    let difference = difference + step1 * (floor(expected / 2) - 2 * floor(expected / 4))
-    let difference = difference + step0 * (expected - 2 * floor(expected / 2))
-    if difference gt vcmp
-      let expected = expected - trial
-    end
-    let trial = floor(trial / 2)
-    let expected = expected + trial
+* REFERENCE SEARCH
+* ifp - ifn with cal high at each trial code against the comparator's trip point
+let expected = 32
+let trial = 32
+repeat 6
+  let difference = vos - vcal + step5 * (floor(expected / 32) - 1)
+  let difference = difference + step4 * (floor(expected / 16) - 2 * floor(expected / 32))
+  let difference = difference + step3 * (floor(expected / 8) - 2 * floor(expected / 16))
+  let difference = difference + step2 * (floor(expected / 4) - 2 * floor(expected / 8))
+  let difference = difference + step1 * (floor(expected / 2) - 2 * floor(expected / 4))
+  let difference = difference + step0 * (expected - 2 * floor(expected / 2))
+  if difference gt vcmp
+    let expected = expected - trial
   end
-
-  * SEARCH ON THE MODEL
-  * A measure that fails keeps the value set here, which fails the case.
-  tran 0.1n 500n
-  let bit0 = -1
-  let bit1 = -1
-  let bit2 = -1
-  let bit3 = -1
-  let bit4 = -1
-  let bit5 = -1
-  let t_clock = -1
-  let t_release = -1
-  let t_done = -1
-  meas tran bit0 find v(d0) at=490n
-  meas tran bit1 find v(d1) at=490n
-  meas tran bit2 find v(d2) at=490n
-  meas tran bit3 find v(d3) at=490n
-  meas tran bit4 find v(d4) at=490n
-  meas tran bit5 find v(d5) at=490n
-  meas tran t_clock when v(clk)=half rise=1
-  meas tran t_release when v(rstn)=half rise=1
-  meas tran t_done when v(done)=half rise=1
-  let code_seen = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (bit3 gt half)
-  let code_seen = code_seen + 16 * (bit4 gt half) + 32 * (bit5 gt half)
-  if (bit0 lt 0) | (bit1 lt 0) | (bit2 lt 0) | (bit3 lt 0) | (bit4 lt 0) | (bit5 lt 0)
-    let code_seen = -1
-  end
-
-  * the rising edge that set done, and the rising edges from the release up to it
-  let cycles = -1
-  if (t_clock gt 0) & (t_release gt 0) & (t_done gt t_release)
-    let edge_done = t_clock + period * floor((t_done - t_clock) / period)
-    let cycles = floor((edge_done - t_release) / period) + 1
-  end
-
-  let case_failed = (code_seen ne expected) | (cycles ne cycles_expected)
-  let number = index + 1
-  echo "case $&number: vos $&vos, vcmp $&vcmp, code $&code_seen (reference $&expected), cycles $&cycles (fixed $&cycles_expected), failed $&case_failed"
-  set case_failed = "$&case_failed"
-
-  * the counters live in the const plot, so the case's own plot is dropped
-  setplot const
-  destroy all
-  let failures = failures + $case_failed
-  let index = index + 1
+  let trial = floor(trial / 2)
+  let expected = expected + trial
 end
 
-echo "cases = $&cases"
-echo "failures = $&failures"
+* SEARCH ON THE MODEL
+* A measure that fails keeps the value set here, which fails the case.
+tran 0.1n 500n
+let bit0 = -1
+let bit1 = -1
+let bit2 = -1
+let bit3 = -1
+let bit4 = -1
+let bit5 = -1
+let t_clock = -1
+let t_release = -1
+let t_done = -1
+meas tran bit0 find v(d0) at=490n
+meas tran bit1 find v(d1) at=490n
+meas tran bit2 find v(d2) at=490n
+meas tran bit3 find v(d3) at=490n
+meas tran bit4 find v(d4) at=490n
+meas tran bit5 find v(d5) at=490n
+meas tran t_clock when v(clk)=half rise=1
+meas tran t_release when v(rstn)=half rise=1
+meas tran t_done when v(done)=half rise=1
+let code_seen = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (bit3 gt half)
+let code_seen = code_seen + 16 * (bit4 gt half) + 32 * (bit5 gt half)
+if (bit0 lt 0) | (bit1 lt 0) | (bit2 lt 0) | (bit3 lt 0) | (bit4 lt 0) | (bit5 lt 0)
+  let code_seen = -1
+end
+
+* the rising edge that set done, and the rising edges from the release up to it
+let cycles = -1
+if (t_clock gt 0) & (t_release gt 0) & (t_done gt t_release)
+  let edge_done = t_clock + period * floor((t_done - t_clock) / period)
+  let cycles = floor((edge_done - t_release) / period) + 1
+end
+
+let case_failed = (code_seen ne expected) | (cycles ne cycles_expected)
+let number = index + 1
+echo "case $&number: vos $&vos, vcmp $&vcmp, code $&code_seen (reference $&expected), cycles $&cycles (fixed $&cycles_expected), failed $&case_failed"
 .endc
 .end

@@ -15,7 +15,7 @@ orfs() {
         WORK_HOME="$work" "$@"
 }
 
-# number after the last match of a pattern in a file, or a failed run
+# number after the last match of a pattern, or a failed run
 last_number() {
     value=$(sed -n "s/$1 *\(-\{0,1\}[0-9][0-9.eE+-]*\).*/\1/p" "$2" 2>/dev/null | tail -n 1 | sed 's/\.$//')
     [ -n "$value" ] || { echo "no '$1' in $2" >&2; exit 1; }
@@ -27,7 +27,7 @@ mkdir -p "$work"
 orfs > "$work/flow.log" 2>&1 || { tail -n 40 "$work/flow.log"; exit 1; }
 
 # DRC
-# The stock deck runs on four threads and leaves out its front-end rules: a copy runs on one thread with them.
+# A copy of the stock deck runs on one thread instead of four, and with the front-end rules it leaves out.
 sed -e 's/^threads(4)/threads(1)/' -e 's/^FEOL *= *false/FEOL = true/' \
     "$flow_home/platforms/sky130hd/drc/sky130hd.lydrc" > "$work/sky130hd.lydrc"
 grep -q '^threads(1)' "$work/sky130hd.lydrc" && grep -q '^FEOL = true' "$work/sky130hd.lydrc"
@@ -64,7 +64,7 @@ echo "antenna_violations = $((antenna_nets + antenna_pins))"
 echo "drc_violations = $drc"
 echo "violations = $((route + antenna_nets + antenna_pins + drc))"
 
-# slacks are in seconds; one above 1 us is the timer's infinity, a path left untimed
+# Slacks are in seconds. One above 1 us is the timer's infinity, which means nothing was timed.
 awk '
     NF != 3 || $2 !~ /^-?[0-9]/ || $3 !~ /^-?[0-9]/ || $2 > 1e-6 || $3 > 1e-6 { bad = 1 }
     NR == 1 || $2 < setup { setup = $2 }
