@@ -1,4 +1,4 @@
-// Reset test of alrmix_sar: rst_n at and near both clock edges, unknown outputs counted.
+// Reset test of alrmix_sar with rst_n asserted and released at and near both clock edges.
 `timescale 1ns / 1ps
 
 module sar_reset_tb;
@@ -53,29 +53,37 @@ module sar_reset_tb;
   always #0.5 check_outputs();
 
   // SEQUENCE
-  // position: -1 before the edge, +1 after it, 0 exactly on it with rst_n first, 2 exactly on it
-  // with the edge first
-  task automatic at_edge(input bit rising, input int position);
-    if (position < 0) begin
-      if (rising) @(posedge clk); else @(negedge clk);
-      #(PERIOD - NEAR);
-    end else begin
-      if (position == 0) begin
+  // ON_EDGE is the edge's own time step with rst_n changed first, AFTER_EDGE the same step with the
+  // edge first.
+  typedef enum {EARLY, ON_EDGE, AFTER_EDGE, LATE} position_t;
+
+  task automatic at_edge(input bit rising, input position_t position);
+    case (position)
+      EARLY: begin
+        if (rising) @(posedge clk); else @(negedge clk);
+        #(PERIOD - NEAR);
+      end
+      ON_EDGE: begin
         if (rising) @(negedge clk); else @(posedge clk);
         #(PERIOD / 2);
-      end else begin
-        if (rising) @(posedge clk); else @(negedge clk);
-        if (position == 1) #(NEAR); else #0;
       end
-    end
+      AFTER_EDGE: begin
+        if (rising) @(posedge clk); else @(negedge clk);
+        #0;
+      end
+      LATE: begin
+        if (rising) @(posedge clk); else @(negedge clk);
+        #(NEAR);
+      end
+    endcase
   endtask
 
-  task automatic run_case(input bit rising, input int position, input int cycles, input real vos);
+  task automatic run_case(input bit rising, input position_t position, input int cycles, input real vos);
     realtime released;
     logic    done_seen = 1'b0;
     string   name;
 
-    name = $sformatf("%s edge, position %0d, offset %0.1f mV", rising ? "rising" : "falling", position,
+    name = $sformatf("%s edge, %s, offset %0.1f mV", rising ? "rising" : "falling", position.name(),
                      vos * 1e3);
     offset = vos;
     at_edge(rising, position);
@@ -109,22 +117,24 @@ module sar_reset_tb;
     repeat (2) @(posedge clk);
 
     foreach (offsets[index]) begin
-      for (int position = -1; position <= 2; position++) begin
+      for (position_t position = position.first(); ; position = position.next()) begin
         run_case(index % 2 == 0, position, 12, offsets[index]);
         cases++;
+        if (position == position.last()) break;
       end
     end
 
     // reset asserted again in the middle of a search
-    for (int position = -1; position <= 2; position++) begin
+    for (position_t position = position.first(); ; position = position.next()) begin
       run_case(1'b1, position, 4, -49e-3);
       run_case(1'b0, position, 4, 37e-3);
       cases += 2;
+      if (position == position.last()) break;
     end
 
     $display("cases = %0d", cases);
     $display("unknown_outputs = %0d", unknown_outputs);
-    $finish;
+    $finish(0);
   end
 
   initial begin

@@ -4,7 +4,6 @@ set -eu
 root=$(pwd)
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
 work=${SIGNOFF_DIR:-$root/build/flow}
-liberty=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 results=$work/results/sky130hd/alrmix_sar/base
 reports=$work/reports/sky130hd/alrmix_sar/base
 logs=$work/logs/sky130hd/alrmix_sar/base
@@ -42,15 +41,14 @@ for count in "$route" "$antenna_nets" "$antenna_pins" "$drc"; do
 done
 
 # TIMING
-# One session a corner with only its own Liberty loaded, so that no corner's latency mixes into another's.
+# One session a corner with only its own Liberty loaded, as in the flow's CORNERS, so that no corner's
+# latency mixes into another's.
 : > "$work/slacks.txt"
-for corner in slow fast; do
-    case $corner in
-        slow) lib=$liberty/sky130_fd_sc_hd__ss_n40C_1v60.lib ;;
-        fast) lib=$liberty/sky130_fd_sc_hd__ff_n40C_1v95.lib ;;
-    esac
+for corner in SLOW FAST; do
+    libs=$(orfs -s "print-${corner}_LIB_FILES" | sed -n "s/^${corner}_LIB_FILES: *//p")
+    [ -n "$libs" ]
     log=$work/timing_$corner.log
-    RESULTS=$results LIBERTY=$lib SDC=$root/flow/alrmix_sar.sdc \
+    RESULTS=$results LIBERTY=$libs SDC=$root/flow/alrmix_sar.sdc \
         openroad -exit -no_init -no_splash "$root/flow/slack.tcl" > "$log" 2>&1
     endpoints=$(last_number "^endpoints" "$log")
     setup=$(last_number "^setup_slack" "$log")

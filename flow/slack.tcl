@@ -1,5 +1,7 @@
 read_db $env(RESULTS)/6_final.odb
-read_liberty $env(LIBERTY)
+foreach lib $env(LIBERTY) {
+  read_liberty $lib
+}
 read_spef $env(RESULTS)/6_final.spef
 read_sdc $env(SDC)
 set_propagated_clock [all_clocks]
