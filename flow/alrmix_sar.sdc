@@ -19,7 +19,8 @@ set_input_delay -clock clk 0 [get_ports rst_n]
 set_false_path -from [get_ports rst_n]
 
 # OUTPUTS
-# The DAC's bit drivers, the comparator's clock gate and the Rb switches, each within 10 ns.
+# d, cal and pre drive the DAC's bit drivers, the comparator's clock gate and the Rb switches, which
+# are given 10 ns of the cycle.
 set_load 0.01 [all_outputs]
 set_output_delay -clock clk -max 10 [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
