@@ -10,7 +10,7 @@ for built in "$model" "$search"; do
     [ -f "$built" ] || { echo "missing $built (make build)" >&2; exit 1; }
 done
 
-# The header does not load the model, and pre_osdi in .control comes too late: .spiceinit loads it.
+# The header does not load the model, and pre_osdi in .control comes too late, so .spiceinit loads it.
 echo "osdi $model" > "$run/.spiceinit"
 header=${SIGNOFF_HEADER:-$run/typical.spice}
 [ -n "${SIGNOFF_HEADER:-}" ] || printf '.temp 27\n.param vdd=1.8\n' > "$header"
@@ -29,7 +29,7 @@ while [ "$index" -lt "$cases" ]; do
     ngspice -b "case_$index.spice" > "case_$index.log" 2>&1 || status=$?
     grep -E '^case [0-9]+:' "case_$index.log" || true
 
-    # A failed measure fails its case in the deck; any other error voids the run.
+    # A failed measure fails its case in the deck. Any other error voids the run.
     if [ "$status" != 0 ] || grep '^Error' "case_$index.log" | grep -qv '^Error: measure '; then
         grep '^Error' "case_$index.log" >&2 || true
         echo "ngspice exited with $status; see $run/case_$index.log" >&2

@@ -7,8 +7,8 @@ sar_tb: the search in d_cosim against the Verilog-A model, final code and cycle 
 .model mixer alrmix vos=0 step0=3.4m step1=6.8m step2=13.6m step3=27.2m step4=54.4m step5=108.8m vcal=1.7m vcmp=0
 
 * SUPPLY AND SOURCES
-* RF and LO sources are at rest. With no RF the model commutes no current, so a running LO would
-* leave the IF difference as it is and only shorten the time step.
+* RF and LO sources are at rest. The offset, trim and comparator terms that the search acts on do not
+* depend on them, and a running LO would only shorten the time step.
 Vdd vdd 0 {vdd}
 Xrf rfp rfn 0 alrmix_rf_port emf=0
 Xlo lop lon 0 alrmix_lo_port emf=0
