@@ -8,29 +8,33 @@ module alrmix(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, d0, d1, d2, d3, d4, d5, cl
   input d0, d1, d2, d3, d4, d5, clk, cal, pre;
   output cmp;
   electrical vdd, vss, rfp, rfn, lop, lon, ifp, ifn, d0, d1, d2, d3, d4, d5, clk, cal, pre, cmp;
-  electrical gp, gn, lgp, lgn, xp, xn;
+  electrical rp, rn, gp, gn, lgp, lgn, xp, xn;
 
   // INPUT NETWORK (each side, pad to the gm gate)
-  parameter real rin = 10 from (0:inf);              // series loss, ohm
-  parameter real cin = 0.45e-12 from (0:inf);        // gate side capacitance to vss, F
+  parameter real rin = 2 from (0:inf);               // series loss, ohm
+  parameter real cc = 20e-12 from (0:inf);           // coupling capacitor, F
+  parameter real cin = 0.55e-12 from (0:inf);        // gate shunt with the pair's gate capacitance, F
+  parameter real rb = 220e3 from (0:inf);            // gate bias resistor, ohm
 
   // TRANSCONDUCTOR (differential)
-  parameter real gm = 18e-3 from (0:inf);            // differential current over differential gate voltage, S
-  parameter real k3 = 2.0 from [0:inf);              // third-order term, 1/V^2: i = gm (v - k3 v^3)
-  parameter real itail = 1.4e-3 from [0:inf);        // core DC current, both sides, A
+  parameter real gm = 9e-3 from (0:inf);             // differential drain current over differential gate voltage, S
+  parameter real k3 = 1.0 from [0:inf);              // third-order term, 1/V^2: i = gm (v - k3 v^3)
+  parameter real itail = 1.4e-3 from [0:inf);        // net DC current of both loads (core less DAC), A
 
   // GM DRAIN NODE (quad sources)
-  parameter real gsw = 20e-3 from (0:inf);           // conductance into the on switches, S
+  parameter real gsw = 20e-3 from (0:inf);           // conductance into the on switches, each side, S
   parameter real cd = 0.3e-12 from [0:inf);          // capacitance at each gm drain, F
 
-  // LO PATH AND COMMUTATION
-  parameter real rlo = 5 from (0:inf);               // series loss, ohm
-  parameter real clo = 0.4e-12 from (0:inf);         // LO pad load to vss, F
-  parameter real vsw = 0.1 from (0:inf);             // differential LO at the pads that steers tanh(1) of the current, V
+  // LO PATH AND COMMUTATION (each side, pad to the switch gates)
+  parameter real clo = 1e-12 from (0:inf);           // coupling capacitor, F
+  parameter real csw = 0.55e-12 from (0:inf);        // gate shunt with the switches' gate capacitance, F
+  parameter real rlo = 20e3 from (0:inf);            // gate bias resistor, ohm
+  parameter real vsw = 0.05 from (0:inf);            // differential LO at the switch gates that steers tanh(1) of the current, V
 
   // LOADS AND HEADROOM
   parameter real rl = 640 from (0:inf);              // each load, ohm
-  parameter real cif = 0.3e-12 from [0:inf);         // IF node capacitance inside the IP, each side, F
+  parameter real rq = 1.8e3 from (0:inf);            // differential output resistance of the quad at rest, each side, ohm
+  parameter real cif = 0.1e-12 from [0:inf);         // IF node capacitance inside the IP, each side, F
   parameter real vknee = 0.45 from [0:inf);          // IF voltage where the delivered current halves, V
   parameter real vsoft = 0.05 from (0:inf);          // softness of that knee, V
 
@@ -71,10 +75,12 @@ module alrmix(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, d0, d1, d2, d3, d4, d5, cl
     supply = V(vdd, vss);
 
     // INPUT NETWORK
-    I(rfp, gp) <+ V(rfp, gp) / rin;
-    I(rfn, gn) <+ V(rfn, gn) / rin;
-    I(gp, vss) <+ ddt(cin * V(gp, vss));
-    I(gn, vss) <+ ddt(cin * V(gn, vss));
+    I(rfp, rp) <+ V(rfp, rp) / rin;
+    I(rfn, rn) <+ V(rfn, rn) / rin;
+    I(rp, gp) <+ ddt(cc * V(rp, gp));
+    I(rn, gn) <+ ddt(cc * V(rn, gn));
+    I(gp, vss) <+ ddt(cin * V(gp, vss)) + V(gp, vss) / rb;
+    I(gn, vss) <+ ddt(cin * V(gn, vss)) + V(gn, vss) / rb;
 
     // TRANSCONDUCTOR
     vg = V(gp, gn);
@@ -86,10 +92,10 @@ module alrmix(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, d0, d1, d2, d3, d4, d5, cl
     iq = gsw * V(xp, xn);
 
     // LO PATH AND COMMUTATION
-    I(lop, lgp) <+ V(lop, lgp) / rlo;
-    I(lon, lgn) <+ V(lon, lgn) / rlo;
-    I(lgp, vss) <+ ddt(clo * V(lgp, vss));
-    I(lgn, vss) <+ ddt(clo * V(lgn, vss));
+    I(lop, lgp) <+ ddt(clo * V(lop, lgp));
+    I(lon, lgn) <+ ddt(clo * V(lon, lgn));
+    I(lgp, vss) <+ ddt(csw * V(lgp, vss)) + V(lgp, vss) / rlo;
+    I(lgn, vss) <+ ddt(csw * V(lgn, vss)) + V(lgn, vss) / rlo;
     lo = V(lgp, lgn);
     steer = tanh(lo / vsw);
 
@@ -98,6 +104,10 @@ module alrmix(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, d0, d1, d2, d3, d4, d5, cl
     I(vdd, ifn) <+ V(vdd, ifn) / rl;
     I(ifp, vss) <+ ddt(cif * V(ifp, vss));
     I(ifn, vss) <+ ddt(cif * V(ifn, vss));
+
+    // QUAD OUTPUT CONDUCTANCE: a pair sharing its current as (1 +- steer) / 2 loads the IF in proportion
+    // to the product of the shares, and not at all once one switch is off
+    I(ifp, ifn) <+ (1 - steer * steer) * V(ifp, ifn) / (2 * rq);
 
     // CORE CURRENT WITH HEADROOM COMPRESSION
     hp = headroom(V(ifp, vss), vknee, vsoft);

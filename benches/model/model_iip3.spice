@@ -1,0 +1,51 @@
+model iip3: two-tone third-order intercept of the Verilog-A model
+.include benches/package.spice
+.include benches/two_tone.spice
+* The fitted card, written into the run folder.
+.include model_card.spice
+
+* Available power a tone from 100 ohm differential: emf = sqrt(8 * 100 ohm * P).
+.param tone_dbm=-30
+.param tone_emf={sqrt(0.8 * pow(10, tone_dbm / 10))}
+
+* SUPPLY AND SOURCES
+Vdd vdd 0 {vdd}
+Xrf rfp rfn 0 alrmix_rf_two_tone emf={tone_emf}
+Xlo lop lon 0 alrmix_lo_port
+Xif ifp ifn 0 alrmix_if_load
+
+* CONTROL HELD: code 32, cal and pre low, clock low
+Xd0 d0 0 alrmix_level level=0
+Xd1 d1 0 alrmix_level level=0
+Xd2 d2 0 alrmix_level level=0
+Xd3 d3 0 alrmix_level level=0
+Xd4 d4 0 alrmix_level level=0
+Xd5 d5 0 alrmix_level level={vdd}
+Xclk clk 0 alrmix_level level=0
+Xcal cal 0 alrmix_level level=0
+Xpre pre 0 alrmix_level level=0
+
+Ndut vdd 0 rfp rfn lop lon ifp ifn d0 d1 d2 d3 d4 d5 clk cal pre cmp alrmix_fit
+Ccmp cmp 0 5f
+
+* The transistor bench's two levels, settle, window and step.
+.options reltol=1e-4
+.save v(ifp) v(ifn) v(xrf.ep) v(xrf.en)
+.control
+set num_threads=1
+alterparam tone_dbm=-30
+reset
+tran 20p 1.1u 0 20p
+let ifd = v(ifp)-v(ifn)
+let emf = v(xrf.ep)-v(xrf.en)
+wrdata iip3_low.txt ifd emf
+destroy all
+
+alterparam tone_dbm=-25
+reset
+tran 20p 1.1u 0 20p
+let ifd = v(ifp)-v(ifn)
+let emf = v(xrf.ep)-v(xrf.en)
+wrdata iip3_high.txt ifd emf
+.endc
+.end
