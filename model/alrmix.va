@@ -11,32 +11,32 @@ module alrmix(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, d0, d1, d2, d3, d4, d5, cl
   electrical rp, rn, gp, gn, lgp, lgn, xp, xn;
 
   // INPUT NETWORK (each side, pad to the gm gate)
-  parameter real rin = 2 from (0:inf);               // series loss, ohm
+  parameter real rin = 0.08 from (0:inf);            // series loss, ohm
   parameter real cc = 20e-12 from (0:inf);           // coupling capacitor, F
-  parameter real cin = 0.55e-12 from (0:inf);        // gate shunt with the pair's gate capacitance, F
+  parameter real cin = 0.72e-12 from (0:inf);        // gate shunt with the pair's gate capacitance, F
   parameter real rb = 220e3 from (0:inf);            // gate bias resistor, ohm
 
   // TRANSCONDUCTOR (differential)
-  parameter real gm = 9e-3 from (0:inf);             // differential drain current over differential gate voltage, S
-  parameter real k3 = 1.0 from [0:inf);              // third-order term, 1/V^2: i = gm (v - k3 v^3)
-  parameter real itail = 1.4e-3 from [0:inf);        // net DC current of both loads (core less DAC), A
+  parameter real gm = 10.1e-3 from (0:inf);          // differential drain current over differential gate voltage, S
+  parameter real k3 = 4.1 from [0:inf);              // third-order term, 1/V^2: i = gm (v - k3 v^3)
+  parameter real itail = 1.26e-3 from [0:inf);       // net DC current of both loads (core less DAC), A
 
   // GM DRAIN NODE (quad sources)
-  parameter real gsw = 20e-3 from (0:inf);           // conductance into the on switches, each side, S
-  parameter real cd = 0.3e-12 from [0:inf);          // capacitance at each gm drain, F
+  parameter real gsw = 10.2e-3 from (0:inf);         // conductance into the on switches, each side, S
+  parameter real cd = 0.27e-12 from [0:inf);         // capacitance at each gm drain, F
 
   // LO PATH AND COMMUTATION (each side, pad to the switch gates)
   parameter real clo = 1e-12 from (0:inf);           // coupling capacitor, F
-  parameter real csw = 0.55e-12 from (0:inf);        // gate shunt with the switches' gate capacitance, F
+  parameter real csw = 0.59e-12 from (0:inf);        // gate shunt with the switches' gate capacitance, F
   parameter real rlo = 20e3 from (0:inf);            // gate bias resistor, ohm
-  parameter real vsw = 0.05 from (0:inf);            // differential LO at the switch gates that steers tanh(1) of the current, V
+  parameter real vsw = 0.15 from (0:inf);            // differential LO at the switch gates that steers tanh(1) of the current, V
 
   // LOADS AND HEADROOM
-  parameter real rl = 640 from (0:inf);              // each load, ohm
+  parameter real rl = 708 from (0:inf);              // each load, ohm
   parameter real rq = 1.8e3 from (0:inf);            // differential output resistance of the quad at rest, each side, ohm
-  parameter real cif = 0.1e-12 from [0:inf);         // IF node capacitance inside the IP, each side, F
-  parameter real vknee = 0.45 from [0:inf);          // IF voltage where the delivered current halves, V
-  parameter real vsoft = 0.05 from (0:inf);          // softness of that knee, V
+  parameter real cif = 0.46e-12 from [0:inf);        // IF node capacitance inside the IP, each side, F
+  parameter real vknee = 0.35 from [0:inf);          // IF voltage where the delivered current halves, V
+  parameter real vsoft = 0.06 from (0:inf);          // softness of that knee, V
 
   // IF OFFSET AND TRIM (differential at the IF pins, through rl)
   parameter real vos = 0 ;                           // ifp - ifn at code 32 with cal low, V
@@ -105,10 +105,6 @@ module alrmix(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, d0, d1, d2, d3, d4, d5, cl
     I(ifp, vss) <+ ddt(cif * V(ifp, vss));
     I(ifn, vss) <+ ddt(cif * V(ifn, vss));
 
-    // QUAD OUTPUT CONDUCTANCE: a pair sharing its current as (1 +- steer) / 2 loads the IF in proportion
-    // to the product of the shares, and not at all once one switch is off
-    I(ifp, ifn) <+ (1 - steer * steer) * V(ifp, ifn) / (2 * rq);
-
     // CORE CURRENT WITH HEADROOM COMPRESSION
     hp = headroom(V(ifp, vss), vknee, vsoft);
     hn = headroom(V(ifn, vss), vknee, vsoft);
@@ -126,6 +122,12 @@ module alrmix(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, d0, d1, d2, d3, d4, d5, cl
     vtrim = vos + step0 * b0 + step1 * b1 + step2 * b2 + step3 * b3 + step4 * b4 + step5 * (b5 - 1) - vcal * bcal;
     I(ifp, vss) <+ -0.5 * vtrim / rl;
     I(ifn, vss) <+ 0.5 * vtrim / rl;
+
+    // QUAD OUTPUT CONDUCTANCE
+    // A pair sharing its current as (1 +- steer) / 2 loads the IF in proportion to the product of the
+    // shares, and not at all once one switch is off. It acts about vtrim, so the trim steps keep their
+    // size whatever the LO does.
+    I(ifp, ifn) <+ (1 - steer * steer) * (V(ifp, ifn) - vtrim) / (2 * rq);
 
     // COMPARATOR
     V(cmp, vss) <+ supply * level(V(ifp, ifn), vcmp, vres);
