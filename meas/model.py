@@ -11,6 +11,7 @@ import numpy as np
 
 from meas import conv, iip3
 from meas.tone import MeasurementError, read_columns
+from meas.tone import tone_amplitude as tone
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "benches", "model")
@@ -33,6 +34,8 @@ TWO_TONE_HZ = (2.450e9, 2.455e9)
 TWO_TONE_IF_HZ = (10e6, 15e6)
 TWO_TONE_IM3_HZ = (5e6, 20e6)
 TWO_TONE_WINDOW = (50e-9, 250e-9)
+SWITCHING_RF = 0.01             # differential gate amplitude of the switching run, V
+SWITCHING_WINDOW = (20e-9, 120e-9)
 FAILURES = re.compile(r"^(error|fatal)|\berror\b|simulation\(s\) aborted|timestep too small|no such vector"
                       r"|singular matrix|transient op", re.IGNORECASE | re.MULTILINE)
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$", re.MULTILINE)
@@ -198,9 +201,13 @@ def fit_steering(x, current, amplitude):
     peak = float(np.interp(amplitude, x, odd))
     if peak == 0:
         raise MeasurementError("the quad steers no current")
-    target = steering_fundamental(x, odd / peak, amplitude)
+    return tanh_width(steering_fundamental(x, odd / peak, amplitude), amplitude)
+
+
+def tanh_width(target, amplitude):
+    """vsw for which tanh(x / vsw), driven by a sine of the given peak, has the target fundamental."""
     if not 0.0 < target < 4.0 / math.pi:
-        raise MeasurementError(f"the steering's fundamental is {target:.3f}: no tanh gives it")
+        raise MeasurementError(f"a fundamental of {target:.3f}: no tanh gives it")
 
     def error(vsw):
         grid = np.linspace(-amplitude, amplitude, 401)
@@ -209,7 +216,7 @@ def fit_steering(x, current, amplitude):
     # the fundamental falls as vsw grows
     low, high = 1e-4 * amplitude, 100.0 * amplitude
     if error(low) < 0 or error(high) > 0:
-        raise MeasurementError("no vsw between its bounds gives the steering's fundamental")
+        raise MeasurementError("no vsw between its bounds gives the fundamental")
     for _ in range(60):
         middle = math.sqrt(low * high)
         if error(middle) > 0:
@@ -217,6 +224,23 @@ def fit_steering(x, current, amplitude):
         else:
             high = middle
     return math.sqrt(low * high)
+
+
+def fit_running_drain(conversion, steering, conductance, frequency=RF_HZ):
+    """Drain capacitance from the core's conversion with the LO running.
+
+    conversion is the 10 MHz IF current over gm times the gate's RF amplitude, which the model gives as
+    b1 / 2 gsw / |gsw + j w cd|, b1 being the fundamental of its steering. Charging the drains through
+    each crossing costs more than the held drain node shows, and cd carries it.
+    """
+    if conversion <= 0 or steering <= 0:
+        raise MeasurementError("the core converts nothing")
+    fall = 2.0 * conversion / steering
+    if fall > 1.02:
+        raise MeasurementError(f"the core converts {fall:.3f} times what its steering allows")
+    if fall >= 1.0:
+        return 0.0
+    return conductance * math.sqrt(1.0 / fall ** 2 - 1.0) / (2.0 * math.pi * frequency)
 
 
 def fit_headroom(voltage, current, v_if):
@@ -313,7 +337,7 @@ def fit(folder, header, netlist, cells):
 
     # CORE HELD AND SWEPT
     with open(os.path.join(folder, "core_bias.spice"), "w") as handle:
-        handle.write(f".param vif={v_if:.6g} alo={lo_peak / 2.0:.6g} dvg={STEER_OFFSET}\n")
+        handle.write(f".param vif={v_if:.6g} alo={lo_peak / 2.0:.6g} dvg={STEER_OFFSET} vrf={SWITCHING_RF}\n")
     output = run_deck(folder, "core", compose(read_deck("core.spice"), header, netlist, cells))
     core = parse_figures(output, ["gm_re_10m", "gm_im_10m", "gm_re_rf", "gm_im_rf", "zd_re_10m", "zd_im_10m",
                                   "yif_re_10m", "yif_im_10m"])
@@ -322,9 +346,17 @@ def fit(folder, header, netlist, cells):
     rl = 1.0 / core["yif_re_10m"]
     gm_low = complex(core["gm_re_10m"], core["gm_im_10m"])
     gm_high = complex(core["gm_re_rf"], core["gm_im_rf"])
-    gsw, cd = fit_drain(gm_low, gm_high, complex(core["zd_re_10m"], core["zd_im_10m"]))
+    gsw, cd_held = fit_drain(gm_low, gm_high, complex(core["zd_re_10m"], core["zd_im_10m"]))
     steer = np.loadtxt(os.path.join(folder, "steer.txt"), ndmin=2)
     vsw = fit_steering(steer[:, 0], steer[:, 1], lo_peak)
+
+    # QUAD SWITCHING WITH THE LO RUNNING
+    run_deck(folder, "switching", compose(read_deck("switching.spice"), header, netlist, cells))
+    record = read_columns(os.path.join(folder, "switching.txt"), ["steered"])
+    steered = tone(record["time"], record["steered"], 10e6, *SWITCHING_WINDOW)
+    grid = np.linspace(-lo_peak, lo_peak, 401)
+    steering = steering_fundamental(grid, np.tanh(grid / vsw), lo_peak)
+    cd = fit_running_drain(steered / (abs(gm_low) * SWITCHING_RF), steering, gsw)
     knee = np.loadtxt(os.path.join(folder, "headroom.txt"), ndmin=2)
     delivered = (rest["vdd_v"] - knee[:, 0]) / rl - knee[:, 1]
     vknee, vsoft = fit_headroom(knee[:, 0], delivered, v_if)
@@ -340,7 +372,7 @@ def fit(folder, header, netlist, cells):
         "clo": clo, "csw": csw, "vsw": vsw,
         "rl": rl, "rq": rq, "cif": cif, "vknee": vknee, "vsoft": vsoft,
     }
-    return parameters, {"if_cm_v": v_if, "lo_gate_v": lo_peak, "drain_v": rest["drain_v"]}
+    return parameters, {"if_cm_v": v_if, "lo_gate_v": lo_peak, "drain_v": rest["drain_v"], "cd_held_ff": cd_held * 1e15}
 
 
 def main(argv):

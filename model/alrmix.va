@@ -23,7 +23,7 @@ module alrmix(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, d0, d1, d2, d3, d4, d5, cl
 
   // GM DRAIN NODE (quad sources)
   parameter real gsw = 10.2e-3 from (0:inf);         // conductance into the on switches, each side, S
-  parameter real cd = 0.27e-12 from [0:inf);         // capacitance at each gm drain, F
+  parameter real cd = 0.37e-12 from [0:inf);         // capacitance at each gm drain, F
 
   // LO PATH AND COMMUTATION (each side, pad to the switch gates)
   parameter real clo = 1e-12 from (0:inf);           // coupling capacitor, F

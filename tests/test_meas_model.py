@@ -112,6 +112,18 @@ def test_steering_outside_its_sweep_or_without_current_fails():
         model.fit_steering(x, np.zeros_like(x), 0.5)
 
 
+def test_running_drain_known_answer_and_a_doubled_conversion_fails():
+    omega = 2 * math.pi * model.RF_HZ
+    fall = abs(0.01 / (0.01 + 1j * omega * 0.4e-12))
+    conversion = 1.2 / 2 * fall
+    assert model.fit_running_drain(conversion, 1.2, 0.01) == pytest.approx(0.4e-12, rel=1e-9)
+    assert model.fit_running_drain(1.2 / 2, 1.2, 0.01) == 0.0
+    with pytest.raises(MeasurementError):
+        model.fit_running_drain(2 * conversion, 1.2, 0.01)
+    with pytest.raises(MeasurementError):
+        model.fit_running_drain(0.0, 1.2, 0.01)
+
+
 def test_headroom_known_answer():
     voltage = np.arange(0.05, 1.5, 0.005)
     current = 0.7e-3 * np.array([model.headroom(v, 0.35, 0.06) for v in voltage])

@@ -1,7 +1,7 @@
 model core: gm pair, drain node, steering and headroom of the core on its own bias
 .include ip/alrmix_core.spice
 .include ip/alrmix_bias.spice
-* vif (IF common mode), alo (LO peak at each switch gate) and dvg (steering step), from the network run
+* vif (IF common mode), alo (LO peak at each switch gate) and dvg (steering step), from the bench
 .include core_bias.spice
 
 Vdd vdd 0 {vdd}
