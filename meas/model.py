@@ -23,7 +23,6 @@ SPICEINIT = (
     "set numdgt=10",
     "set ngbehavior=hsa",
 )
-LOAD_F = 1e-12                  # the IF load of the benches, each side
 PACKAGE_OHM = 50.0              # each side of the LO source
 PAD_F = 75e-15
 LO_EMF = 0.894                  # peak differential, 0 dBm available
@@ -297,7 +296,7 @@ def two_tone_figures(path):
 
 def model_card(name, parameters):
     """The card of the RF runs. Its comparator decides over 1 V, not 20 uV: a sharp decision at every IF
-    zero crossing cuts the time step in step with the signal, which alone put IM3 47 dB under the tones."""
+    zero crossing cuts the time step in step with the signal, which alone put IM3 about 46 dB under the tones."""
     values = " ".join(f"{key}={value:.6g}" for key, value in parameters.items())
     return f".model {name} alrmix {values} vres=1\n"
 
@@ -395,8 +394,6 @@ def main(argv):
         parameters["k3"] = fit_k3(gate, fundamental, im3)
 
         # MODEL
-        with open(os.path.join(folder, "model_card.spice"), "w") as handle:
-            handle.write(model_card("alrmix_fit", parameters))
         model_folder = os.path.join(folder, "model")
         os.makedirs(model_folder, exist_ok=True)
         spiceinit(model_folder)

@@ -180,3 +180,27 @@ def test_two_tone_record_missing_or_garbled_fails(tmp_path):
 def test_bench_without_its_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert model.main(["model"]) == 1
+
+
+# SIMULATOR FAILURES
+
+def fake_ngspice(tmp_path, monkeypatch, text, status):
+    tool = tmp_path / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text(f"#!/bin/sh\nprintf '%s\\n' '{text}'\nexit {status}\n")
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}:/usr/bin:/bin")
+
+
+@pytest.mark.parametrize("text, status", [("gm = 1", 1), ("Error: unknown subckt", 0),
+                                          ("doAnalyses: TRAN:  Timestep too small", 0),
+                                          ("Note: Transient op started", 0)])
+def test_a_failed_simulation_fails(tmp_path, monkeypatch, text, status):
+    fake_ngspice(tmp_path, monkeypatch, text, status)
+    with pytest.raises(MeasurementError):
+        model.run_deck(str(tmp_path), "deck", "title\n.end\n")
+
+
+def test_a_clean_simulation_returns_its_output(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "gm = 1", 0)
+    assert "gm = 1" in model.run_deck(str(tmp_path), "deck", "title\n.end\n")
