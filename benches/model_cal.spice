@@ -33,8 +33,9 @@ Ccmp cmp 0 5f
 .nodeset v(xdut.xcomp.state)=0
 
 * QUAD HOLD
-* Open (1 Tohm) until the operating points, which close it (1 mohm) and hold each switch gate at vlo
-* plus or minus its LO peak. The LO reaches the gates through Cl, so a DC level at the pads would not.
+* Closed (1 mohm) for the operating points and comparator trials, holding each switch gate at vlo plus
+* or minus its LO peak, and open (1 Tohm) otherwise. The LO reaches the gates through Cl, so a DC
+* level at the pads would not hold the quad.
 Vholdp hp 0 dc 0
 Vholdn hn 0 dc 0
 Rholdp hp xdut.glp 1e12
@@ -71,7 +72,7 @@ alter @v.xlo.ven[acmag] = 0
 destroy all
 
 * OPERATING POINTS
-* Code 32 and its neighbours a bit away, code 0, and code 32 with cal high, in each quad state.
+* Code 32, code 32 with each lower bit set, code 0, and code 32 with cal high, in each quad state.
 alter Rholdp = 1m
 alter Rholdn = 1m
 foreach sign 1 -1
@@ -141,6 +142,18 @@ repeat 7
   let set_level = v(xdut.xcomp.set_n)[last]
   let reset_level = v(xdut.xcomp.reset_n)[last]
   let out_level = v(cmp)[last]
+  * Within 0.1 mV of the trip point the latch may not have fired by 14 ns at ss_cold. Such a trial is
+  * run again up to 27 ns, the 25 ns of low clock that the search leaves it.
+  if (set_level > 0.8 * $vdd_value) & (reset_level > 0.8 * $vdd_value)
+    echo "late $&start"
+    destroy all
+    tran 0.05n 27n
+    let last = length(v(cmp)) - 1
+    let start = v(ifp)[0] - v(ifn)[0]
+    let set_level = v(xdut.xcomp.set_n)[last]
+    let reset_level = v(xdut.xcomp.reset_n)[last]
+    let out_level = v(cmp)[last]
+  end
   echo "trial $&start $&set_level $&reset_level $&out_level"
   set middle_value = "$&middle"
   if reset_level > $vdd_value / 2
