@@ -43,8 +43,10 @@ Rholdn hn xdut.gln 1e12
 
 * IF SHIFT
 * A differential current into the IF pins moves ifp - ifn across the comparator's trip point on the
-* pins' own impedance and common mode.
+* pins' own impedance and common mode. Istep gives the same impedance with the LO running; its step
+* lies beyond every run until it is moved.
 Ishift ifp ifn dc 0
+Istep ifp ifn dc 0 pwl(0 0 1u 0 1.001u 5u)
 
 .control
 set num_threads=1
@@ -164,10 +166,11 @@ repeat 7
   destroy all
 end
 
-* OFFSET WITH THE LO RUNNING
+* OFFSET AND IMPEDANCE WITH THE LO RUNNING
 * The held states miss the offset that the switches' own mismatch gives while they commutate, so vos
-* comes from the whole circuit with the LO on, code 32 and cal low. The mean IF over the last 41 LO
-* periods of 25 ns lies within 3 uV of its value at 100 ns.
+* comes from the whole circuit with the LO on, code 32 and cal low, as the mean IF over the 20 LO
+* periods up to 22 ns. The quad also lowers the IF impedance while it commutates, so the held steps
+* are scaled by the shift that 5 uA of Istep gives over the 20 periods up to 35 ns.
 alter Ishift dc = 0
 alter vcal dc = 0
 alter Rholdp = 1e12
@@ -176,8 +179,9 @@ alter Vholdp dc = 0
 alter Vholdn dc = 0
 alter @v.xlo.vep[sin] = [ 0 0.447 2.44g ]
 alter @v.xlo.ven[sin] = [ 0 -0.447 2.44g ]
+alter @istep[pwl] = [ 0 0 22n 0 22.1n 5u ]
 save v(ifp) v(ifn)
-tran 10p 25n 0 10p
+tran 10p 35n 0 10p
 let ifd = v(ifp) - v(ifn)
 wrdata model_cal_lo.txt ifd
 destroy all

@@ -21,4 +21,12 @@ alter Vholdn dc = 0
 tran 10p 100n 0 10p
 let ifd = v(ifp) - v(ifn)
 wrdata model_cal_check.txt ifd
+destroy all
+
+* STEP WITH THE LO RUNNING
+* Code 33 for the lowest step, against the one the bench scales from the held states.
+alter vd0 dc = $vdd_value
+tran 10p 50n 0 10p
+let ifd = v(ifp) - v(ifn)
+wrdata model_cal_check_step.txt ifd
 .endc

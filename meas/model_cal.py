@@ -20,8 +20,12 @@ OSDI = ROOT / "build" / "model" / "alrmix.osdi"
 STATES = ("a", "b")
 LABELS = ("code32", "bit0", "bit1", "bit2", "bit3", "bit4", "code0", "cal")
 TRIALS = 7
-RUNNING_STOP = 25e-9
+RUNNING_PERIODS = 20
+RUNNING_STOP = 22e-9
+SHIFT_STOP = 35e-9
+SHIFT_CURRENT = 5e-6
 CHECK_STOP = 100e-9
+CHECK_STEP_STOP = 50e-9
 
 # ngspice reports most trouble in its log and still exits with 0: a failed operating point becomes a
 # transient one, a d_cosim library that does not load leaves its outputs at zero, an alter on an
@@ -72,14 +76,16 @@ def read_blocks(text):
 
 # OFFSET AND TRIM
 
-def trim_parameters(ops, running):
+def trim_parameters(ops, running, scale=1.0):
     """vos, step0 to step5 and vcal in volts.
 
     vos is the mean IF difference with the LO running (code 32, cal low). The steps and vcal are
-    each the mean of the two held quad states: step0 to step4 the rise from code 32 as bit k goes
-    high, step5 the rise from code 0 to code 32, vcal the fall at code 32 as cal goes high. These
-    are the terms of the model's vtrim.
+    each the mean of the two held quad states times scale: step0 to step4 the rise from code 32 as
+    bit k goes high, step5 the rise from code 0 to code 32, vcal the fall at code 32 as cal goes
+    high. These are the terms of the model's vtrim.
     """
+    if not scale > 0:
+        raise MeasurementError(f"impedance scale {scale}: the IF shift changed sign with the LO running")
     mean = {}
     for label in LABELS:
         values = []
@@ -90,9 +96,9 @@ def trim_parameters(ops, running):
         mean[label] = sum(values) / len(values)
     parameters = {"vos": running}
     for bit in range(5):
-        parameters[f"step{bit}"] = mean[f"bit{bit}"] - mean["code32"]
-    parameters["step5"] = mean["code32"] - mean["code0"]
-    parameters["vcal"] = mean["code32"] - mean["cal"]
+        parameters[f"step{bit}"] = scale * (mean[f"bit{bit}"] - mean["code32"])
+    parameters["step5"] = scale * (mean["code32"] - mean["code0"])
+    parameters["vcal"] = scale * (mean["code32"] - mean["cal"])
     for name, value in parameters.items():
         if name != "vos" and value <= 0:
             raise MeasurementError(f"{name} is {value * 1e3:.4f} mV: the DAC does not move the IF its way")
@@ -144,15 +150,32 @@ def model_card(name, parameters, vcmp):
     return f".model {name} alrmix " + " ".join(f"{key}={values[key]:.6e}" for key in order)
 
 
+# LO RUNNING
+
+def lo_mean(record, stop, periods=AVERAGE_PERIODS):
+    """Mean IF difference over the whole LO periods that end at stop."""
+    return mean_value(record["time"], record["ifd"], stop - periods / LO_HZ, stop)
+
+
+def running_figures(record, shift_ohms):
+    """Offset with the LO running, in volts, and the scale of the held IF impedance.
+
+    shift_ohms is the held IF difference per ampere of shift; the record's Istep step gives the
+    same with the LO running.
+    """
+    offset = lo_mean(record, RUNNING_STOP, RUNNING_PERIODS)
+    shifted = lo_mean(record, SHIFT_STOP, RUNNING_PERIODS)
+    return offset, (shifted - offset) / SHIFT_CURRENT / shift_ohms
+
+
 # CHECK
 
-def lo_mean(record, stop):
-    """Mean IF difference over the whole LO periods that end at stop."""
-    return mean_value(record["time"], record["ifd"], stop - AVERAGE_PERIODS / LO_HZ, stop)
+def check_figures(ops, bench, long, step):
+    """The held and the bench's offsets and lowest step against longer runs after a reset, in mV.
 
-
-def check_figures(ops, short, long):
-    """The held and the 25 ns offsets against the mean IF of a 100 ns run after a reset, in mV."""
+    bench holds the parameters the bench gives the model; long and step are the records of 100 ns at
+    code 32 and 50 ns at code 33 with the LO running.
+    """
     held = held_offset(ops)
     if ("reset", "a", "code32") not in ops:
         raise MeasurementError("the operating point after the reset is missing")
@@ -160,16 +183,19 @@ def check_figures(ops, short, long):
     if abs(after - before) > 1e-9:
         raise MeasurementError(f"state a moved from {before * 1e3:.6f} to {after * 1e3:.6f} mV across the reset")
     running = lo_mean(long, CHECK_STOP)
-    bench = lo_mean(short, RUNNING_STOP)
+    step0 = lo_mean(step, CHECK_STEP_STOP) - running
     return {
         "held_mv": held * 1e3,
         "reset_change_uv": (after - before) * 1e6,
         "held_a_mv": before * 1e3,
         "held_b_mv": ops[("op", "b", "code32")] * 1e3,
         "running_mv": running * 1e3,
-        "bench_mv": bench * 1e3,
+        "bench_mv": bench["vos"] * 1e3,
         "held_error_mv": (held - running) * 1e3,
-        "bench_error_mv": (bench - running) * 1e3,
+        "bench_error_mv": (bench["vos"] - running) * 1e3,
+        "step0_running_mv": step0 * 1e3,
+        "step0_bench_mv": bench["step0"] * 1e3,
+        "step0_error_mv": (bench["step0"] - step0) * 1e3,
     }
 
 
@@ -264,7 +290,7 @@ def model_search(setting, parameters, vcmp):
 def bench(setting):
     start = time.monotonic()
     ops, trials, scalars = block_runs(setting)
-    parameters = trim_parameters(ops, running_offset(setting))
+    parameters, scale = running_parameters(setting, ops, scalars)
     vcmp, width = trip_point(trials, setting["vdd"])
     blocks_done = time.monotonic()
     figures = model_search(setting, parameters, vcmp)
@@ -282,6 +308,7 @@ def bench(setting):
         "lsb_mv": lsb(parameters) * 1e3,
         "step0_mv": parameters["step0"] * 1e3,
         "vcal_mv": parameters["vcal"] * 1e3,
+        "step_scale": scale,
         "lo_peak_v": scalars["lo_peak"],
     }
 
@@ -289,12 +316,15 @@ def bench(setting):
 def check(setting):
     ops, trials, scalars = block_runs(setting, check=True)
     folder = setting["folder"]
-    return check_figures(ops, read_columns(folder / "model_cal_lo.txt", ["ifd"]),
-                         read_columns(folder / "model_cal_check.txt", ["ifd"]))
+    parameters, scale = running_parameters(setting, ops, scalars)
+    return check_figures(ops, parameters, read_columns(folder / "model_cal_check.txt", ["ifd"]),
+                         read_columns(folder / "model_cal_check_step.txt", ["ifd"]))
 
 
-def running_offset(setting):
-    return lo_mean(read_columns(setting["folder"] / "model_cal_lo.txt", ["ifd"]), RUNNING_STOP)
+def running_parameters(setting, ops, scalars):
+    record = read_columns(setting["folder"] / "model_cal_lo.txt", ["ifd"])
+    offset, scale = running_figures(record, scalars["shift_ohms"])
+    return trim_parameters(ops, offset, scale), scale
 
 
 def main(argv):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from meas.model_cal import (LABELS, check_figures, decision, held_offset, lsb, main, model_card, read_blocks,
-                            trim_parameters, trip_point, trouble)
+                            running_figures, trim_parameters, trip_point, trouble)
 from meas.tone import MeasurementError
 
 VDD = 1.8
@@ -47,6 +47,20 @@ def test_parameters_of_an_ideal_dac():
         assert parameters[f"step{bit}"] == pytest.approx(STEP * 2 ** bit)
     assert parameters["vcal"] == pytest.approx(1.6e-3)
     assert lsb(parameters) == pytest.approx(STEP)
+
+
+def test_steps_and_vcal_are_scaled_and_the_offset_is_not():
+    parameters = trim_parameters(held_ops(), -4.9e-3, 0.9)
+    assert parameters["vos"] == pytest.approx(-4.9e-3)
+    assert parameters["step0"] == pytest.approx(0.9 * STEP)
+    assert parameters["step5"] == pytest.approx(0.9 * 32 * STEP)
+    assert parameters["vcal"] == pytest.approx(0.9 * 1.6e-3)
+
+
+@pytest.mark.parametrize("scale", [0.0, -0.9, float("nan")])
+def test_a_scale_that_is_not_positive_fails(scale):
+    with pytest.raises(MeasurementError):
+        trim_parameters(held_ops(), 0.0, scale)
 
 
 def test_held_offset_is_the_mean_of_both_states_with_its_sign():
@@ -170,44 +184,70 @@ def running_record(mean, stop=100e-9):
     return {"time": time, "ifd": mean + 5e-3 * np.sin(2 * math.pi * 4.88e9 * time)}
 
 
+def stepped_record(offset, ohms, stop=35e-9, step_at=22.05e-9):
+    """IF difference with the LO ripple, shifted by 5 uA times ohms from step_at."""
+    record = running_record(offset, stop)
+    record["ifd"] = record["ifd"] + np.where(record["time"] > step_at, 5e-6 * ohms, 0.0)
+    return record
+
+
+def test_running_offset_and_impedance_scale():
+    offset, scale = running_figures(stepped_record(2e-3, -1000.0), -1250.0)
+    assert offset == pytest.approx(2e-3, abs=1e-6)
+    assert scale == pytest.approx(0.8, abs=1e-3)
+
+
+def test_a_shift_the_other_way_gives_a_negative_scale():
+    assert running_figures(stepped_record(2e-3, 1000.0), -1250.0)[1] == pytest.approx(-0.8, abs=1e-3)
+
+
+def test_a_step_inside_the_offset_window_is_seen():
+    offset, _ = running_figures(stepped_record(2e-3, -1000.0, step_at=18e-9), -1250.0)
+    assert offset != pytest.approx(2e-3, abs=1e-4)
+
+
+def test_a_running_record_that_ends_early_fails():
+    with pytest.raises(MeasurementError):
+        running_figures(stepped_record(2e-3, -1000.0, stop=30e-9), -1250.0)
+
+
 def checked_ops():
     ops = held_ops()
     ops[("reset", "a", "code32")] = ops[("op", "a", "code32")]
     return ops
 
 
-def test_check_compares_held_and_short_offsets_with_the_long_run():
-    figures = check_figures(checked_ops(), running_record(2.6e-3, stop=25e-9), running_record(2.5e-3))
+BENCH = {"vos": 2.6e-3, "step0": 3.0e-3}
+
+
+def test_check_compares_held_and_bench_figures_with_the_long_runs():
+    figures = check_figures(checked_ops(), BENCH, running_record(2.5e-3), running_record(5.3e-3, stop=50e-9))
     assert figures["held_mv"] == pytest.approx(2.0)
     assert figures["running_mv"] == pytest.approx(2.5, abs=1e-3)
-    assert figures["bench_mv"] == pytest.approx(2.6, abs=1e-3)
+    assert figures["bench_mv"] == pytest.approx(2.6)
     assert figures["held_error_mv"] == pytest.approx(-0.5, abs=1e-3)
     assert figures["bench_error_mv"] == pytest.approx(0.1, abs=1e-3)
-
-
-def test_the_short_run_is_read_at_its_own_end():
-    short = running_record(2.6e-3, stop=25e-9)
-    short["ifd"][short["time"] < 8e-9] = 50e-3
-    figures = check_figures(checked_ops(), short, running_record(2.5e-3))
-    assert figures["bench_mv"] == pytest.approx(2.6, abs=1e-3)
+    assert figures["step0_running_mv"] == pytest.approx(2.8, abs=1e-3)
+    assert figures["step0_error_mv"] == pytest.approx(0.2, abs=1e-3)
 
 
 def test_check_fails_when_the_reset_moves_the_sample():
     ops = checked_ops()
     ops[("reset", "a", "code32")] += 1e-6
     with pytest.raises(MeasurementError):
-        check_figures(ops, running_record(2.6e-3, stop=25e-9), running_record(2.5e-3))
+        check_figures(ops, BENCH, running_record(2.5e-3), running_record(5.3e-3, stop=50e-9))
 
 
 def test_check_fails_without_the_reset_point():
     with pytest.raises(MeasurementError):
-        check_figures(held_ops(), running_record(2.6e-3, stop=25e-9), running_record(2.5e-3))
+        check_figures(held_ops(), BENCH, running_record(2.5e-3), running_record(5.3e-3, stop=50e-9))
 
 
-@pytest.mark.parametrize("short_stop, long_stop", [(20e-9, 100e-9), (25e-9, 90e-9)])
-def test_check_fails_on_a_record_that_ends_early(short_stop, long_stop):
+@pytest.mark.parametrize("long_stop, step_stop", [(90e-9, 50e-9), (100e-9, 40e-9)])
+def test_check_fails_on_a_record_that_ends_early(long_stop, step_stop):
     with pytest.raises(MeasurementError):
-        check_figures(checked_ops(), running_record(2.6e-3, stop=short_stop), running_record(2.5e-3, stop=long_stop))
+        check_figures(checked_ops(), BENCH, running_record(2.5e-3, stop=long_stop),
+                      running_record(5.3e-3, stop=step_stop))
 
 
 def test_the_command_fails_outside_signoff(monkeypatch):
