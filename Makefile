@@ -140,8 +140,9 @@ crossings-record:
 	@cat runs/crossings.txt
 	@! grep -q "missed\|no figures\|not measured" runs/crossings.txt
 
-# The model's held-quad offset against the mean IF of the whole circuit with the LO running, same deck and
-# sample, at tt. The bench is not a CI bench, so a configuration outside signoff/ is generated for it.
+# The model_cal bench's offset and lowest step, and the held-quad offset, against longer runs of the whole
+# circuit with the LO on, in the same deck and sample, at tt. The bench is not a CI bench, so a
+# configuration outside signoff/ is generated for it.
 # The figures go to runs/model-cal-check.txt (generated here; commit it with the change).
 MODEL_CAL_CHECK := build/model_cal_check
 model-cal-check: deps build

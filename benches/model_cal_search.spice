@@ -20,7 +20,9 @@ Ccmp cmp 0 5f
 .save v(ifp) v(ifn) v(rstn) v(done) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
 .control
 set num_threads=1
-tran 10p 470n 0 10p
+* At a 10 ps step ngspice stalled at the first falling clock edge for some parameter sets at ss_cold.
+* The model's IF carries no LO ripple, so 20 ps gives the same figures.
+tran 10p 470n 0 20p
 let ifd = v(ifp) - v(ifn)
 let rst = v(rstn)
 let done = v(done)
