@@ -13,7 +13,12 @@ Runs named here:
 - run B: ``make powerup-corners`` (runs/powerup-corners.txt);
 - run C: ``make dr2`` (notes/gm-length.md);
 - run X: ``make crossings`` (runs/crossings.txt, CROSSING_JOBS=5);
-- run L: ``signoff run signoff/alrmix_core.toml`` while the core was drawn (notes/cn-recentre.md).
+- run L: ``signoff run signoff/alrmix_core.toml`` while the core was drawn (notes/cn-recentre.md);
+- run D: ``.ci/run`` on a clean clone once the model, the logic bench, the reset test and the flow were
+  in (the README names the commit);
+- run I: ``make iip3`` on the extracted core, transistors and model at tt, ss_hot and ff_hot
+  (runs/iip3.txt);
+- run M: the model bench at ss_cold on copies of the circuit (notes/iip3-ss-cold.md).
 
 Review of the plan
 ------------------
@@ -46,9 +51,10 @@ Review of the plan
      - High
      - A half-LSB cell on while cal is high; LSB about 4 mV typical and at most 5.5 mV; comparator pair of
        at least 12 um2 with L at least 0.5 um.
-     - trim, 10 seeds at every corner (rows offset_trimmed, trim_cycles, trim_range; run A). The
-       logic-bench case within a quarter LSB of a code boundary waits for the logic bench
-       (signoff/pending: logic_bench).
+     - trim, 10 seeds at every corner (rows offset_trimmed, trim_cycles, trim_range; run A). The logic
+       bench (row logic_bench) holds a case 0.85 mV, a quarter LSB, either side of each of two code
+       boundaries, among its 12 cases: no failure in run D. The model's search over 20 seeds at every
+       corner (row offset_trimmed_model): worst 4.46 mV (ff_hot) in run D.
    * - DR4. Rb·Cc is 4 us, so a search released soon after power-up runs on gates at a few per cent of
        vbg.
      - High
@@ -65,7 +71,8 @@ Review of the plan
      - Medium
      - Assert asynchronously, release through two flops in alrmix_sar; trim releases rst_n mid-cycle.
      - tests/test_sar_cosim.py (releases 0.2 ns either side of an edge) passes in run A. The Icarus reset
-       test waits for the logic work (signoff/pending: logic_reset).
+       test (row logic_reset) starts from unknown state and asserts and releases rst_n 1 ns before, 1 ns
+       after and exactly on either clock edge, in 40 cases: no unknown output in run D.
    * - DR7. ngspice gives a supplying source's current as negative, so mean(v·i) reads about -3 mW and
        always meets a 5 mW maximum.
      - Medium
@@ -76,7 +83,7 @@ Review of the plan
      - Medium
      - trim at most 650 ns; 20 model seeds; a core-second budget; the wall time of each configuration
        printed.
-     - The wall times in run A's log: see R7.
+     - The wall times in run A's and run D's logs: see R7.
 
 Review of power-up
 ------------------
@@ -120,14 +127,14 @@ Review of the first cut
    * - R2. The transistor two-tone IIP3 was -5.8 dBm at tt and -9.4 dBm at ss_hot: the on switches ran in triode and the drains' LO ripple reached the gates as common mode.
      - High
      - Headroom restored (vlo, loads), 0.29 pF gate shunts, 40 x 3.5/0.35 um pair, 8-finger quad switches (notes/linearity-headroom.md).
-     - make iip3 (runs/iip3.txt, schematic core): -3.67, -3.65 and -3.39 dBm at tt, ss_hot and ff_hot. The -3 dBm aim is missed by 0.4 to 0.7 dB and stays listed in signoff/pending (iip3_transistors); the specification's -6 dBm row is judged on the model, not built yet (signoff/pending).
+     - make iip3 on the schematic core (commit fe3fcb1): -3.67, -3.65 and -3.39 dBm at tt, ss_hot and ff_hot. On the extracted core (run I): -4.87, -4.83 and -4.37 dBm, with the model, whose cubic term is fitted with the LO running, at -4.65, -5.00 and -4.45 dBm (0.22 dB apart at most). The -3 dBm aim stays listed in signoff/pending (iip3_transistors). The specification's row (model, -6 dBm) is met at tt, ss_hot and ff_hot and missed at ss_cold: -8.91 dBm on the model and -9.39 dBm on the transistors, because the constant-gm bias runs the pair near weak inversion when cold. Five variants in run M traded it against headroom at ss_hot or the noise figure (notes/iip3-ss-cold.md); the row stays open in signoff/pending with that best figure.
    * - R3. The worst trimmed residual, 9.39 mV, was the comparator's own offset.
      - High
      - Input pair 8 x 6.5/0.5 um a side, latch NMOS 2 x 2.5/0.6 um, tail 1/0.5 um (notes/comp-offset.md).
      - Row comp_offset (30 samples, tt and ss_cold, at 0.75 V and vdd - 0.25 V): sigma 0.89 to 1.29 mV in run A. Row offset_trimmed: 3.60 mV worst of 40 seeds in run A, inside the 7.5 mV aim.
    * - R4. Neutralization does not raise the gain in this topology.
      - Low
-     - None needed; the datasheet will state what it buys.
+     - None needed; docs/datasheet.md states what it buys.
      - lo_leak bench (signoff sim signoff/alrmix.toml lo_leak --corner tt, extracted core and its extracted bare twin): LO at the RF source -117.7 dBm with Cn, -101.3 dBm without, 16.4 dB less. On the schematic core, where Cn equals Cgd by construction, it was -151.0 against -103.5 dBm.
    * - R5. Two review tables existed.
      - Low
@@ -140,7 +147,7 @@ Review of the first cut
    * - R7. CI took 27.5 minutes for the schematic configuration alone.
      - Medium
      - rst_n released at 50 ns and the trim run ended at 470 ns, judged on continuous figures over 10 seeds (notes/trim-run-time.md); powerup ends at 1.53 us; each configuration's wall time printed.
-     - Run A: 1999 s for signoff/alrmix.toml and 11 s for signoff/alrmix_core.toml. The powerup run started last, after the comparator's 120 offset runs, and ran alone for its last 11 minutes, so the configuration ends about 3 minutes over the 30-minute aim.
+     - Run A: 1999 s for signoff/alrmix.toml and 11 s for signoff/alrmix_core.toml. The powerup run started last, after the comparator's 120 offset runs, and ran alone for its last 11 minutes, so the configuration ends about 3 minutes over the 30-minute aim. Run D, with the model, its calibration, the logic bench, the reset test and the flow added and the power-up rows moved to the head of the project rows: 2154 s for signoff/alrmix.toml (spec 1722 s, faults 430 s) and 9 s for signoff/alrmix_core.toml, 36 minutes with the build. The model fault reruns the 4-run model bench, not model_cal's 80 runs. CI stays over its aim and is listed in signoff/pending (ci_time).
    * - R8. The noise-figure estimate was 20.35 dB at ss_hot, and layout loses gain but not IF noise.
      - High
      - Pair area 49 um2 a side, quad headroom (notes/linearity-headroom.md).

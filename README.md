@@ -37,7 +37,8 @@ SystemVerilog successive-approximation search null the IF offset after reset.
 | alrmix_bias | ip/alrmix_bias.spice | vdd vss vbg vlo vbp |
 | alrmix_dac | ip/alrmix_dac.spice | vdd vss vbp d0 d1 d2 d3 d4 d5 cal ifp ifn |
 | alrmix_comp | ip/alrmix_comp.spice | vdd vss inp inn clk cal out |
-| alrmix_sar | rtl/alrmix_sar.sv | clk rst_n cmp -> d[5:0] cal pre done |
+| alrmix_sar | rtl/alrmix_sar.sv | clk rst_n cmp -> d[5:0] cal pre done (placed and routed on sky130hd by flow/flow.sh) |
+| alrmix (model) | model/alrmix.va | as alrmix: Verilog-A through OpenVAF, its parameters fitted from block runs at each corner |
 
 Code k steers k·Iu into ifp and (63 - k)·Iu into ifn, d5 being the MSB. cmp = 1 means ifp was above ifn.
 The search updates d on the rising clock edge, the comparator decides while clk is low, and the search
@@ -50,64 +51,64 @@ gates and the quad bias have settled, and the code it finds is then wrong.
 
 ## Results
 
-Run A is `.ci/run` on a clean clone of commit 8f06634 with an empty HOME (2026-12-23; later commits change
-only documents and a comment in benches/powerup.spice): `signoff run` on signoff/alrmix.toml and
-signoff/alrmix_core.toml at every corner, with 10 fixed mismatch seeds a corner on the trim rows and 30 on
-comp_offset. The core (alrmix_core: the gm pair, Cn, the quad and the loads) is drawn,
-and every bench that holds it simulates its capacitance-only extraction. The coupling networks, the bias,
-the DAC and the comparator are schematics. The column "core" says which netlist of the core a figure comes
-from, and "-" marks a bench without the core. The noise figure is an estimate from .noise with the quad
-held in each state.
+The datasheet (docs/datasheet.md) gives every figure with its limit, worst corner, typical value and
+source. Run D is `.ci/run` on a clean clone of commit b96c36e with an empty HOME (2026-12-23): `signoff
+run` on both configurations at tt, ss_cold, ss_hot and ff_hot. "extracted" is the whole circuit with the
+drawn core's capacitance-only extraction and the other blocks as schematics, "schematic" a bench without
+the core, and "model" the Verilog-A model fitted at that corner. The noise figure is an estimate from
+.noise with the quad held in each state.
 
-| row | limit | result | worst at | core | run |
-|---|---|---|---|---|---|
-| gain_tt: conversion gain at tt | >= 5 dB | 10.54 dB | tt | extracted | A |
-| gain: conversion gain, every corner | >= 5 dB | 9.33 to 10.73 dB | ss_cold | extracted | A |
-| gain_tt_stretch (stretch) | >= 8 dB | 10.54 dB | tt | extracted | A |
-| power_tt: supply power while converting | <= 5 mW | 2.94 mW | tt | extracted | A |
-| isolation: neutralization's isolation gain | >= 10 dB | 69.3 dB | tt | extracted | A |
-| core_isolation (alrmix_core.toml) | >= 10 dB | 69.3 dB | tt | extracted | A |
-| nf: SSB noise-figure estimate, every corner | <= 20 dB | 17.79 to 18.94 dB | ss_hot | extracted | A |
-| nf_tt_stretch (stretch) | <= 16 dB | 17.81 dB, missed | tt | extracted | A |
-| offset_trimmed: offset after the search | <= 15 mV | 3.60 mV worst of 40 seeds | ss_hot sample 4 | extracted | A |
-| trim_cycles | <= 16 cycles | 8 cycles, every seed | all | extracted | A |
-| trim_range: codes to spare | >= 1 code | 28 codes | ss_cold sample 3 | extracted | A |
-| offset_untrimmed (reported) | none | 0.16 to 12.26 mV | ss_hot sample 3 | extracted | A |
-| bias_startup: reference after a ramp over its operating point | 0.95 to 1.05 | 0.9997 to 1.0008 | ss_cold, 100 ns ramp | - | A |
-| bias_alive: reference current after a ramp | >= 1 uA | 8.68 uA | ss_cold, 1 ms ramp | - | A |
-| bias_alive_held: reference current released from zero current | >= 1 uA | 8.98 uA | ss_cold | - | A |
-| if_window_low: IF common mode while converting | >= 0.75 V | 1.08 V | ss_hot | extracted | A |
-| if_window_high: supply less IF common mode | >= 0.25 V | 0.318 V | ss_cold | extracted | A |
-| comp_decide: decision at 0.75 V and vdd - 0.25 V | <= 10 ns | 7.26 ns | ss_cold, 0.75 V | - | A |
-| comp_errors: wrong decisions for +-1 mV | 0 | 0 | all | - | A |
-| comp_idle: comparator current with cal low | <= 1 uA | 1.8 nA | ff_hot | - | A |
-| comp_offset: comparator offset sigma, 30 samples | <= 1.5 mV | 0.89 to 1.29 mV | tt, vdd - 0.25 V | - | A |
-| powerup_gates: gm gates' error when pre falls | <= 5 mV | 0.75 mV (tt); 3.58, 2.19, 0.30 mV (ss_cold, ss_hot, ff_hot) | ss_cold | extracted | A; B |
-| powerup_residual: offset after power-up and the search | <= 15 mV | 1.65 mV (tt); 1.13, 1.96, 2.22 mV (ss_cold, ss_hot, ff_hot) | ff_hot | extracted | A; B |
-| model, logic and flow rows | see the specification | not built yet | | | signoff/pending |
+| row | limit | result | worst at | source |
+|---|---|---|---|---|
+| gain_tt, gain: conversion gain | >= 5 dB | 10.54 dB at tt; 9.33 to 10.73 dB | ss_cold | extracted |
+| gain_tt_stretch (stretch) | >= 8 dB | 10.54 dB | tt | extracted |
+| power_tt | <= 5 mW | 2.94 mW | tt | extracted |
+| isolation, core_isolation (alrmix_core.toml) | >= 10 dB | 69.3 dB | tt | extracted |
+| nf: SSB noise-figure estimate | <= 20 dB | 17.79 to 18.94 dB | ss_hot | extracted |
+| nf_tt_stretch (stretch) | <= 16 dB | 17.81 dB, missed | tt | extracted |
+| offset_trimmed: after the search, 40 seeds | <= 15 mV | 3.60 mV | ss_hot sample 4 | extracted |
+| trim_cycles | <= 16 cycles | 8 cycles, every seed | all | extracted |
+| trim_range: codes to spare | >= 1 code | 28 codes | ss_cold sample 3 | extracted |
+| offset_untrimmed (reported) | none | 0.16 to 12.26 mV | ss_hot sample 3 | extracted |
+| bias_startup, bias_alive, bias_alive_held | 0.95 to 1.05; >= 1 uA | 0.9997 to 1.0008; 8.68 uA; 8.98 uA | ss_hot; ss_cold | schematic |
+| iip3_model: two-tone IIP3 | >= -6 dBm | -4.45 to -5.00 dBm at tt, ss_hot, ff_hot; -8.91 dBm at ss_cold, missed and listed in signoff/pending | ss_cold | model |
+| offset_trimmed_model: after the search, 80 seeds | <= 15 mV | 4.46 mV | ff_hot sample 16 | model |
+| model_agreement: conversion gain, model against transistors | <= 1 dB | 0.01 to 0.56 dB | ss_cold | model and extracted |
+| logic_bench, logic_reset | 0 | 0 failures in 12 cases; 0 unknown outputs in 40 cases | | d_cosim with the model; Icarus |
+| flow_violations, flow_setup, flow_hold | 0; >= 0 ns | 0; 13.51 ns; 0.16 ns | | sky130hd, stock OpenROAD flow |
+| project rows: IF window, comparator, power-up | see the datasheet | all met | | extracted and schematic |
 
-Run B is `make powerup-corners` on the circuits of 8f06634 (runs/powerup-corners.txt). The comparator's offset
-is 0.89 mV (sigma) at the 0.75 V end of the IF window and 1.10 to 1.29 mV at the upper end. The DAC keeps at
-least 28 codes in hand at every corner.
+Figures outside CI, each from its own recorded run on the circuits of b96c36e (the circuits are those of
+8f06634):
 
-Figures outside CI, each from its own recorded run:
-
-| figure | result | core | run |
+| figure | result | source | run |
 |---|---|---|---|
-| two-tone IIP3, -30 and -25 dBm a tone (aim -3 dBm, listed in signoff/pending) | -3.67 dBm (tt), -3.65 dBm (ss_hot), -3.39 dBm (ff_hot) | schematic with wire estimates | `make iip3` on commit fe3fcb1, before the core was drawn, runs/iip3.txt |
-| LO reaching the RF source, with and without Cn | -117.7 and -101.3 dBm (tt) | extracted and its extracted bare twin | `signoff sim signoff/alrmix.toml lo_leak --corner tt` on the circuits of 8f06634 |
-| each block's shortest bench at six crossings | every row met; gain at least 9.48 dB; IF common mode 0.90 to 1.64 V | extracted | `make crossings` on the circuits of 8f06634, runs/crossings.txt |
+| two-tone IIP3 of the transistors, -30 and -25 dBm a tone (aim -3 dBm, listed in signoff/pending) | -4.87 dBm (tt), -4.83 dBm (ss_hot), -4.37 dBm (ff_hot); model -4.65, -5.00, -4.45 dBm | extracted; model | `make iip3`, runs/iip3.txt |
+| power-up at ss_cold, ss_hot and ff_hot | gate error 3.58, 2.19, 0.30 mV; residual 1.13, 1.96, 2.22 mV | extracted | `make powerup-corners`, runs/powerup-corners.txt |
+| LO reaching the RF source, with and without Cn | -117.7 and -101.3 dBm (tt) | extracted core and its extracted bare twin | `signoff sim signoff/alrmix.toml lo_leak --corner tt` |
+| each block's shortest bench at six crossings | every row met; gain at least 9.48 dB; IF common mode 0.90 to 1.64 V | extracted | `make crossings`, runs/crossings.txt |
+| gain against RF power; input 1 dB compression | about -11.8 dBm at tt | extracted | `make compression`, runs/compression.txt |
+| model offsets checked against a 100 ns run with the LO on, 3 seeds | vos within 2.7 uV, step0 within 4.1 uV | extracted | `make model-cal-check`, runs/model-cal-check.txt |
 
-CI's wall time in run A was 1999 s for signoff/alrmix.toml and 11 s for signoff/alrmix_core.toml. The powerup run
-started last, after the comparator's offset runs, and ran alone for its last 11 minutes.
+Run D took 2154 s for signoff/alrmix.toml (spec 1722 s, faults 430 s) and 9 s for
+signoff/alrmix_core.toml, 36 minutes with the build, over the 30-minute aim (signoff/pending, ci_time).
+Its spec part ended OPEN with only iip3_model at ss_cold failing, and alrmix_core.toml ended SIGNOFF PASS.
+Its fault check failed: signoff will not count the model fault gm_feed_half while its row already fails
+at ss_cold, so that fault is now listed in signoff/pending too.
 
 ## Commands
 
 `make` runs the conversion bench at tt and prints its figures. `make test` is what CI runs (.ci/run): it
 installs what the project uses (apt packages as root, a Python venv under build/), builds the search for
-d_cosim, draws the core and its bare twin (`make layout`), runs `signoff run` on both configurations with
-each one's wall time, runs pytest and prints signoff/pending. The recorded runs outside CI are `make iip3`,
-`make powerup-corners`, `make crossings` and `make dr2`; `make layout-png` renders docs/alrmix_core.png.
+d_cosim, compiles the model with OpenVAF, draws the core and its bare twin (`make layout`), runs `signoff
+run` on both configurations with each one's wall time, runs pytest and prints signoff/pending. The
+model, model_cal, sar_tb, sar_reset and flow benches are command benches inside `signoff run`; the flow
+places and routes the search through the stock OpenROAD flow in its own run folder.
+
+The recorded runs outside CI are `make iip3`, `make powerup-corners`, `make crossings`, `make dr2`, `make
+model-cal-check`, `make compression`, `make nf-spectrum` and `make offsets-record`, each writing its file
+in runs/. `make plots` draws the datasheet's curves from those files (it installs matplotlib into the
+venv), and `make layout-png` renders docs/alrmix_core.png.
 
 The sign-off tool `signoff` is installed on the machine and is needed by the project. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
