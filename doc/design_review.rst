@@ -15,7 +15,8 @@ Runs named here:
 - run X: ``make crossings`` (runs/crossings.txt, CROSSING_JOBS=5);
 - run L: ``signoff run signoff/alrmix_core.toml`` while the core was drawn (notes/cn-recentre.md);
 - run D: ``.ci/run`` on a clean clone once the model, the logic bench, the reset test and the flow were
-  in (the README names the commit);
+  in (the README names the commit), and run E, its repeat after the model fault was listed, with the
+  same figures;
 - run I: ``make iip3`` on the extracted core, transistors and model at tt, ss_hot and ff_hot
   (runs/iip3.txt);
 - run M: the model bench at ss_cold on copies of the circuit (notes/iip3-ss-cold.md).
@@ -147,7 +148,7 @@ Review of the first cut
    * - R7. CI took 27.5 minutes for the schematic configuration alone.
      - Medium
      - rst_n released at 50 ns and the trim run ended at 470 ns, judged on continuous figures over 10 seeds (notes/trim-run-time.md); powerup ends at 1.53 us; each configuration's wall time printed.
-     - Run A: 1999 s for signoff/alrmix.toml and 11 s for signoff/alrmix_core.toml. The powerup run started last, after the comparator's 120 offset runs, and ran alone for its last 11 minutes, so the configuration ends about 3 minutes over the 30-minute aim. Run D, with the model, its calibration, the logic bench, the reset test and the flow added and the power-up rows moved to the head of the project rows: 2154 s for signoff/alrmix.toml (spec 1722 s, faults 430 s) and 9 s for signoff/alrmix_core.toml, 36 minutes with the build. The model fault reruns the 4-run model bench, not model_cal's 80 runs. CI stays over its aim and is listed in signoff/pending (ci_time).
+     - Run A: 1999 s for signoff/alrmix.toml and 11 s for signoff/alrmix_core.toml. The powerup run started last, after the comparator's 120 offset runs, and ran alone for its last 11 minutes, so the configuration ends about 3 minutes over the 30-minute aim. Run D, with the model, its calibration, the logic bench, the reset test and the flow added and the power-up rows moved to the head of the project rows: 2154 s for signoff/alrmix.toml (spec 1722 s, faults 430 s) and 9 s for signoff/alrmix_core.toml, 36 minutes with the build. The model fault reruns the 4-run model bench, not model_cal's 80 runs. Run E: 2126 s and 9 s, 2166 s in all. CI stays over its aim and is listed in signoff/pending (ci_time).
    * - R8. The noise-figure estimate was 20.35 dB at ss_hot, and layout loses gain but not IF noise.
      - High
      - Pair area 49 um2 a side, quad headroom (notes/linearity-headroom.md).
