@@ -96,8 +96,8 @@ Its spec part ended OPEN with only iip3_model at ss_cold failing, and alrmix_cor
 Its fault check failed: signoff will not count the model fault gm_feed_half while its row already fails
 at ss_cold, so that fault is now listed in signoff/pending too.
 
-Run E is `.ci/run` on a clean clone of commit b05fba6 (that listing, this README's first version of these
-tables and the datasheet) with an empty HOME. It exited 0: signoff/alrmix.toml ended SIGNOFF OPEN in
+Run E is `.ci/run` on a clean clone of commit b05fba6, with the fault listed and the datasheet written,
+and an empty HOME. It exited 0: signoff/alrmix.toml ended SIGNOFF OPEN in
 2126 s (spec 1704 s, faults 421 s) with iip3_model and the gm_feed_half fault open as listed,
 signoff/alrmix_core.toml ended SIGNOFF PASS in 9 s, and pytest passed 136 tests. Every figure of its
 spec part equals run D's, and the whole run took 2166 s. Later commits change only text.
