@@ -7,7 +7,7 @@ import subprocess
 import sys
 import time
 
-from meas.tone import MeasurementError, mean_value, read_columns
+from meas.tone import MeasurementError, mean_value, print_figures, read_columns
 from meas.trim import LO_HZ, AVERAGE_PERIODS, NAMES, measure
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -339,8 +339,7 @@ def main(argv):
     except (MeasurementError, OSError) as error:
         print(f"model_cal: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     return 0
 
 

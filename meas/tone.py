@@ -98,3 +98,9 @@ def mean_value(time, signal, start, stop):
     keep = window(time, start, stop)
     t = time[keep]
     return float(np.trapezoid(signal[keep], t) / (t[-1] - t[0]))
+
+
+def print_figures(figures):
+    """Each figure as 'name = value' for signoff: floats to four places, counts as they are."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from meas.tone import MeasurementError, mean_value, read_columns
+from meas.tone import MeasurementError, mean_value, print_figures, read_columns
 
 LO_HZ = 2.44e9
 CLOCK_PERIOD = 50e-9
@@ -112,8 +112,7 @@ def main(argv):
     except MeasurementError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     return 0
 
 

@@ -39,7 +39,7 @@ module alrmix(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, d0, d1, d2, d3, d4, d5, cl
   parameter real vsoft = 0.06 from (0:inf);          // softness of that knee, V
 
   // IF OFFSET AND TRIM (differential at the IF pins, through rl)
-  parameter real vos = 0 ;                           // ifp - ifn at code 32 with cal low, V
+  parameter real vos = 0;                           // ifp - ifn at code 32 with cal low, V
   parameter real step0 = 3.4e-3 from [0:inf);        // rise of ifp - ifn as each bit goes high, V
   parameter real step1 = 6.8e-3 from [0:inf);
   parameter real step2 = 13.6e-3 from [0:inf);

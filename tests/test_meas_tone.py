@@ -67,3 +67,9 @@ def test_a_repeated_time_point_is_read(tmp_path):
     repeated = tmp_path / "repeated.txt"
     repeated.write_text("0 1\n1e-9 1\n1e-9 2\n2e-9 2\n")
     assert list(read_columns(repeated, ["a"])["a"]) == [1, 1, 2, 2]
+
+
+def test_print_figures_writes_floats_to_four_places_and_counts_as_they_are(capsys):
+    from meas.tone import print_figures
+    print_figures({"residual_mv": 3.14159, "code": 33, "cycles": 8})
+    assert capsys.readouterr().out.splitlines() == ["residual_mv = 3.1416", "code = 33", "cycles = 8"]
