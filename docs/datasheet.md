@@ -3,7 +3,7 @@
 Alrmix is a 2.45 GHz double-balanced active down-conversion mixer IP on SKY130 (sky130A, 1.8 V devices)
 for the receiver of an industrial sensor node. It converts a 2.45 GHz RF input with a 2.44 GHz LO to a low
 IF (1 to 15 MHz, 10 MHz nominal) and trims its own IF offset at start-up. It runs from one supply of 1.62
-to 1.98 V over -40 to 105 C and draws 2.94 mW at 1.8 V and 27 C.
+to 1.98 V over -40 to 105 C and draws 2.94 mW at 1.8 V and 27 C (run D below, extracted core).
 
 The transconductor is a grounded-source nfet_01v8 pair with cross-coupled neutralizing capacitors: a
 cap_mim_m3_1 from each gm gate to the opposite drain cancels the differential gate-drain feedthrough. A
@@ -45,7 +45,7 @@ the IF offset after reset.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | rfp, rfn | input | RF, 2.45 GHz, differential, AC coupled (20 pF a side) |
 | lop, lon | input | LO, 2.44 GHz sine, 0 dBm available from 100 ohm differential, AC coupled (1 pF a side) |
-| ifp, ifn | output | IF, differential, DC coupled, common mode 1.08 V (ss_hot) to 1.34 V (tt) while converting; load 1 pF a side |
+| ifp, ifn | output | IF, differential, DC coupled, common mode 1.08 V (ss_hot) to 1.34 V (tt) while converting (run D, extracted core); load 1 pF a side |
 | d0 to d5 | input | trim code from alrmix_sar (d5 the MSB); code k steers k·Iu into ifp and (63 - k)·Iu into ifn |
 | cal | input | from alrmix_sar: high during the search; turns on the comparator and a half-LSB cell into ifn |
 | pre | input | from alrmix_sar: high during reset; closes the switches across the gate bias resistors |
@@ -167,14 +167,15 @@ offsets-record` from the model_cal runs of run D).
 
 In this topology the gm drains face the quad's sources, a low impedance, so the gate-drain capacitance
 carries little Miller gain and cancelling it leaves the conversion gain where it was. On the first cut's
-schematics the gain was 12.80 dB with the neutralizing capacitors and 12.84 dB without them. What the
+schematics the gain was 12.80 dB with the neutralizing capacitors and 12.84 dB without them (R4 of
+doc/design_review.rst). What the
 capacitors buy is reverse isolation, which keeps the LO off the antenna:
 
 | figure (tt) | with Cn | without Cn | core | run |
 |---|---|---|---|---|
 | differential drain-to-gate isolation at 2.45 GHz, improvement | 69.3 dB better | reference | extracted core and its extracted bare twin | D |
 | LO reaching the RF source | -117.7 dBm | -101.3 dBm | extracted core and its extracted bare twin | lo_leak bench (`signoff sim signoff/alrmix.toml lo_leak --corner tt`) on the circuits of 8f06634 |
-| LO reaching the RF source | -151.0 dBm | -103.5 dBm | schematic core, where Cn equals Cgd by construction | lo_leak bench on the schematic core before the layout |
+| LO reaching the RF source | -151.0 dBm | -103.5 dBm | schematic core, where Cn equals Cgd by construction | lo_leak bench on the schematic core before the layout (R4 of doc/design_review.rst) |
 
 The isolation row asks for 10 dB. On the drawn core the capacitors' null depends on the drawn gate-drain
 coupling, so Cn was re-centred on the extraction (notes/cn-recentre.md). The LO at the RF source improves
@@ -189,7 +190,7 @@ W.-H. Choi, Y.-S. Kim, 2008; sections 3 and 4): a 2.4 GHz grounded-source double
 2.45 GHz RF, 2.44 GHz LO, 10 MHz IF, 2 nH bond wires and 75 fF pads. Its table of simulated and measured
 results (section 4) against Alrmix at tt:
 
-| figure | Alrmix, tt | Choi et al., simulated, without / with Cn | Choi et al., measured, without / with Cn |
+| figure | Alrmix, tt (run D; P1dB from runs/compression.txt, IIP3 from runs/iip3.txt) | Choi et al., simulated, without / with Cn | Choi et al., measured, without / with Cn |
 |---|---|---|---|
 | supply | 1.8 V | 1.5 V | 1.5 V |
 | power | 2.94 mW | 1.88 mW | 1.94 mW |

@@ -12,3 +12,8 @@ vres = 0.5 V took the floor to 74 dB under the fundamentals.
 Fix: the model bench's card sets vres = 1 V for its RF runs (meas/model.py, model_card). The
 comparator is idle there (clock low, cal low), so nothing else reads cmp. The calibration benches keep
 their own vres.
+
+We also tried the deeper fix, a model comparator that decides only while cal is high (first as a
+product with the cal level, then behind an if on it), with the card's vres back at 20 uV. The model
+bench at tt still refused the two-tone (IM3 rising 1.65 dB per dB), so the floor does not come from
+cmp swinging alone, and the card keeps vres = 1 V. The cause was not found.
