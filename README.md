@@ -100,7 +100,12 @@ Run E is `.ci/run` on a clean clone of commit b05fba6, with the fault listed and
 and an empty HOME. It exited 0: signoff/alrmix.toml ended SIGNOFF OPEN in
 2126 s (spec 1704 s, faults 421 s) with iip3_model and the gm_feed_half fault open as listed,
 signoff/alrmix_core.toml ended SIGNOFF PASS in 9 s, and pytest passed 136 tests. Every figure of its
-spec part equals run D's, and the whole run took 2166 s. Later commits change only text.
+spec part equals run D's, and the whole run took 2166 s.
+
+Run F is the same on commit 2bb5c27, after the review's mends (one figure printer for the post
+scripts, run names in the datasheet). It exited 0 in 2079 s: signoff/alrmix.toml SIGNOFF OPEN in 2044 s
+(spec 1651 s, faults 393 s) with the same two open items, signoff/alrmix_core.toml SIGNOFF PASS in 8 s,
+and pytest 137 passed. Its spec figures equal run D's. Later commits change only text.
 
 ## Commands
 
