@@ -6,12 +6,12 @@
 set gm_w 3.5            ;# gm finger width, um
 set gm_l 0.35           ;# gm finger length, um
 set gm_fingers 40       ;# fingers a side
-set gm_group 10         ;# fingers a unit: units a side = gm_fingers / gm_group, an even count
+set gm_group 10         ;# fingers a unit: units a side = gm_fingers / gm_group, a multiple of four
 set sw_w 5.0            ;# quad finger width, um
 set sw_l 0.15           ;# quad finger length, um
-set sw_fingers 8        ;# fingers of each quad device, an even count
+set sw_fingers 8        ;# fingers of each quad device, a multiple of eight
 set load_w 5.73         ;# res_high_po load, um
-set load_l 10.0
+set load_l 7.5          ;# total load length, um: any value from 5 to 10
 set cn_w 4.05           ;# neutralizing MIM capacitor, um
 set cn_l 4.05
 
@@ -19,13 +19,19 @@ set bare [expr {[lsearch -exact $argv bare] >= 0}]
 set top [expr {$bare ? "alrmix_core_bare" : "alrmix_core"}]
 
 # DRAWING HELPERS
+# The core is drawn as a left half and its mirror image about x = 0. Every shape of a half goes
+# through rect or place, which negate x while flip is -1.
+set flip 1
+
 proc grid {value} {
     return [expr {round($value / 0.005) * 0.005}]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    set x1 [grid $x1]; set y1 [grid $y1]; set x2 [grid $x2]; set y2 [grid $y2]
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    global flip
+    set x1 [grid [expr {$flip * $x1}]]; set x2 [grid [expr {$flip * $x2}]]
+    set y1 [grid $y1]; set y2 [grid $y2]
+    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
     paint $layer
 }
 
@@ -48,10 +54,18 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
+# orient is 0 or h (mirrored left to right); the right half takes the other one
 proc place {cell x y {orient 0}} {
-    set x [grid $x]; set y [grid $y]
+    global flip
+    if {$flip < 0} { set orient [expr {$orient eq "h" ? 0 : "h"}] }
+    set x [grid [expr {$flip * $x}]]; set y [grid $y]
     box values ${x}um ${y}um ${x}um ${y}um
     getcell $cell $orient child 0 0
+}
+
+# m2 track at y from x1 to x2
+proc track {y x1 x2} {
+    rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
 
 proc label_on {name layer x1 y1 x2 y2} {
@@ -59,6 +73,20 @@ proc label_on {name layer x1 y1 x2 y2} {
     box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     label $name c $layer
     port make
+}
+
+# TWIST
+# Two tracks y1 < y2 swap heights at xc. The net on the left's lower track stays on m2; the other
+# hops to m3 across it. Left of xc the lower track must end at xc - 0.15 and the upper at xc - 0.9,
+# right of it the lower track must start at xc + 0.15 and the upper at xc + 0.9. A mirror image
+# cannot cross the axis without meeting itself, so this is the one place where the halves differ.
+proc twist {xc y1 y2} {
+    rect m2 [expr {$xc - 0.45}] [expr {$y1 - 0.15}] [expr {$xc - 0.15}] [expr {$y2 + 0.15}]
+    rect m2 [expr {$xc - 0.45}] [expr {$y2 - 0.15}] [expr {$xc + 0.9}] [expr {$y2 + 0.15}]
+    via2 [expr {$xc - 0.9}] $y2
+    via2 [expr {$xc + 0.3}] $y1
+    rect m3 [expr {$xc - 0.9}] [expr {$y2 - 0.15}] [expr {$xc + 0.6}] [expr {$y2 + 0.15}]
+    rect m3 $xc $y1 [expr {$xc + 0.6}] $y2
 }
 
 # UNIT CELLS
@@ -133,247 +161,262 @@ proc ring_contacts {x0 half bottom} {
     }
 }
 
-# ROW PLACEMENT
-# A row of units left to right, pattern of names; returns the unit centres.
-proc row_centres {widths gap} {
-    set total [expr {[::tcl::mathop::+ {*}$widths] + $gap * ([llength $widths] - 1)}]
-    set x [expr {-$total / 2.0}]
-    set centres {}
-    foreach width $widths {
-        lappend centres [expr {$x + $width / 2.0}]
-        set x [expr {$x + $width + $gap}]
+# a dummy unit: gate, strips and ring all on vss
+proc dummy_unit {cell x y pitch nf bottom topedge half bar1 bar2 vss_top} {
+    place $cell $x $y
+    gate_bar $x $pitch $nf [expr {$y + $topedge}]
+    gate_riser $x [expr {$y + $topedge}] $vss_top
+    for {set i 0} {$i <= $nf} {incr i} {
+        set sx [strip_x $x $pitch $nf $i]
+        rect m1 [expr {$sx - 0.115}] $bar2 [expr {$sx + 0.115}] [expr {$y + $bottom}]
     }
-    return $centres
+    # riser on the outer ring wall joins the vss bar and the top vss track
+    set wall [expr {$x - $half + 0.21}]
+    rect m1 [expr {$wall - 0.15}] $bar1 [expr {$wall + 0.15}] $vss_top
+    via1 $wall $vss_top
+    ring_contacts $x $half [expr {$y + $bottom}]
 }
 
 set ring_gap 0.6
-set track 0.3
 
-# GM ROW
-# Units ABBA...: A is M1 (gp, dp), B is M2 (gn, dn), dummies at both ends.
+# GM ROW GEOMETRY
+# Left half from the axis outward B A A B ..., A being M1 (gp, dp) and B M2 (gn, dn); the mirror
+# puts A where the left has B, so both centroids sit on the axis. Dummies at both ends.
 lassign [unit_shape $gm_w $gm_l $gm_group] gm_pitch gm_bottom gm_top gm_half
 lassign [unit_shape $gm_w $gm_l 2] gmd_pitch gmd_bottom gmd_top gmd_half
 set gm_units [expr {$gm_fingers / $gm_group}]
-set gm_pattern {D}
-for {set k 0} {$k < $gm_units / 2} {incr k} { lappend gm_pattern A B B A }
-lappend gm_pattern D
-set widths {}
-foreach kind $gm_pattern {
-    lappend widths [expr {$kind eq "D" ? 2 * $gmd_half : 2 * $gm_half}]
+set gm_kind {}
+set gm_x {}
+for {set k 0} {$k < $gm_units} {incr k} {
+    lappend gm_kind [lindex {B A A B} [expr {$k % 4}]]
+    lappend gm_x [expr {-($ring_gap / 2.0 + $gm_half + $k * (2 * $gm_half + $ring_gap))}]
 }
-set gm_x [row_centres $widths $ring_gap]
-set gm_left [expr {[lindex $gm_x 0] - $gmd_half}]
-set gm_right [expr {[lindex $gm_x end] + $gmd_half}]
+set gm_dummy_x [expr {[lindex $gm_x end] - $gm_half - $ring_gap - $gmd_half}]
+set gm_end [expr {$gm_dummy_x - $gmd_half}]
 
 # gm row tracks: drains over the fingers, gates and vss above the ring
-set y_dp [expr {$gm_bottom + 0.9}]
-set y_dn [expr {$gm_bottom + 1.9}]
-set y_gp [expr {$gm_top + 1.45}]
-set y_gn [expr {$gm_top + 2.15}]
+set y_d1 [expr {$gm_bottom + 0.9}]
+set y_d2 [expr {$gm_bottom + 1.9}]
+set y_g1 [expr {$gm_top + 1.45}]
+set y_g2 [expr {$gm_top + 2.15}]
 set y_gm_vss_top [expr {$gm_top + 2.85}]
 set y_gm_bar1 [expr {$gm_bottom - 0.62}]
 set y_gm_bar2 [expr {$gm_bottom - 0.30}]
 
-foreach kind $gm_pattern x $gm_x {
-    if {$kind eq "D"} {
-        place gm_dummy $x 0
-        gate_bar $x $gmd_pitch 2 $gmd_top
-        gate_riser $x $gmd_top $y_gm_vss_top
-        for {set i 0} {$i <= 2} {incr i} {
-            set sx [strip_x $x $gmd_pitch 2 $i]
-            rect m1 [expr {$sx - 0.115}] $y_gm_bar2 [expr {$sx + 0.115}] $gmd_bottom
-        }
-        # riser on the outer ring wall joins the vss bar and the top vss track
-        set wall [expr {$x < 0 ? $x - $gmd_half + 0.21 : $x + $gmd_half - 0.21}]
-        rect m1 [expr {$wall - 0.15}] $y_gm_bar1 [expr {$wall + 0.15}] $y_gm_vss_top
-        via1 $wall $y_gm_vss_top
-        ring_contacts $x $gmd_half $gmd_bottom
-        continue
-    }
-    place gm_unit $x 0
-    gate_bar $x $gm_pitch $gm_group $gm_top
-    gate_riser $x $gm_top [expr {$kind eq "A" ? $y_gp : $y_gn}]
-    set y_drain [expr {$kind eq "A" ? $y_dp : $y_dn}]
-    for {set i 0} {$i <= $gm_group} {incr i} {
-        set sx [strip_x $x $gm_pitch $gm_group $i]
-        if {$i % 2 == 0} {
-            rect m1 [expr {$sx - 0.115}] $y_gm_bar2 [expr {$sx + 0.115}] $gm_bottom
-        } else {
-            via1 $sx $y_drain
-        }
-    }
-    ring_contacts $x $gm_half $gm_bottom
-}
-rect m1 $gm_left $y_gm_bar1 $gm_right $y_gm_bar2
-
-# QUAD ROW
-# Single-finger units abcd dcba ...: a M3 (ifp, glp, dp), b M4 (ifn, gln, dp),
-# c M5 (ifp, gln, dn), d M6 (ifn, glp, dn); source strip left, drain strip right.
+# QUAD ROW GEOMETRY
+# Single-finger units, source strip outside and drain strip inside on the left half:
+# a M3 (ifp, glp, dp), b M4 (ifn, gln, dp), c M5 (ifp, gln, dn), d M6 (ifn, glp, dn).
+# The mirror maps a to d and b to c, so glp and gln each map onto themselves. Each half is an inner
+# and an outer zone of a b c d d c b a groups; the LO tracks swap heights between the zones, so
+# both LO nets spend the same length next to the ring and next to the vss track.
 lassign [unit_shape $sw_w $sw_l 1] sw_pitch sw_bottom sw_top sw_half
-set sw_pattern {D}
-for {set k 0} {$k < $sw_fingers / 2} {incr k} { lappend sw_pattern a b c d d c b a }
-lappend sw_pattern D
-set widths {}
-foreach kind $sw_pattern { lappend widths [expr {2 * $sw_half}] }
-set sw_x [row_centres $widths $ring_gap]
-set sw_left [expr {[lindex $sw_x 0] - $sw_half}]
-set sw_right [expr {[lindex $sw_x end] + $sw_half}]
+set sw_groups [expr {$sw_fingers / 4}]
+set sw_axis_gap 1.6
+set sw_zone_gap 1.6
+set sw_kind {}
+set sw_x {}
+set sw_zone {}
+set edge [expr {-$sw_axis_gap / 2.0}]
+for {set g 0} {$g < $sw_groups} {incr g} {
+    set zone [expr {$g < $sw_groups / 2 ? "inner" : "outer"}]
+    if {$g == $sw_groups / 2} {
+        set lo_twist_x [expr {$edge - $sw_zone_gap / 2.0}]
+        set edge [expr {$edge - $sw_zone_gap}]
+    } elseif {$g > 0} {
+        set edge [expr {$edge - $ring_gap}]
+    }
+    foreach kind {a b c d d c b a} {
+        lappend sw_kind $kind
+        lappend sw_zone $zone
+        lappend sw_x [expr {$edge - $sw_half}]
+        set edge [expr {$edge - 2 * $sw_half - $ring_gap}]
+    }
+    set edge [expr {$edge + $ring_gap}]
+}
+set sw_dummy_x [expr {$edge - $ring_gap - $sw_half}]
+set sw_end [expr {$sw_dummy_x - $sw_half}]
+set lo_end [expr {2 * $lo_twist_x}]
 
 set sw_y [expr {$y_gm_vss_top + 1.2 - ($sw_bottom - 0.685)}]
 set y_sw_bar1 [expr {$sw_y + $sw_bottom - 0.62}]
 set y_sw_bar2 [expr {$sw_y + $sw_bottom - 0.30}]
-set y_qdp [expr {$sw_y + $sw_bottom + 0.7}]
-set y_qdn [expr {$sw_y + $sw_bottom + 1.7}]
-set y_ifp [expr {$sw_y + $sw_bottom + 2.9}]
-set y_ifn [expr {$sw_y + $sw_bottom + 3.9}]
-set y_glp [expr {$sw_y + $sw_top + 1.45}]
-set y_gln [expr {$sw_y + $sw_top + 2.15}]
+set y_s1 [expr {$sw_y + $sw_bottom + 0.7}]
+set y_s2 [expr {$sw_y + $sw_bottom + 1.7}]
+set y_i1 [expr {$sw_y + $sw_bottom + 2.9}]
+set y_i2 [expr {$sw_y + $sw_bottom + 3.9}]
+set y_l1 [expr {$sw_y + $sw_top + 1.45}]
+set y_l2 [expr {$sw_y + $sw_top + 2.15}]
 set y_sw_vss_top [expr {$sw_y + $sw_top + 2.85}]
 
-array set sw_net {
-    a {dp ifp glp} b {dp ifn gln} c {dn ifp gln} d {dn ifn glp}
-}
-foreach kind $sw_pattern x $sw_x {
-    place sw_unit $x $sw_y
-    set top_edge [expr {$sw_y + $sw_top}]
-    set bottom_edge [expr {$sw_y + $sw_bottom}]
-    gate_bar $x $sw_pitch 1 $top_edge
-    set source_x [strip_x $x $sw_pitch 1 0]
-    set drain_x [strip_x $x $sw_pitch 1 1]
-    if {$kind eq "D"} {
-        gate_riser $x $top_edge $y_sw_vss_top
-        foreach sx [list $source_x $drain_x] {
-            rect m1 [expr {$sx - 0.115}] $y_sw_bar2 [expr {$sx + 0.115}] $bottom_edge
-        }
-        set wall [expr {$x < 0 ? $x - $sw_half + 0.21 : $x + $sw_half - 0.21}]
-        rect m1 [expr {$wall - 0.15}] $y_sw_bar1 [expr {$wall + 0.15}] $y_sw_vss_top
-        via1 $wall $y_sw_vss_top
-    } else {
-        lassign $sw_net($kind) source drain gate
-        gate_riser $x $top_edge [set y_$gate]
-        via1 $source_x [set y_q$source]
-        via1 $drain_x [set y_$drain]
-    }
-    ring_contacts $x $sw_half [expr {$sw_y + $sw_bottom}]
-}
-rect m1 $sw_left $y_sw_bar1 $sw_right $y_sw_bar2
+# left-half tracks of each net
+array set sw_track [list \
+    a [list $y_s2 $y_i1 glp] b [list $y_s2 $y_i2 gln] c [list $y_s1 $y_i1 gln] d [list $y_s1 $y_i2 glp]]
+array set lo_track [list inner,glp $y_l1 inner,gln $y_l2 outer,glp $y_l2 outer,gln $y_l1]
 
-# LOADS
-# Each load is two series segments of half the length, placed dummy A B B A dummy. A segment's top
-# head goes to vdd or to its IF track, its bottom head to its partner's; a dummy's two heads are
-# tied by m2 over its own body.
+# LOAD GEOMETRY
+# Each load is two series segments of half the length in columns D p n | p n D. A p segment's
+# mirror is an n segment. The outer pair's top heads go to the IF tracks, the inner pair's to vdd;
+# the bottom heads meet their partners across the axis on two tracks that twist.
 set segment_l [expr {$load_l / 2.0}]
 set load_pitch [expr {$load_w + 0.35 + 1.0}]
 set load_y [expr {$y_sw_vss_top + 3.0 + $segment_l / 2.0 + 2.3}]
 set head_low [expr {$load_y - $segment_l / 2.0 - 1.0}]
 set head_high [expr {$load_y + $segment_l / 2.0 + 1.0}]
 set y_vdd [expr {$head_high + 1.2}]
-set y_load_mid [expr {$head_low - 1.2}]
-set load_x {}
-for {set k 0} {$k < 6} {incr k} { lappend load_x [expr {($k - 2.5) * $load_pitch}] }
-foreach x $load_x upper {vdd vdd vdd ifn ifp vdd} lower {dummy ifp_mid ifn_mid ifn_mid ifp_mid dummy} {
-    place load_unit $x $load_y
-    via1 $x $head_high
-    via1 $x $head_low
-    if {$upper eq "vdd"} {
-        rect m2 [expr {$x - 0.3}] $head_high [expr {$x + 0.3}] $y_vdd
-    } else {
-        # the head drops to its quad track on m3
-        via2 $x $head_high
-        rect m3 [expr {$x - 0.3}] [set y_$upper] [expr {$x + 0.3}] $head_high
-        via2 $x [set y_$upper]
+set y_m1 [expr {$head_low - 2.2}]
+set y_m2 [expr {$head_low - 1.2}]
+
+# EDGE GEOMETRY
+# Cn beyond the gm dummy with room for the largest side swept, then the drain straps, then vss.
+set cn_room 5.0
+set cn_x [expr {$gm_end - 1.0 - $cn_room / 2.0 - 2.6}]
+set cn_y [expr {($y_d2 + $y_g1) / 2}]
+set cn_top_drop [expr {$cn_x + $cn_room / 2.0 + 2.6}]
+set cn_bottom_drop [expr {$cn_x - $cn_room / 2.0 - 2.6}]
+set cn_drain $y_d2         ;# the opposite drain track (dn on the left)
+set strap_inner [expr {min($cn_bottom_drop, $sw_end) - 1.4}]
+set strap_outer [expr {$strap_inner - 1.2}]
+set vss_strap [expr {$strap_outer - 1.8}]
+
+# HALVES
+foreach flip {1 -1} {
+    # gm units
+    foreach kind $gm_kind x $gm_x {
+        place gm_unit $x 0
+        gate_bar $x $gm_pitch $gm_group $gm_top
+        gate_riser $x $gm_top [expr {$kind eq "A" ? $y_g1 : $y_g2}]
+        set y_drain [expr {$kind eq "A" ? $y_d1 : $y_d2}]
+        for {set i 0} {$i <= $gm_group} {incr i} {
+            set sx [strip_x $x $gm_pitch $gm_group $i]
+            if {$i % 2 == 0} {
+                rect m1 [expr {$sx - 0.115}] $y_gm_bar2 [expr {$sx + 0.115}] $gm_bottom
+            } else {
+                via1 $sx $y_drain
+            }
+        }
+        ring_contacts $x $gm_half $gm_bottom
     }
-    switch $lower {
-        dummy { rect m2 [expr {$x - 0.3}] $head_low [expr {$x + 0.3}] $head_high }
-        ifp_mid { rect m2 [expr {$x - 0.3}] $y_load_mid [expr {$x + 0.3}] $head_low }
+    dummy_unit gm_dummy $gm_dummy_x 0 $gmd_pitch 2 $gmd_bottom $gmd_top $gmd_half \
+        $y_gm_bar1 $y_gm_bar2 $y_gm_vss_top
+
+    # gm tracks: gates to the twist at the axis, gp on to Cn; drains out to their straps
+    track $y_g1 $cn_top_drop -0.15
+    track $y_g2 [expr {[lindex $gm_x end] - 0.3}] -0.9
+    track $y_d1 $strap_outer -0.15
+    track $y_d2 $strap_inner -0.9
+
+    # quad units
+    foreach kind $sw_kind zone $sw_zone x $sw_x {
+        place sw_unit $x $sw_y
+        set top_edge [expr {$sw_y + $sw_top}]
+        gate_bar $x $sw_pitch 1 $top_edge
+        lassign $sw_track($kind) y_source y_drain gate
+        gate_riser $x $top_edge $lo_track($zone,$gate)
+        via1 [strip_x $x $sw_pitch 1 0] $y_source
+        via1 [strip_x $x $sw_pitch 1 1] $y_drain
+        ring_contacts $x $sw_half [expr {$sw_y + $sw_bottom}]
     }
-}
-# the inner pair's bottom heads meet on m1 across their gap, the outer pair's on an m2 track below
-rect m1 [lindex $load_x 2] [expr {$head_low - 0.5}] [lindex $load_x 3] [expr {$head_low + 0.5}]
-rect m2 [expr {[lindex $load_x 1] - 0.3}] [expr {$y_load_mid - 0.3}] [expr {[lindex $load_x 4] + 0.3}] [expr {$y_load_mid + 0.3}]
+    dummy_unit sw_unit $sw_dummy_x $sw_y $sw_pitch 1 $sw_bottom $sw_top $sw_half \
+        $y_sw_bar1 $y_sw_bar2 $y_sw_vss_top
 
-# TRACKS
-# Each track runs the whole row and a little beyond, to the straps at both ends.
-set span_left [expr {min($gm_left, $sw_left) - 3.0}]
-set span_right [expr {max($gm_right, $sw_right) + 3.0}]
-foreach y [list $y_dp $y_dn $y_gp $y_gn $y_gm_vss_top] {
-    rect m2 $span_left [expr {$y - $track / 2}] $span_right [expr {$y + $track / 2}]
-}
-foreach y [list $y_qdp $y_qdn $y_ifp $y_ifn $y_glp $y_gln $y_sw_vss_top] {
-    rect m2 [expr {$sw_left - 1.0}] [expr {$y - $track / 2}] [expr {$sw_right + 1.0}] [expr {$y + $track / 2}]
-}
-set vdd_left [expr {[lindex $load_x 0] - 3.0}]
-set vdd_right [expr {[lindex $load_x end] + 3.0}]
-rect m2 $vdd_left [expr {$y_vdd - 0.4}] $vdd_right [expr {$y_vdd + 0.4}]
+    # quad tracks: sources out to the straps, IF to the twist at the axis, LO in two zones
+    set inner [expr {[lindex $sw_x 0] + 0.3}]
+    set outer [expr {[lindex $sw_x end] - 0.5}]
+    track $y_s1 $strap_inner $inner
+    track $y_s2 $strap_outer $inner
+    track $y_i1 $outer -0.15
+    track $y_i2 $outer -0.9
+    track $y_l1 [expr {$lo_twist_x + 0.15}] 0
+    track $y_l2 [expr {$lo_twist_x + 0.9}] 0
+    track $y_l1 $lo_end [expr {$lo_twist_x - 0.15}]
+    track $y_l2 $lo_end [expr {$lo_twist_x - 0.9}]
 
-# STRAPS
-# m3 from the gm drain tracks up to the quad's source tracks, mirrored: dp outside on the
-# left, dn outside on the right.
-set strap_outer [expr {min($gm_left, $sw_left) - 2.2}]
-set strap_inner [expr {min($gm_left, $sw_left) - 1.2}]
-foreach {x net} [list $strap_outer dp $strap_inner dn [expr {-$strap_outer}] dn [expr {-$strap_inner}] dp] {
-    set low [set y_$net]
-    set high [set y_q$net]
-    via2 $x $low
-    via2 $x $high
-    rect m2 [expr {min($x, $sw_left - 1.0) - 0.15}] [expr {$high - 0.15}] [expr {max($x, $sw_right + 1.0) + 0.15}] [expr {$high + 0.15}]
-    rect m3 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $high
-}
+    # drain straps on m3: dn inside, dp outside
+    foreach x [list $strap_inner $strap_outer] low [list $y_d2 $y_d1] high [list $y_s1 $y_s2] {
+        via2 $x $low
+        via2 $x $high
+        rect m3 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $high
+    }
 
-# vss: both rows' bars and top tracks on m3 at the far ends
-set vss_strap [expr {$span_left - 1.0}]
-foreach x [list $vss_strap [expr {-$vss_strap}]] {
+    # vss strap on m3 joins both rows' bars and top tracks
     foreach y [list [expr {($y_gm_bar1 + $y_gm_bar2) / 2}] $y_gm_vss_top [expr {($y_sw_bar1 + $y_sw_bar2) / 2}] $y_sw_vss_top] {
-        via1 $x $y
-        via2 $x $y
+        via1 $vss_strap $y
+        via2 $vss_strap $y
     }
-    rect m3 [expr {$x - 0.3}] [expr {($y_gm_bar1 + $y_gm_bar2) / 2}] [expr {$x + 0.3}] $y_sw_vss_top
-}
-rect m1 [expr {$vss_strap - 0.3}] $y_gm_bar1 [expr {-$vss_strap + 0.3}] $y_gm_bar2
-rect m1 [expr {$vss_strap - 0.3}] $y_sw_bar1 [expr {-$vss_strap + 0.3}] $y_sw_bar2
-foreach y [list $y_gm_vss_top $y_sw_vss_top] {
-    rect m2 [expr {$vss_strap - 0.3}] [expr {$y - $track / 2}] [expr {-$vss_strap + 0.3}] [expr {$y + $track / 2}]
-}
+    rect m3 [expr {$vss_strap - 0.3}] [expr {($y_gm_bar1 + $y_gm_bar2) / 2}] [expr {$vss_strap + 0.3}] $y_sw_vss_top
 
-# NEUTRALIZATION
-# Cnp (gp to dn) left of the gm row and Cnn (gn to dp) its mirror on the right. The top plate
-# (m4) comes first in the schematic and goes to the gate.
-if {!$bare} {
-    set cn_x [expr {$vss_strap - $cn_w / 2.0 - 5.0}]
-    set cn_y [expr {($y_dn + $y_gp) / 2}]
-    foreach side {-1 1} gate {gp gn} drain {dn dp} {
-        set x [expr {-$side * $cn_x}]
-        place cn_unit $x $cn_y [expr {$side < 0 ? 0 : "h"}]
-        # both plates leave on m4 (the bottom plate through the generator's own pickup strip, w/2 + 0.43
-        # to w/2 + 0.91 out), then drop to their tracks clear of the MIM's spacing to m3
-        set top_plate $x
-        set top_drop [expr {$x + $side * ($cn_w / 2.0 + 2.6)}]
-        set bottom_pickup [expr {$x - $side * ($cn_w / 2.0 + 0.67)}]
-        set bottom_drop [expr {$x - $side * ($cn_w / 2.0 + 2.6)}]
-        foreach {from to net} [list $top_plate $top_drop $gate $bottom_pickup $bottom_drop $drain] {
-            rect m4 [expr {min($from, $to) - 0.24}] [expr {$cn_y - 0.35}] [expr {max($from, $to) + 0.24}] [expr {$cn_y + 0.35}]
-            via3 $to $cn_y
-            set track_y [set y_$net]
-            rect m3 [expr {$to - 0.3}] [expr {min($track_y, $cn_y)}] [expr {$to + 0.3}] [expr {max($track_y, $cn_y)}]
-            via2 $to $track_y
+    # loads: dummy, p, n from the left end to the axis
+    foreach column {-2.5 -1.5 -0.5} role {dummy if vdd} mid {{} y_m1 y_m2} {
+        set x [expr {$column * $load_pitch}]
+        place load_unit $x $load_y
+        via1 $x $head_high
+        via1 $x $head_low
+        switch $role {
+            dummy {
+                rect m2 [expr {$x - 0.3}] $head_low [expr {$x + 0.3}] $y_vdd
+            }
+            vdd {
+                rect m2 [expr {$x - 0.3}] $head_high [expr {$x + 0.3}] $y_vdd
+            }
+            if {
+                # the head drops to its IF track on m3
+                via2 $x $head_high
+                rect m3 [expr {$x - 0.3}] $y_i1 [expr {$x + 0.3}] $head_high
+                via2 $x $y_i1
+            }
+        }
+        if {$mid ne ""} {
+            rect m2 [expr {$x - 0.3}] [set $mid] [expr {$x + 0.3}] $head_low
         }
     }
-    foreach y [list $y_dp $y_dn $y_gp $y_gn] {
-        rect m2 [expr {$cn_x - 5.0}] [expr {$y - $track / 2}] [expr {-$cn_x + 5.0}] [expr {$y + $track / 2}]
+    track $y_m1 [expr {-1.5 * $load_pitch - 0.3}] -0.15
+    track $y_m2 [expr {-0.5 * $load_pitch - 0.3}] -0.9
+
+    # Cnp (gp to dn) on the left, Cnn (gn to dp) its mirror. The top plate (m4) comes first in
+    # the schematic and goes to the gate track; the bottom plate leaves through the generator's
+    # own pickup strip (w/2 + 0.43 to w/2 + 0.91 out, on the far side once flipped) to the drain.
+    if {!$bare} {
+        place cn_unit $cn_x $cn_y h
+        set bottom_pickup [expr {$cn_x - $cn_w / 2.0 - 0.67}]
+        foreach {from to y_track} [list $cn_x $cn_top_drop $y_g1 $bottom_pickup $cn_bottom_drop $cn_drain] {
+            rect m4 [expr {min($from, $to) - 0.24}] [expr {$cn_y - 0.35}] [expr {max($from, $to) + 0.24}] [expr {$cn_y + 0.35}]
+            via3 $to $cn_y
+            rect m3 [expr {$to - 0.3}] [expr {min($y_track, $cn_y)}] [expr {$to + 0.3}] [expr {max($y_track, $cn_y)}]
+            via2 $to $y_track
+        }
     }
 }
+set flip 1
+
+# SHARED SHAPES
+# vss bars and top tracks, the vdd track and the twists are drawn once across the axis.
+rect m1 [expr {$vss_strap - 0.3}] $y_gm_bar1 [expr {-$vss_strap + 0.3}] $y_gm_bar2
+rect m1 [expr {$vss_strap - 0.3}] $y_sw_bar1 [expr {-$vss_strap + 0.3}] $y_sw_bar2
+track $y_gm_vss_top [expr {$vss_strap - 0.3}] [expr {-$vss_strap + 0.3}]
+track $y_sw_vss_top [expr {$vss_strap - 0.3}] [expr {-$vss_strap + 0.3}]
+set vdd_left [expr {-2.5 * $load_pitch - 3.0}]
+rect m2 $vdd_left [expr {$y_vdd - 0.4}] [expr {-$vdd_left}] [expr {$y_vdd + 0.4}]
+
+twist 0 $y_d1 $y_d2
+twist 0 $y_g1 $y_g2
+twist 0 $y_i1 $y_i2
+twist 0 $y_m1 $y_m2
+twist $lo_twist_x $y_l1 $y_l2
+twist [expr {-$lo_twist_x}] $y_l1 $y_l2
 
 # PORTS
-set lx [expr {$span_left + 0.5}]
-label_on gp m2 $lx [expr {$y_gp - 0.15}] [expr {$lx + 0.6}] [expr {$y_gp + 0.15}]
-label_on gn m2 $lx [expr {$y_gn - 0.15}] [expr {$lx + 0.6}] [expr {$y_gn + 0.15}]
-label_on dp m2 $lx [expr {$y_dp - 0.15}] [expr {$lx + 0.6}] [expr {$y_dp + 0.15}]
-label_on dn m2 $lx [expr {$y_dn - 0.15}] [expr {$lx + 0.6}] [expr {$y_dn + 0.15}]
-set qx [expr {$sw_left - 0.9}]
-label_on glp m2 $qx [expr {$y_glp - 0.15}] [expr {$qx + 0.6}] [expr {$y_glp + 0.15}]
-label_on gln m2 $qx [expr {$y_gln - 0.15}] [expr {$qx + 0.6}] [expr {$y_gln + 0.15}]
-label_on ifp m2 $qx [expr {$y_ifp - 0.15}] [expr {$qx + 0.6}] [expr {$y_ifp + 0.15}]
-label_on ifn m2 $qx [expr {$y_ifn - 0.15}] [expr {$qx + 0.6}] [expr {$y_ifn + 0.15}]
+# Each label sits on the left half; its mirror net is labelled at the mirror point.
+set gx [expr {$gm_end + 0.2}]
+label_on gp m2 $gx [expr {$y_g1 - 0.15}] [expr {$gx + 0.6}] [expr {$y_g1 + 0.15}]
+label_on gn m2 [expr {-$gx - 0.6}] [expr {$y_g1 - 0.15}] [expr {-$gx}] [expr {$y_g1 + 0.15}]
+label_on dp m2 $gx [expr {$y_d1 - 0.15}] [expr {$gx + 0.6}] [expr {$y_d1 + 0.15}]
+label_on dn m2 [expr {-$gx - 0.6}] [expr {$y_d1 - 0.15}] [expr {-$gx}] [expr {$y_d1 + 0.15}]
+set qx [expr {$lo_end + 0.2}]
+label_on glp m2 $qx [expr {$y_l2 - 0.15}] [expr {$qx + 0.6}] [expr {$y_l2 + 0.15}]
+label_on gln m2 $qx [expr {$y_l1 - 0.15}] [expr {$qx + 0.6}] [expr {$y_l1 + 0.15}]
+set ix [expr {[lindex $sw_x end] - 0.45}]
+label_on ifp m2 $ix [expr {$y_i1 - 0.15}] [expr {$ix + 0.3}] [expr {$y_i1 + 0.15}]
+label_on ifn m2 [expr {-$ix - 0.3}] [expr {$y_i1 - 0.15}] [expr {-$ix}] [expr {$y_i1 + 0.15}]
 label_on vdd m2 [expr {$vdd_left + 0.2}] [expr {$y_vdd - 0.4}] [expr {$vdd_left + 1.0}] [expr {$y_vdd + 0.4}]
 label_on vss m1 [expr {$vss_strap - 0.3}] $y_gm_bar1 [expr {$vss_strap + 0.5}] $y_gm_bar2
 
