@@ -117,6 +117,6 @@ XM6h ifn glp dn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 
 XRloadp vdd ifp vss sky130_fd_pr__res_high_po w=5.73 l=7.5 ; 480 ohm: drop 0.40 V at tt, 0.64 V at the ss hot res-low crossing; the widest kit width, drawn as two series halves
 XRloadn vdd ifn vss sky130_fd_pr__res_high_po w=5.73 l=7.5 ; as XRloadp
 * NEUTRALIZATION
-XCnp gp dn sky130_fd_pr__cap_mim_m3_1 w=4.05 l=4.05 ; one gm side's Cgd less the drawn cross-coupling: re-centred on the extracted core (notes/cn-recentre.md)
-XCnn gn dp sky130_fd_pr__cap_mim_m3_1 w=4.05 l=4.05 ; as XCnp, mirrored about the axis
+XCnp gp dn sky130_fd_pr__cap_mim_m3_1 w=4.07 l=4.07 ; one gm side's Cgd less the drawn cross-coupling: re-centred on the extracted core (notes/cn-recentre.md)
+XCnn gn dp sky130_fd_pr__cap_mim_m3_1 w=4.07 l=4.07 ; as XCnp, mirrored about the axis
 .ends alrmix_core

@@ -46,3 +46,84 @@ sized from Cn's side, the final layout gives 69.3 dB. The extracted wiring capac
 | gp to dn | 5.22 | 2.26 |
 | gn to dn | 5.36 | 5.05 |
 | gn to dp | 2.77 | 0.51 |
+
+## Mirror-symmetric redraw
+
+The drawing above gave each half of the core a different load, because every p and n net ran on a
+track at its own height with its own neighbours. `signoff extract signoff/alrmix_core.toml
+alrmix_core` on that drawing (wiring only, fF):
+
+| pair | one half | its mirror |
+|---|---|---|
+| gp to dn, gn to dp (opposite drain) | 5.22 | 2.77 |
+| gp to dp, gn to dn (own drain) | 5.54 | 5.36 |
+| dp, dn to vss | 40.5 | 34.5 |
+| gp, gn to vss | 16.2 | 22.7 |
+| dp to ifn, dn to ifp | 8.7 | 12.5 |
+| glp to ifn, gln to ifp | 2.82 | 0.95 |
+| glp, gln to vss | 7.6 | 13.7 |
+
+layout/alrmix_core.tcl now draws the left half and then the same shapes with x negated, generator
+cells included (placed flipped). The mirror takes gp to gn, dp to dn and ifp to ifn, and maps glp and
+gln each onto itself. A mirror that also swapped the LO pair cannot exist: swapping all four pairs
+turns M3 (ifp, glp, dp) into (ifn, gln, dn), which is not a quad device. So M3 faces M6 and M4
+faces M5, and the LO pair is balanced by a twist instead. Each half of the quad row is an inner and an
+outer zone, and glp runs next to the ring in the inner zones and next to the vss track in the outer
+ones, gln the other way round. Both zones are the same length, and each holds as many glp gates as
+gln gates.
+
+The arrangements:
+
+- gm row, from left to right: dummy, B A A B | A B B A, dummy (A is 10 fingers of M1, B of M2). Both
+  centroids sit on the axis.
+- Quad row, left half from the axis outward: a b c d d c b a in each zone (a to d are M3 to M6), with
+  the mirror image on the right, so all four devices have their centroid on the axis. Dummies are
+  placed at the ends.
+- Loads: dummy, p, n | p, n, dummy, in two series segments of load_l / 2 each. The p segments are
+  interdigitated with the n segments, because the mirror image of a p segment is an n segment.
+- Cn: Cnp is placed beyond the left gm dummy, between gp and dn, and Cnn is its mirror image.
+
+A p net cannot cross the axis in a mirror image without meeting its n partner, so the halves differ
+only in six twists. The gate, drain, IF and load mid-point pairs each swap tracks once at the axis,
+and the LO pair swaps at both zone boundaries. In each twist, one net stays on m2 and the other hops to
+m3 for about 2 um. At the two LO twists, glp hops at one and gln at the other. An XOR of the GDS
+against its own mirror image in KLayout finds only these twists and the port labels.
+
+After the redraw (same command, Cn at 4.07 um, load_l = 7.5 um):
+
+| pair | one half | its mirror |
+|---|---|---|
+| gp to dn, gn to dp (opposite drain) | 3.13 | 3.12 |
+| gp to dp, gn to dn (own drain) | 4.92 | 4.98 |
+| dp, dn to vss | 37.71 | 37.88 |
+| gp, gn to vss | 17.00 | 17.11 |
+| dp to ifn, dn to ifp | 8.73 | 8.72 |
+| glp to ifn, gln to ifp | 1.46 | 1.41 |
+| glp, gln to vss | 10.65 | 10.55 |
+| dp to ifp, dn to ifn | 11.08 | 11.09 |
+| ifp, ifn to vss | 11.58 | 11.72 |
+
+Every pair of the ten ports now matches its mirror pair within 0.3 fF or 5 %, whichever is
+larger. The largest difference is 0.17 fF (dp and dn to vss). The bare twin's wiring gives gp to dp
+4.89 fF against 1.14 fF to dn, so the drawn own-side excess Cn must cancel is now about 3.8 fF a
+side. The routes to Cn add about 2 fF of cross coupling.
+
+We swept Cn's side again in layout/alrmix_core.tcl and ip/alrmix_core.spice together. Cn sits at a
+fixed place with room for a 5 um side, so its routes do not move during the sweep. Improvement at
+tt from `signoff run signoff/alrmix_core.toml` (row core_isolation, dB):
+
+| side (um) | 3.85 | 3.95 | 4.00 | 4.03 | 4.04 | 4.05 | 4.06 | 4.07 | 4.08 | 4.10 | 4.15 | 4.20 | 4.30 | 4.40 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| improvement (dB) | 19.9 | 25.1 | 29.6 | 34.3 | 36.7 | 40.1 | 45.5 | 63.4 | 47.8 | 37.5 | 28.6 | 24.3 | 19.2 | 16.0 |
+
+The sweep was repeated with load_l = 6.5 um in the script and in XRloadp and XRloadn (same command):
+
+| side (um) | 4.00 | 4.04 | 4.06 | 4.07 | 4.08 | 4.10 | 4.15 |
+|---|---|---|---|---|---|---|---|
+| improvement (dB) | 29.7 | 36.8 | 45.7 | 64.3 | 47.7 | 37.4 | 28.6 |
+
+Cn is now 4.07 x 4.07 um, which gives 63.4 dB (`signoff run signoff/alrmix_core.toml` ends SIGNOFF
+PASS). Left at 4.05 um, the redrawn core would give 40.1 dB. The null stays at 4.07 um with the
+loads at 6.5 um, so the load length can be set after the bias redesign without moving Cn.
+`signoff sim signoff/alrmix.toml iso --corner tt` gives the same 63.38 dB. With load_l at 5, 6.5,
+7.5, 8.3 and 10 um, the core passes DRC and LVS and keeps the mirror match.
