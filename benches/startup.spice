@@ -25,12 +25,15 @@ xcdac vbp 0 sky130_fd_pr__cap_mim_m3_1 w=66 l=66
 * A copy of the core's Rs at the same bias converts v(ns) into the reference current.
 vrcopy rcopy 0 0.12
 xrcopy rcopy 0 0 sky130_fd_pr__res_high_po w=1.41 l=35
+* and a copy of the threshold loop's Rt, for its current
+vrtcopy rtcopy 0 0.5
+xrtcopy rtcopy 0 0 sky130_fd_pr__res_high_po w=0.35 l=60
 
 .include ip/alrmix_bias.spice
 
-.nodeset v(vbp)={vdd-1.15} v(xbias.ng)=0.9 v(vbg)=0.78 v(vlo)=1.4
+.nodeset v(vbp)={vdd-1.15} v(xbias.ng)=0.9 v(vbg)=0.78 v(vlo)=1.4 v(xbias.vbt)={vdd-0.7} v(xbias.vtx)=0.55 v(xbias.vty)=1.1
 .tran {tramp/2000} {tramp+tsettle} 0 {tramp/200+tsettle/200}
-.save v(xbias.ns) i(vrcopy) i(vsup) v(vbg) v(vlo) v(vbp) v(vdd)
+.save v(xbias.ns) v(xbias.vtx) i(vrtcopy) i(vrcopy) i(vsup) v(vbg) v(vlo) v(vbp) v(vdd)
 
 .control
 set num_threads=1
@@ -49,6 +52,12 @@ let op_bias_ua = -i(vsup)*1e6
 echo "op_bias_ua = $&op_bias_ua"
 set iref_op_value = $&iref_op
 set rs_value = $&rs_ohm
+let rt_ohm = 0.5/(-i(vrtcopy))
+let loop_op = v(xbias.vtx)/rt_ohm
+let op_loop_ua = loop_op*1e6
+echo "op_loop_ua = $&op_loop_ua"
+set loop_op_value = $&loop_op
+set rt_value = $&rt_ohm
 run
 let nend = length(time) - 1
 let iref_end = v(xbias.ns)[nend]/$rs_value
@@ -56,6 +65,11 @@ let ratio = iref_end/$iref_op_value
 let iref_ua = iref_end*1e6
 echo "ratio = $&ratio"
 echo "iref_ua = $&iref_ua"
+let loop_end = v(xbias.vtx)[nend]/$rt_value
+let loop_ratio = loop_end/$loop_op_value
+let loop_ua = loop_end*1e6
+echo "loop_ratio = $&loop_ratio"
+echo "loop_ua = $&loop_ua"
 echo "vbg_end = $&v(vbg)[nend]"
 echo "vlo_end = $&v(vlo)[nend]"
 echo "vbp_end = $&v(vbp)[nend]"

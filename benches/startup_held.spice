@@ -21,16 +21,20 @@ xcdac vbp 0 sky130_fd_pr__cap_mim_m3_1 w=66 l=66
 * REFERENCE CURRENT
 vrcopy rcopy 0 0.12
 xrcopy rcopy 0 0 sky130_fd_pr__res_high_po w=1.41 l=35
+* and a copy of the threshold loop's Rt, for its current
+vrtcopy rtcopy 0 0.5
+xrtcopy rtcopy 0 0 sky130_fd_pr__res_high_po w=0.35 l=60
 
 .include ip/alrmix_bias.spice
 
 * The on-state operating point is the reference. The transient then starts from the other
 * solution: .ic holds the PMOS gates at vdd and the NMOS core at ground for its initial point
-* and lets go at t = 0, so only the start-up device can leave it.
-.nodeset v(vbp)={vdd-1.15} v(xbias.ng)=0.9 v(vbg)=0.78 v(vlo)=1.4
-.ic v(vbp)={vdd} v(xbias.ng)=0 v(xbias.ns)=0
+* and lets go at t = 0, so only the start-up device can leave it. The threshold loop is held
+* the same way: its PMOS gates at vdd, its follower and sense nodes at ground.
+.nodeset v(vbp)={vdd-1.15} v(xbias.ng)=0.9 v(vbg)=0.78 v(vlo)=1.4 v(xbias.vbt)={vdd-0.7} v(xbias.vtx)=0.55 v(xbias.vty)=1.1
+.ic v(vbp)={vdd} v(xbias.ng)=0 v(xbias.ns)=0 v(xbias.vbt)={vdd} v(xbias.vtx)=0 v(xbias.vty)=0
 .tran 10n {tsettle} 0 100n
-.save v(xbias.ns) i(vrcopy) v(vbg) v(vlo) v(vbp)
+.save v(xbias.ns) v(xbias.vtx) i(vrtcopy) i(vrcopy) v(vbg) v(vlo) v(vbp)
 
 .control
 set num_threads=1
@@ -41,6 +45,12 @@ let op_on = iref_op*1e6 gt 1
 echo "op_on = $&op_on"
 set iref_op_value = $&iref_op
 set rs_value = $&rs_ohm
+let rt_ohm = 0.5/(-i(vrtcopy))
+let loop_op = v(xbias.vtx)/rt_ohm
+let op_loop_on = loop_op*1e6 gt 1
+echo "op_loop_on = $&op_loop_on"
+set loop_op_value = $&loop_op
+set rt_value = $&rt_ohm
 run
 let iref = v(xbias.ns)/$rs_value
 let iref_start_ua = iref[0]*1e6
@@ -50,6 +60,13 @@ let ratio = iref[nend]/$iref_op_value
 let iref_ua = iref[nend]*1e6
 echo "ratio = $&ratio"
 echo "iref_ua = $&iref_ua"
+let loop = v(xbias.vtx)/$rt_value
+let loop_start_ua = loop[0]*1e6
+echo "loop_start_ua = $&loop_start_ua"
+let loop_ratio = loop[nend]/$loop_op_value
+let loop_ua = loop[nend]*1e6
+echo "loop_ratio = $&loop_ratio"
+echo "loop_ua = $&loop_ua"
 echo "vbg_end = $&v(vbg)[nend]"
 echo "vbp_end = $&v(vbp)[nend]"
 .endc

@@ -114,8 +114,10 @@ XM6f ifn glp dn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 
 XM6g ifn glp dn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM6h ifn glp dn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * LOADS
-XRloadp vdd ifp vss sky130_fd_pr__res_high_po w=5.73 l=7.5 ; 480 ohm: drop 0.40 V at tt, 0.64 V at the ss hot res-low crossing; the widest kit width, drawn as two series halves
-XRloadn vdd ifn vss sky130_fd_pr__res_high_po w=5.73 l=7.5 ; as XRloadp
+XRloadp_1 vdd ifp_mid vss sky130_fd_pr__res_high_po w=5.73 l=3.5 ; two series halves of 3.5 um, 542 ohm in all at tt: the drop at ss_cold leaves the quad its headroom, and gain stays above 8 dB at ss_hot and ff_hot; the widest kit width
+XRloadp_2 ifp_mid ifp vss sky130_fd_pr__res_high_po w=5.73 l=3.5
+XRloadn_1 vdd ifn_mid vss sky130_fd_pr__res_high_po w=5.73 l=3.5 ; as XRloadp
+XRloadn_2 ifn_mid ifn vss sky130_fd_pr__res_high_po w=5.73 l=3.5
 * NEUTRALIZATION
 XCnp gp dn sky130_fd_pr__cap_mim_m3_1 w=4.07 l=4.07 ; one gm side's Cgd less the drawn cross-coupling: re-centred on the extracted core (notes/cn-recentre.md)
 XCnn gn dp sky130_fd_pr__cap_mim_m3_1 w=4.07 l=4.07 ; as XCnp, mirrored about the axis
