@@ -119,6 +119,6 @@ XRloadp_2 ifp_mid ifp vss sky130_fd_pr__res_high_po w=5.73 l=3.5
 XRloadn_1 vdd ifn_mid vss sky130_fd_pr__res_high_po w=5.73 l=3.5 ; as XRloadp
 XRloadn_2 ifn_mid ifn vss sky130_fd_pr__res_high_po w=5.73 l=3.5
 * NEUTRALIZATION
-XCnp gp dn sky130_fd_pr__cap_mim_m3_1 w=4.07 l=4.07 ; one gm side's Cgd less the drawn cross-coupling: re-centred on the extracted core (notes/cn-recentre.md)
-XCnn gn dp sky130_fd_pr__cap_mim_m3_1 w=4.07 l=4.07 ; as XCnp, mirrored about the axis
+XCnp gp dn sky130_fd_pr__cap_mim_m3_1 w=4.08 l=4.08 ; one gm side's Cgd less the drawn cross-coupling: re-centred on the extracted core (notes/cn-recentre.md)
+XCnn gn dp sky130_fd_pr__cap_mim_m3_1 w=4.08 l=4.08 ; as XCnp, mirrored about the axis
 .ends alrmix_core

@@ -12,8 +12,8 @@ set sw_l 0.15           ;# quad finger length, um
 set sw_fingers 8        ;# fingers of each quad device, a multiple of eight
 set load_w 5.73         ;# res_high_po load, um
 set load_l 7.0          ;# total load length, um: any value from 5 to 10
-set cn_w 4.07           ;# neutralizing MIM capacitor, um
-set cn_l 4.07
+set cn_w 4.08           ;# neutralizing MIM capacitor, um
+set cn_l 4.08
 
 set bare [expr {[lsearch -exact $argv bare] >= 0}]
 set top [expr {$bare ? "alrmix_core_bare" : "alrmix_core"}]

@@ -127,3 +127,16 @@ PASS). Left at 4.05 um, the redrawn core would give 40.1 dB. The null stays at 4
 loads at 6.5 um, so the load length can be set after the bias redesign without moving Cn.
 `signoff sim signoff/alrmix.toml iso --corner tt` gives the same 63.38 dB. With load_l at 5, 6.5,
 7.5, 8.3 and 10 um, the core passes DRC and LVS and keeps the mirror match.
+
+## After the bias change
+
+The threshold-referenced bias raised the pair's current at tt from about 1.4 to 2.0 mA, so its
+gate-drain capacitance moved, and the loads became two halves of 3.5 um (notes/bias-threshold-loop.md).
+At 4.07 um the improvement fell to 43.3 dB. The same sweep (sides in um, dB):
+
+| side | 4.00 | 4.04 | 4.07 | 4.08 | 4.09 | 4.10 | 4.14 |
+|---|---|---|---|---|---|---|---|
+| improvement (dB) | 28.2 | 33.7 | 43.3 | 53.0 | 52.3 | 43.0 | 31.8 |
+
+Cn is now 4.08 x 4.08 um. The null lies between two steps of the 5 nm grid, so the peak reads about
+53 dB instead of the 60 dB seen before.
