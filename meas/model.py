@@ -336,7 +336,8 @@ def fit(folder, header, netlist, cells):
 
     # CORE HELD AND SWEPT
     with open(os.path.join(folder, "core_bias.spice"), "w") as handle:
-        handle.write(f".param vif={v_if:.6g} alo={lo_peak / 2.0:.6g} dvg={STEER_OFFSET} vrf={SWITCHING_RF}\n")
+        handle.write(f".param vif={v_if:.6g} vbg={rest['vbg_v']:.6g} vlo={rest['vlo_v']:.6g} "
+                     f"alo={lo_peak / 2.0:.6g} dvg={STEER_OFFSET} vrf={SWITCHING_RF}\n")
     output = run_deck(folder, "core", compose(read_deck("core.spice"), header, netlist, cells))
     core = parse_figures(output, ["gm_re_10m", "gm_im_10m", "gm_re_rf", "gm_im_rf", "zd_re_10m", "zd_im_10m",
                                   "yif_re_10m", "yif_im_10m"])

@@ -1,11 +1,16 @@
-model core: gm pair, drain node, steering and headroom of the core on its own bias
+model core: gm pair, drain node, steering and headroom of the core on the bias voltages at rest
 .include ip/alrmix_core.spice
-.include ip/alrmix_bias.spice
-* vif (IF common mode), alo (LO peak at each switch gate) and dvg (steering step), from the bench
+* vif (IF common mode), vbg and vlo (the bias at rest in the whole circuit), alo (LO peak at each switch
+* gate) and dvg (steering step), from the bench
 .include core_bias.spice
 
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vbg vlo vbp alrmix_bias
+
+* BIAS
+* The bias generator's own loops stay out of this deck: with them every DC point of the sweeps below
+* needed gmin stepping at some corners, and the core block took up to 130 s in place of 12 s.
+Vbg vbg 0 dc {vbg}
+Vlo vlo 0 dc {vlo}
 
 * HELD LEVELS
 * Gates on vbg and switch gates on vlo +- alo through ideal sources, so the core alone is measured.

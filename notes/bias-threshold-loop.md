@@ -33,21 +33,24 @@ block took 110 s in place of 10 s).
 
 ## Over temperature and process
 
-Operating point with the LO at rest (schematic netlists, the dcop probe below), against the constant-gm
-bias as it was:
+Figures from the model bench (pair current as fitted with the LO running, IF common mode and gm drain
+at rest, IIP3) and the conv bench (gain), whole circuit with the extracted core, against the
+constant-gm bias as it was:
 
-| corner | pair current, constant-gm (mA) | pair current now (mA) | gm/ID now | IF common mode, was / now (V) | gm drain now (V) |
+| corner | pair current, constant-gm / now (mA) | IF common mode at rest, constant-gm / now (V) | gm drain now (V) | gain, constant-gm / now (dB) | IIP3 model, constant-gm / now (dBm) |
 |---|---|---|---|---|---|
-| tt | 1.41 | 1.96 | 12.5 | 1.40 / 1.31 | 0.47 |
-| ss_cold | 0.86 | 1.77 | 14.7 | 1.35 / 1.12 | 0.45 |
-| ss_hot | 1.40 | 1.63 | 11.5 | 1.15 / 1.15 | 0.45 |
-| ff_hot | 2.26 | 2.20 | 10.7 | 1.41 / 1.51 | 0.51 |
+| tt | 1.25 / 1.80 | 1.36 / 1.31 | 0.47 | 10.54 / 10.44 | -4.65 / -3.21 |
+| ss_cold | 0.76 / 1.68 | not recorded / 1.12 | 0.45 | 9.33 / 11.94 | -8.91 / -4.36 |
+| ss_hot | 1.24 / 1.47 | 1.10 / 1.15 | 0.45 | 10.12 / 9.06 | -5.00 / -3.00 |
+| ff_hot | 2.02 / 1.95 | 1.35 / 1.51 | 0.51 | 10.73 / 8.84 | -4.45 / -3.29 |
 
-At the crossings the pair carries 1.67 to 2.46 mA, the IF common mode lies from 1.10 V (ss, -40 C, res
-low) to 1.49 V (ff, -40 C, 1.98 V, res high), and the gm drains from 0.42 V (sf_hot) to 0.50 V.
+The constant-gm figures are those of the earlier runs/iip3.txt, notes/iip3-ss-cold.md and run D of the
+README; the new ones are from RUN_NEW. Power at tt is now 4.07 mW, against 2.94 mW.
 
-The probe is a whole-circuit operating point (LO and RF at rest, code 32), `signoff sim` with
-`--schematic` on a deck kept outside the project; the IF common mode of the extracted core while
-converting is in the table below.
-
-CONVERTING_TABLE
+- Current: the pair now carries 1.47 to 1.95 mA over the four corners, where constant gm gave 0.76 to
+  2.02 mA. At ss_cold it is 2.2 times the constant-gm current.
+- Gain: the constant-gm bias held gain as RL/Rs, 9.3 to 10.7 dB. The loop's current does not follow
+  1/Rs, and the loads are shorter, so the gain now spans 8.8 dB (ff_hot, res low) to 11.9 dB (ss_cold),
+  at least 8 dB at every corner. The constant-gm share keeps the hot corners above that.
+- IF common mode: 1.10 V (ss_cold) to 1.50 V (ff_hot) while converting (conv), inside the comparator's
+  window at every corner. The drop is largest at ss_cold now, where the constant-gm bias had its smallest.
