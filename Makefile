@@ -5,11 +5,15 @@ CONFIGS := signoff/alrmix.toml signoff/alrmix_core.toml
 PYTHON  ?= python3
 VENV    := build/venv
 APT     := make g++ patch
+LAYOUT_GDS := build/layout/alrmix_core.gds build/layout/alrmix_core_bare.gds
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 
 include rtl/sar.mk
+
+# A recipe that fails leaves no target behind to pass for built next time.
+.DELETE_ON_ERROR:
 
 .PHONY: all conv deps apt build model-osdi layout layout-png signoff pytest pending test dr2 iip3 powerup-corners crossings crossings-record model-cal-check compression nf-spectrum offsets-record plots clean
 
@@ -20,9 +24,10 @@ conv: $(VENV)/ready
 
 # DEPENDENCIES
 # apt only as root (CI); elsewhere the packages must already be there.
+# Packages already there are not fetched again: deps is a prerequisite of several targets of one run.
 apt:
 	@if [ "$$(id -u)" = 0 ]; then \
-	    apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends $(APT) >/dev/null; \
+	    dpkg -s $(APT) >/dev/null 2>&1 || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends $(APT) >/dev/null; }; \
 	else \
 	    for tool in make g++ patch; do command -v $$tool >/dev/null || { echo "missing: $$tool"; exit 1; }; done; \
 	fi
@@ -36,7 +41,7 @@ $(VENV)/ready: requirements.txt
 deps: apt $(VENV)/ready
 
 # BUILD
-build: sar-cosim model-osdi layout
+build: sar-cosim model-osdi $(LAYOUT_GDS)
 
 # The Verilog-A model, compiled by OpenVAF for ngspice's OSDI loader.
 MODEL_OSDI := build/model/alrmix.osdi
@@ -47,16 +52,27 @@ $(MODEL_OSDI): model/alrmix.va
 	openvaf model/alrmix.va -o $@
 
 # The core and its bare twin, drawn by one script into build/layout (GDS only, never committed).
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# build draws them only when the script or a core netlist is newer than the GDS. `make layout` always
+# redraws, because a planted fault patches these files in a copy whose GDS may carry any time stamp.
+MAGICRC       := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_SOURCE := layout/alrmix_core.tcl ip/alrmix_core.spice ip/alrmix_core_bare.spice
+
+define draw-layout
+rm -rf build/layout
+mkdir -p build/layout
+cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/alrmix_core.tcl </dev/null > magic.log 2>&1
+cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/alrmix_core.tcl bare </dev/null > magic_bare.log 2>&1
+test -s build/layout/alrmix_core.gds && test -s build/layout/alrmix_core_bare.gds
+endef
+
+$(LAYOUT_GDS) &: $(LAYOUT_SOURCE)
+	$(draw-layout)
+
 layout:
-	rm -rf build/layout
-	mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/alrmix_core.tcl </dev/null > magic.log 2>&1
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/alrmix_core.tcl bare </dev/null > magic_bare.log 2>&1
-	test -s build/layout/alrmix_core.gds && test -s build/layout/alrmix_core_bare.gds
+	$(draw-layout)
 
 # docs/alrmix_core.png is generated here from the drawn core; commit it with a layout change.
-layout-png: layout
+layout-png: $(LAYOUT_GDS)
 	$${PYTHON_EXE:-python3} layout/png.py build/layout/alrmix_core.gds docs/alrmix_core.png 900
 
 # SIGN-OFF
