@@ -10,10 +10,10 @@ RF_HZ = 2.45e9
 WINDOW = (200e-9, 300e-9)
 
 
-def measure(path):
+def measure(path, window=WINDOW):
     record = read_columns(path, ["ifd", "rfd", "vdd", "idd"])
     time = record["time"]
-    start, stop = WINDOW
+    start, stop = window
     if_amplitude = tone_amplitude(time, record["ifd"], IF_HZ, start, stop)
     rf_amplitude = tone_amplitude(time, record["rfd"], RF_HZ, start, stop)
     return {

@@ -29,6 +29,7 @@ LO_EMF = 0.894                  # peak differential, 0 dBm available
 LO_HZ = 2.44e9
 RF_HZ = 2.45e9
 STEER_OFFSET = 0.02             # differential gate step in the steering sweep, V
+CONV_WINDOW = (50e-9, 150e-9)   # both conversion runs, transistors and model
 TWO_TONE_HZ = (2.450e9, 2.455e9)
 TWO_TONE_IF_HZ = (10e6, 15e6)
 TWO_TONE_IM3_HZ = (5e6, 20e6)
@@ -387,8 +388,8 @@ def main(argv):
         parameters, extra = fit(folder, header, netlist, cells)
 
         # TRANSISTORS: CONVERSION GAIN AND THE WIDE TWO-TONE
-        run_deck(folder, "conv", compose(read_deck("benches/conv.spice"), header, netlist, cells))
-        transistor = conv.measure(os.path.join(folder, "conv.txt"))
+        run_deck(folder, "conv", compose(read_deck("conv.spice"), header, netlist, cells))
+        transistor = conv.measure(os.path.join(folder, "conv.txt"), CONV_WINDOW)
         run_deck(folder, "two_tone", compose(read_deck("two_tone.spice"), header, netlist, cells))
         gate, fundamental, im3 = two_tone_figures(os.path.join(folder, "two_tone.txt"))
         parameters["k3"] = fit_k3(gate, fundamental, im3)
@@ -400,7 +401,7 @@ def main(argv):
         with open(os.path.join(model_folder, "model_card.spice"), "w") as handle:
             handle.write(model_card("alrmix_fit", parameters))
         run_deck(model_folder, "model_conv", compose(read_deck("model_conv.spice"), header, None, set()))
-        model_gain = conv.measure(os.path.join(model_folder, "conv.txt"))["gain_db"]
+        model_gain = conv.measure(os.path.join(model_folder, "conv.txt"), CONV_WINDOW)["gain_db"]
         run_deck(model_folder, "model_iip3", compose(read_deck("model_iip3.spice"), header, None, set()))
         intercept = iip3.measure(model_folder)
     except (MeasurementError, OSError, ValueError) as error:

@@ -1,4 +1,4 @@
-model conv: conversion gain of the Verilog-A model at the conv bench's conditions
+model conv: conversion gain of the Verilog-A model at the transistor conv run's conditions
 .include benches/package.spice
 * The fitted card, written into the run folder.
 .include model_card.spice
@@ -26,7 +26,7 @@ Ccmp cmp 0 5f
 .save v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) i(Vdd)
 .control
 set num_threads=1
-tran 10p 300n 0 10p
+tran 10p 150n 0 10p
 let ifd = v(ifp)-v(ifn)
 let rfd = v(rfp)-v(rfn)
 let vsup = v(vdd)

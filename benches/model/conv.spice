@@ -1,0 +1,48 @@
+model conv: conversion gain of the whole circuit on transistors, beside the model's
+.include benches/package.spice
+.include ip/alrmix_couple.spice
+.include ip/alrmix_core.spice
+.include ip/alrmix_bias.spice
+.include ip/alrmix_dac.spice
+.include ip/alrmix_comp.spice
+.include ip/alrmix.spice
+
+* The conv bench's sources, levels and step, with a 50 ns settle and a 100 ns window in place of its
+* 200 ns settle. The gain has settled to within 0.002 dB 20 ns after the operating point, so the
+* bench's first 150 ns would only cost the model bench time (notes/model-run-time.md).
+.param rf_dbm=-30
+
+* SUPPLY AND SOURCES
+Vdd vdd 0 {vdd}
+Xrf rfp rfn 0 alrmix_rf_port emf={sqrt(0.8*pow(10,rf_dbm/10))}
+Xlo lop lon 0 alrmix_lo_port
+Xif ifp ifn 0 alrmix_if_load
+
+* CONTROL HELD: code 32, cal and pre low, clock low
+Xd0 d0 0 alrmix_level level=0
+Xd1 d1 0 alrmix_level level=0
+Xd2 d2 0 alrmix_level level=0
+Xd3 d3 0 alrmix_level level=0
+Xd4 d4 0 alrmix_level level=0
+Xd5 d5 0 alrmix_level level={vdd}
+Xclk clk 0 alrmix_level level=0
+Xcal cal 0 alrmix_level level=0
+Xpre pre 0 alrmix_level level=0
+
+Xdut vdd 0 rfp rfn lop lon ifp ifn d0 d1 d2 d3 d4 d5 clk cal pre cmp alrmix
+Ccmp cmp 0 5f
+
+* The decision latch has no reset: start it in one state, not at its balanced midpoint.
+.nodeset v(xdut.xcomp.state)=0
+
+.save v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) i(Vdd)
+.control
+set num_threads=1
+tran 10p 150n 0 10p
+let ifd = v(ifp)-v(ifn)
+let rfd = v(rfp)-v(rfn)
+let vsup = v(vdd)
+let isup = i(Vdd)
+wrdata conv.txt ifd rfd vsup isup
+.endc
+.end
