@@ -111,8 +111,9 @@ and pytest 137 passed. Its spec figures equal run D's. Later commits change only
 
 `make` runs the conversion bench at tt and prints its figures. `make test` is what CI runs (.ci/run): it
 installs what the project uses (apt packages as root, a Python venv under build/), builds the search for
-d_cosim, compiles the model with OpenVAF, draws the core and its bare twin (`make layout`), runs `signoff
-run` on both configurations with each one's wall time, runs pytest and prints signoff/pending. The
+d_cosim, compiles the model with OpenVAF, draws the core and its bare twin into build/layout (only when
+layout/alrmix_core.tcl or a core netlist is newer than the GDS; `make layout` always redraws), runs
+`signoff run` on both configurations with each one's wall time, runs pytest and prints signoff/pending. The
 model, model_cal, sar_tb, sar_reset and flow benches are command benches inside `signoff run`; the flow
 places and routes the search through the stock OpenROAD flow in its own run folder.
 
