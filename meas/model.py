@@ -29,11 +29,11 @@ LO_EMF = 0.894                  # peak differential, 0 dBm available
 LO_HZ = 2.44e9
 RF_HZ = 2.45e9
 STEER_OFFSET = 0.02             # differential gate step in the steering sweep, V
-CONV_WINDOW = (50e-9, 150e-9)   # both conversion runs, transistors and model
+CONV_WINDOW = (20e-9, 120e-9)   # both conversion runs, transistors and model
 TWO_TONE_HZ = (2.450e9, 2.455e9)
 TWO_TONE_IF_HZ = (10e6, 15e6)
 TWO_TONE_IM3_HZ = (5e6, 20e6)
-TWO_TONE_WINDOW = (50e-9, 250e-9)
+TWO_TONE_WINDOW = (20e-9, 220e-9)
 SWITCHING_RF = 0.01             # differential gate amplitude of the switching run, V
 SWITCHING_WINDOW = (20e-9, 120e-9)
 FAILURES = re.compile(r"^(error|fatal)|\berror\b|simulation\(s\) aborted|timestep too small|no such vector"
@@ -347,6 +347,7 @@ def fit(folder, header, netlist, cells):
     gm_low = complex(core["gm_re_10m"], core["gm_im_10m"])
     gm_high = complex(core["gm_re_rf"], core["gm_im_rf"])
     gsw, cd_held = fit_drain(gm_low, gm_high, complex(core["zd_re_10m"], core["zd_im_10m"]))
+    run_deck(folder, "steering", compose(read_deck("steering.spice"), header, netlist, cells))
     steer = np.loadtxt(os.path.join(folder, "steer.txt"), ndmin=2)
     vsw = fit_steering(steer[:, 0], steer[:, 1], lo_peak)
 
@@ -357,6 +358,7 @@ def fit(folder, header, netlist, cells):
     grid = np.linspace(-lo_peak, lo_peak, 401)
     steering = steering_fundamental(grid, np.tanh(grid / vsw), lo_peak)
     cd = fit_running_drain(steered / (abs(gm_low) * SWITCHING_RF), steering, gsw)
+    run_deck(folder, "headroom", compose(read_deck("headroom.spice"), header, netlist, cells))
     knee = np.loadtxt(os.path.join(folder, "headroom.txt"), ndmin=2)
     delivered = (rest["vdd_v"] - knee[:, 0]) / rl - knee[:, 1]
     vknee, vsoft = fit_headroom(knee[:, 0], delivered, v_if)

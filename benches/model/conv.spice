@@ -7,9 +7,9 @@ model conv: conversion gain of the whole circuit on transistors, beside the mode
 .include ip/alrmix_comp.spice
 .include ip/alrmix.spice
 
-* The conv bench's sources, levels and step, with a 50 ns settle and a 100 ns window in place of its
-* 200 ns settle. The gain has settled to within 0.002 dB 20 ns after the operating point, so the
-* bench's first 150 ns would only cost the model bench time (notes/model-run-time.md).
+* The conv bench's sources, levels and step. The window is one IF period after a 20 ns settle, not the
+* conv bench's 200 ns: at every corner the gain then lies within 0.002 dB of the conv bench's
+* (notes/model-run-time.md).
 .param rf_dbm=-30
 
 * SUPPLY AND SOURCES
@@ -38,7 +38,7 @@ Ccmp cmp 0 5f
 .save v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) i(Vdd)
 .control
 set num_threads=1
-tran 10p 150n 0 10p
+tran 10p 120n 0 10p
 let ifd = v(ifp)-v(ifn)
 let rfd = v(rfp)-v(rfn)
 let vsup = v(vdd)

@@ -1,4 +1,4 @@
-model core: gm pair, drain node, steering and headroom of the core on its own bias
+model core: gm pair, drain node and loads of the core on its own bias, switches held
 .include ip/alrmix_core.spice
 .include ip/alrmix_bias.spice
 * vif (IF common mode), alo (LO peak at each switch gate) and dvg (steering step), from the bench
@@ -30,34 +30,16 @@ Vifp2 ifp2 0 dc {vif}
 Vifn2 ifn2 0 dc {vif}
 X2 gp2 gn2 glp gln ifp2 ifn2 dp2 dn2 vdd 0 alrmix_core
 
-* STEERING: a differential step at the gates, the switch gates swept about vlo by sx
-Vgp3 gp3 gb dc {dvg/2}
-Vgn3 gn3 gb dc {-dvg/2}
-Vsx sx 0 dc 0
-Bglp glp3 0 v = v(vlo) + v(sx) / 2
-Bgln gln3 0 v = v(vlo) - v(sx) / 2
-Vifp3 ifp3 0 dc {vif}
-Vifn3 ifn3 0 dc {vif}
-X3 gp3 gn3 glp3 gln3 ifp3 ifn3 dp3 dn3 vdd 0 alrmix_core
-
-* HEADROOM: ifp swept with its switch held on
-Vgp4 gp4 gb dc 0
-Vgn4 gn4 gb dc 0
-Vifp4 ifp4 0 dc {vif}
-Vifn4 ifn4 0 dc {vif}
-X4 gp4 gn4 glp gln ifp4 ifn4 dp4 dn4 vdd 0 alrmix_core
-
 * LOADS: differential AC on the held IF pins with the switches held. At rest both switches of a pair
 * conduct and their output resistance loads the IF, which it does not once a switch is off.
-Vgp5 gp5 gb dc 0
-Vgn5 gn5 gb dc 0
-Vifp5 ifp5 0 dc {vif} ac 0.5
-Vifn5 ifn5 0 dc {vif} ac 0.5 180
-X5 gp5 gn5 glp gln ifp5 ifn5 dp5 dn5 vdd 0 alrmix_core
+Vgp3 gp3 gb dc 0
+Vgn3 gn3 gb dc 0
+Vifp3 ifp3 0 dc {vif} ac 0.5
+Vifn3 ifn3 0 dc {vif} ac 0.5 180
+X3 gp3 gn3 glp gln ifp3 ifn3 dp3 dn3 vdd 0 alrmix_core
 
 .control
 set num_threads=1
-set wr_singlescale
 ac lin 1 10meg 10meg
 let gm = i(vifn1) - i(vifp1)
 let gm_re_10m = real(gm)
@@ -69,7 +51,7 @@ echo "gm_re_10m = $&gm_re_10m"
 echo "gm_im_10m = $&gm_im_10m"
 echo "zd_re_10m = $&zd_re_10m"
 echo "zd_im_10m = $&zd_im_10m"
-let yif = i(vifn5) - i(vifp5)
+let yif = i(vifn3) - i(vifp3)
 let yif_re_10m = real(yif)
 let yif_im_10m = imag(yif)
 echo "yif_re_10m = $&yif_re_10m"
@@ -80,15 +62,5 @@ let gm_re_rf = real(gm)
 let gm_im_rf = imag(gm)
 echo "gm_re_rf = $&gm_re_rf"
 echo "gm_im_rf = $&gm_im_rf"
-
-* The steered current is what the IF pins' sources take from ifp less ifn.
-dc vsx -0.8 0.8 0.01
-let steer = i(vifn3) - i(vifp3)
-wrdata steer.txt steer
-
-* The switch's current is the load's less what the held pin takes, worked out with the fitted load.
-dc vifp4 0.05 1.5 0.005
-let held = i(vifp4)
-wrdata headroom.txt held
 .endc
 .end

@@ -26,7 +26,7 @@ Ccmp cmp 0 5f
 .save v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) i(Vdd)
 .control
 set num_threads=1
-tran 10p 150n 0 10p
+tran 10p 120n 0 10p
 let ifd = v(ifp)-v(ifn)
 let rfd = v(rfp)-v(rfn)
 let vsup = v(vdd)

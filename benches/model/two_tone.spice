@@ -9,7 +9,7 @@ model two-tone: third-order term of the whole circuit with the LO running
 .include benches/two_tone.spice
 
 * Tones 5 MHz apart at -25 dBm each: IF tones at 10 and 15 MHz, IM3 at 5 and 20 MHz, and a 200 ns
-* window after a 50 ns settle holds whole periods of all of them. The gate voltage is recorded so the
+* window after a 20 ns settle holds whole periods of all of them. The gate voltage is recorded so the
 * term can be referred to the gm pair's differential input.
 .param tone_dbm=-25
 .param tone_emf={sqrt(0.8 * pow(10, tone_dbm / 10))}
@@ -41,7 +41,7 @@ Ccmp cmp 0 5f
 .save v(ifp) v(ifn) v(xdut.gp) v(xdut.gn)
 .control
 set num_threads=1
-tran 20p 250n 0 20p
+tran 20p 220n 0 20p
 let ifd = v(ifp) - v(ifn)
 let gate = v(xdut.gp) - v(xdut.gn)
 wrdata two_tone.txt ifd gate

@@ -1,0 +1,30 @@
+model headroom: ifp swept with its switch held on, core on its own bias
+.include ip/alrmix_core.spice
+.include ip/alrmix_bias.spice
+* vif (IF common mode) and alo (LO peak at each switch gate), from the bench
+.include core_bias.spice
+
+* A deck of its own, as for the steering sweep.
+
+Vdd vdd 0 {vdd}
+Xbias vdd 0 vbg vlo vbp alrmix_bias
+Egate gb 0 vbg 0 1
+Elo lb 0 vlo 0 1
+Vlop glp lb dc {alo}
+Vlon gln lb dc {-alo}
+
+Vgp gp gb dc 0
+Vgn gn gb dc 0
+Vifp ifp 0 dc {vif}
+Vifn ifn 0 dc {vif}
+X1 gp gn glp gln ifp ifn dp dn vdd 0 alrmix_core
+
+.control
+set num_threads=1
+set wr_singlescale
+* The switch's current is the load's less what the held pin takes, worked out with the fitted load.
+dc vifp 0.05 1.5 0.005
+let held = i(vifp)
+wrdata headroom.txt held
+.endc
+.end
