@@ -1,0 +1,66 @@
+# CI run over its 30 minutes
+
+Run F took 35.4 minutes on 8 cores and used 574 % of them: signoff/alrmix.toml 2044 s (spec 1651 s,
+faults 393 s), signoff/alrmix_core.toml 8 s, and about 35 s for the build, pytest and the pending list.
+`make test` also drew the core three times, because `layout` was a phony prerequisite of `build`. The
+drawing takes about a second, so that cost little time, but the GDS is now a file target.
+
+## How signoff starts its runs
+
+This was read from the run folders of `signoff run signoff/alrmix.toml -j 3` on this branch (run.sp
+or command.log.cmd is written when a run starts). That run took 5070 s (spec 4280 s, faults 790 s)
+with another full run sharing the machine.
+
+- The spec part starts runs in the order of the rows, the included locked rows first and then the
+  configuration's own. A bench starts at the first row that names it, with all of its corners, `at`
+  points and samples, corner by corner. A bench started for an earlier row is not run again (conv for
+  the IF window rows).
+- The order of the [[bench]] entries and the cells' `bench` keys play no part: startup, the bias
+  cell's bench, started with bias_startup, and comp with comp_decide.
+- At most -j runs go at once, and each holds one worker for its whole time.
+- The faults start only when the whole spec part has ended, in the listed order, each as its own
+  `signoff run --only =spec --items=ROW -j 1` in a copy of the project. Inside gm_feed_half the model
+  bench ran its four corners two at a time, ss_cold first.
+
+The observed order was conv, iso, noise, trim (40 runs), startup, model, model_cal (80), sar_tb,
+sar_reset, flow, then powerup, comp, startup_held and comp_offset (120).
+
+## Where the cores idle
+
+At -j 3 the spec part kept every worker busy to its end, because the 120 short comp_offset runs filled
+them. Replaying the same run times on 8 workers, scaled by 0.874 so that the replay of run F gives its
+1651 s (the replay gives 1670 s), shows the tail:
+
+- The power-up run is the longest single run (680 s here, about 600 s in CI). Its rows are the
+  project's, so it is started only when every locked row's runs have started, about 1060 s into the
+  spec part, and it runs alone for its last 250 s or so with seven cores idle. The configuration
+  cannot start it earlier. It already leads the project's rows.
+- The faults wait for the whole spec part. gm_feed_half then runs the model bench at four corners, two
+  at a time, while the other three faults end within 20 s, so six cores idle for the whole fault part.
+  In the fault copy at ss_hot the halved bias made the core deck's sweeps take 155 s.
+- The build, alrmix_core.toml, pytest (6 s) and the pending list run one after the other.
+
+## Changes
+
+- The model bench takes about a third less time at every corner (notes/model-run-time.md). This takes
+  about 300 core-seconds from the work before the power-up run starts, and about 130 s from the faults.
+- The project's rows start with the power-up run, then the 120 comp_offset runs, which fill the cores
+  beside it, then the comparator, IF window and held start-up rows.
+- The faults are listed longest first, gm_feed_half leading.
+
+## Plan to 30 minutes on 8 cores
+
+| step | CI run |
+|---|---|
+| run F | 2079 s |
+| model bench cut (this branch): spec about 1615 s, faults about 265 s | about 1915 s |
+| power-up run started first: spec about 1385 s | about 1665 s |
+| pytest (6 s) and alrmix_core.toml (8 s) beside the faults of alrmix.toml | about 1650 s |
+
+The second step is not the project's to take. It needs either the powerup rows in the locked limits
+ahead of the trim rows, or signoff starting the longest runs first. Without it the run stays near
+32 minutes. The project's next lever is then the trim bench, which is half of the spec part's
+core-seconds (40 runs of about 140 s in CI). Every 10 % off a trim run, with its figures unchanged,
+starts the power-up run about 70 s earlier.
+
+Nothing in this plan drops a seed, corner or sample, or shortens a run where a figure moves.
