@@ -91,10 +91,20 @@ pytest: deps build
 pending:
 	@echo "signoff/pending (open rows):"; cat signoff/pending
 
+# The drawn core's configuration and pytest take seconds, so they run beside the whole circuit's
+# configuration, each into its own log, which is printed once the long run ends.
 test: deps build
-	$(MAKE) --no-print-directory signoff
-	$(MAKE) --no-print-directory pytest
-	$(MAKE) --no-print-directory pending
+	@mkdir -p build/ci
+	@{ start=$$(date +%s); signoff run signoff/alrmix_core.toml; rc=$$?; \
+	   echo "wall time signoff/alrmix_core.toml: $$(( $$(date +%s) - start )) s"; exit $$rc; } > build/ci/alrmix_core.log 2>&1 & core=$$!; \
+	 python3 -m pytest -q tests > build/ci/pytest.log 2>&1 & tests=$$!; \
+	 status=0; start=$$(date +%s); \
+	 signoff run signoff/alrmix.toml || status=1; \
+	 echo "wall time signoff/alrmix.toml: $$(( $$(date +%s) - start )) s"; \
+	 wait $$core || status=1; cat build/ci/alrmix_core.log; \
+	 wait $$tests || status=1; cat build/ci/pytest.log; \
+	 $(MAKE) --no-print-directory pending; \
+	 exit $$status
 
 # RECORDED RUNS OUTSIDE CI
 # The gm pair at three lengths: gain, fT and the IIP3 its DC sweep implies (notes/gm-length.md).
