@@ -144,9 +144,14 @@ repeat 7
   let set_level = v(xdut.xcomp.set_n)[last]
   let reset_level = v(xdut.xcomp.reset_n)[last]
   let out_level = v(cmp)[last]
-  * Within 0.1 mV of the trip point the latch may not have fired by 14 ns at ss_cold. Such a trial is
-  * run again up to 27 ns, the 25 ns of low clock that the search leaves it.
-  if (set_level > 0.8 * $vdd_value) & (reset_level > 0.8 * $vdd_value)
+  * Within 0.1 mV of the trip point the latch may not have settled by 14 ns at ss_cold: neither input
+  * has fallen, or the losing one has not yet come back to vdd. Such a trial is run again up to 27 ns,
+  * the 25 ns of low clock that the search leaves it.
+  let rail_low = 0.2 * $vdd_value
+  let rail_high = 0.8 * $vdd_value
+  let settled_high = (set_level lt rail_low) & (reset_level gt rail_high) & (out_level gt rail_high)
+  let settled_low = (reset_level lt rail_low) & (set_level gt rail_high) & (out_level lt rail_low)
+  if (settled_high | settled_low) eq 0
     echo "late $&start"
     destroy all
     tran 0.05n 27n
