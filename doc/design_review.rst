@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan and the first cut were reviewed three times. The plan's review found DR1 to DR8 before any
-circuit was drawn. A second review worked power-up through the plan and the first cut (PU1). The review
-of the first cut at four corners found R1 to R9, with probes run outside the project's benches. Each case
+The plan and the first cut were reviewed three times, and the drawn core with the model once more. The
+plan's review found DR1 to DR8 before any circuit was drawn. A second review worked power-up through the
+plan and the first cut (PU1). The review of the first cut at four corners found R1 to R9, with probes run
+outside the project's benches, and the review of the drawn core and the model found R10 to R12. Each case
 below names the test or run that covers it and that run's result.
 
 Runs named here:
@@ -19,7 +20,17 @@ Runs named here:
   same figures;
 - run I: ``make iip3`` on the extracted core, transistors and model at tt, ss_hot and ff_hot
   (runs/iip3.txt);
-- run M: the model bench at ss_cold on copies of the circuit (notes/iip3-ss-cold.md).
+- run M: the model bench at ss_cold on copies of the circuit (notes/iip3-ss-cold.md);
+- run N: the model bench, and the transistors' two-tone once, at ss_cold and beside it on copies of the
+  circuit with the threshold-referenced bias, to choose its feeds, the loads and the gm drain bias
+  (notes/iip3-ss-cold.md);
+- run L2: ``signoff extract`` and ``signoff run signoff/alrmix_core.toml`` while the core was redrawn
+  as mirror-image halves and Cn re-centred (notes/cn-recentre.md);
+- run I2, B2 and X2: ``make iip3`` at tt, ss_cold, ss_hot and ff_hot, ``make powerup-corners`` and
+  ``make crossings`` (CROSSING_JOBS=2) on the circuits of the threshold-referenced bias and the mirrored
+  core (runs/iip3.txt, runs/powerup-corners.txt, runs/crossings.txt);
+- run P: the model bench's and the CI run's timing (notes/model-run-time.md, notes/ci-run-time.md);
+- run G: ``.ci/run`` on a clean clone with those circuits (the README names the commit).
 
 Review of the plan
 ------------------
@@ -108,7 +119,7 @@ Review of power-up
        5.45 mV at ss_hot: the gm replica feed is now 104 uA into six fingers, so the kick comes earlier.
      - powerup (rows powerup_gates, at most 5 mV, and powerup_residual): tt in run A, the other corners
        in run B (notes/powerup-gate-settling.md). Gate error 0.75 mV at tt (run A) and 3.58, 2.19 and
-       0.30 mV at ss_cold, ss_hot and ff_hot (run B); residual 1.13 to 2.22 mV.
+       0.30 mV at ss_cold, ss_hot and ff_hot (run B); residual 1.13 to 2.22 mV. With the threshold-referenced bias (R10): gate error 0.03 mV at tt (run G) and 0.20, 0.23 and 0.06 mV at ss_cold, ss_hot and ff_hot (run B2); residual 0.87 to 1.79 mV.
 
 Review of the first cut
 -----------------------
@@ -124,11 +135,11 @@ Review of the first cut
    * - R1. At ss, 105 C, 1.62 V, res and cap low the first cut's IF common mode was 0.733 V, below the comparator's 0.75 V window, with 7.96 dB of gain.
      - High
      - vlo referred to the switch's own Vgs over an lvt diode; 640 ohm loads; LO divider at the switch gates (notes/linearity-headroom.md).
-     - While converting, the IF common mode lies from 0.90 V (that crossing) to 1.64 V (ff, -40 C, 1.98 V, res high) and at least 0.318 V below the supply (ss_cold), so the comparator window's upper end moved from vdd - 0.35 V to vdd - 0.25 V (notes/if-window.md). Rows if_window_low and if_window_high on conv at every corner (run A). make crossings (run X, runs/crossings.txt, extracted core, final comparator): every row met at all six crossings, gain at least 9.48 dB, decision at most 7.26 ns.
+     - While converting, the IF common mode lies from 0.90 V (that crossing) to 1.64 V (ff, -40 C, 1.98 V, res high) and at least 0.318 V below the supply (ss_cold), so the comparator window's upper end moved from vdd - 0.35 V to vdd - 0.25 V (notes/if-window.md). Rows if_window_low and if_window_high on conv at every corner (run A). make crossings (run X, runs/crossings.txt, extracted core, final comparator): every row met at all six crossings, gain at least 9.48 dB, decision at most 7.26 ns. With the threshold-referenced bias (R10), run X2: every row met at all six crossings, IF common mode 1.08 to 1.46 V, gain at least 8.02 dB (ff_hot_low), and the transistors' IIP3 -4.07 dBm at ss, -40 C, 1.62 V, res low.
    * - R2. The transistor two-tone IIP3 was -5.8 dBm at tt and -9.4 dBm at ss_hot: the on switches ran in triode and the drains' LO ripple reached the gates as common mode.
      - High
      - Headroom restored (vlo, loads), 0.29 pF gate shunts, 40 x 3.5/0.35 um pair, 8-finger quad switches (notes/linearity-headroom.md).
-     - make iip3 on the schematic core (commit fe3fcb1): -3.67, -3.65 and -3.39 dBm at tt, ss_hot and ff_hot. On the extracted core (run I): -4.87, -4.83 and -4.37 dBm, with the model, whose cubic term is fitted with the LO running, at -4.65, -5.00 and -4.45 dBm (0.22 dB apart at most). The -3 dBm aim stays listed in signoff/pending (iip3_transistors). The specification's row (model, -6 dBm) is met at tt, ss_hot and ff_hot and missed at ss_cold: -8.91 dBm on the model and -9.39 dBm on the transistors, because the constant-gm bias runs the pair near weak inversion when cold. Five variants in run M traded it against headroom at ss_hot or the noise figure (notes/iip3-ss-cold.md); the row stays open in signoff/pending with that best figure.
+     - make iip3 on the schematic core (commit fe3fcb1): -3.67, -3.65 and -3.39 dBm at tt, ss_hot and ff_hot. On the extracted core (run I): -4.87, -4.83 and -4.37 dBm, with the model, whose cubic term is fitted with the LO running, at -4.65, -5.00 and -4.45 dBm (0.22 dB apart at most). The -3 dBm aim stays listed in signoff/pending (iip3_transistors). The specification's row (model, -6 dBm) was then met at tt, ss_hot and ff_hot and missed at ss_cold: -8.91 dBm on the model and -9.39 dBm on the transistors, because the constant-gm bias ran the pair near weak inversion when cold. Five variants in run M traded it against headroom at ss_hot or the noise figure (notes/iip3-ss-cold.md). R10 closed it: -3.13, -4.35, -2.95 and -3.09 dBm on the transistors at tt, ss_cold, ss_hot and ff_hot (run I2), and the row met at every corner in run G.
    * - R3. The worst trimmed residual, 9.39 mV, was the comparator's own offset.
      - High
      - Input pair 8 x 6.5/0.5 um a side, latch NMOS 2 x 2.5/0.6 um, tail 1/0.5 um (notes/comp-offset.md).
@@ -136,7 +147,7 @@ Review of the first cut
    * - R4. Neutralization does not raise the gain in this topology.
      - Low
      - None needed; docs/datasheet.md states what it buys.
-     - lo_leak bench (signoff sim signoff/alrmix.toml lo_leak --corner tt, extracted core and its extracted bare twin): LO at the RF source -117.7 dBm with Cn, -101.3 dBm without, 16.4 dB less. On the schematic core, where Cn equals Cgd by construction, it was -151.0 against -103.5 dBm.
+     - lo_leak bench (signoff sim signoff/alrmix.toml lo_leak --corner tt, extracted core and its extracted bare twin): LO at the RF source -117.7 dBm with Cn, -101.3 dBm without, 16.4 dB less; on the mirrored core (R11) -149.3 against -104.5 dBm, 44.8 dB less. On the schematic core, where Cn equals Cgd by construction, it was -151.0 against -103.5 dBm.
    * - R5. Two review tables existed.
      - Low
      - One table, this file; the other was removed.
@@ -148,12 +159,64 @@ Review of the first cut
    * - R7. CI took 27.5 minutes for the schematic configuration alone.
      - Medium
      - rst_n released at 50 ns and the trim run ended at 470 ns, judged on continuous figures over 10 seeds (notes/trim-run-time.md); powerup ends at 1.53 us; each configuration's wall time printed.
-     - Run A: 1999 s for signoff/alrmix.toml and 11 s for signoff/alrmix_core.toml. The powerup run started last, after the comparator's 120 offset runs, and ran alone for its last 11 minutes, so the configuration ends about 3 minutes over the 30-minute aim. Run D, with the model, its calibration, the logic bench, the reset test and the flow added and the power-up rows moved to the head of the project rows: 2154 s for signoff/alrmix.toml (spec 1722 s, faults 430 s) and 9 s for signoff/alrmix_core.toml, 36 minutes with the build. The model fault reruns the 4-run model bench, not model_cal's 80 runs. Run E: 2126 s and 9 s, 2166 s in all. CI stays over its aim and is listed in signoff/pending (ci_time).
+     - Run A: 1999 s for signoff/alrmix.toml and 11 s for signoff/alrmix_core.toml. The powerup run started last, after the comparator's 120 offset runs, and ran alone for its last 11 minutes, so the configuration ends about 3 minutes over the 30-minute aim. Run D, with the model, its calibration, the logic bench, the reset test and the flow added and the power-up rows moved to the head of the project rows: 2154 s for signoff/alrmix.toml (spec 1722 s, faults 430 s) and 9 s for signoff/alrmix_core.toml, 36 minutes with the build. The model fault reruns the 4-run model bench, not model_cal's 80 runs. Run E: 2126 s and 9 s, 2166 s in all. CI stays over its aim and is listed in signoff/pending (ci_time); see R12.
    * - R8. The noise-figure estimate was 20.35 dB at ss_hot, and layout loses gain but not IF noise.
      - High
      - Pair area 49 um2 a side, quad headroom (notes/linearity-headroom.md).
-     - Rows nf and gain on the extracted core in run A: 17.79 to 18.94 dB, worst at ss_hot; gain 9.33 to 10.73 dB, worst at ss_cold.
+     - Rows nf and gain on the extracted core in run A: 17.79 to 18.94 dB, worst at ss_hot; gain 9.33 to 10.73 dB, worst at ss_cold. With the threshold-referenced bias (R10), run G: nf 16.59 to 18.36 dB, worst at ss_hot; gain 8.84 to 11.94 dB, worst at ff_hot.
    * - R9. The neutralization null moves when the core is drawn.
      - High
      - Cn is a variable of layout/alrmix_core.tcl, swept on the extracted core and re-centred at 4.05 um (notes/cn-recentre.md).
-     - Row core_isolation (run L and run A): 69.3 dB at tt, extracted core against its extracted bare twin.
+     - Row core_isolation (run L and run A): 69.3 dB at tt, extracted core against its extracted bare twin. After the mirrored redraw and the new bias, re-centred at 4.08 um: 53.0 dB (run L2, run G).
+
+Review of the drawn core and the model
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 27 35
+
+   * - Case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - R10. IIP3 at ss_cold was -8.91 dBm on the model and -9.39 dBm on the transistors against -6 dBm.
+       The constant-gm bias gave the pair 0.76 mA there against 1.25 mA at tt, and raising the current
+       with the loads unchanged took the headroom of the ss_hot crossing.
+     - High
+     - The gm replica and the switch replica are fed mostly from a threshold-referenced loop (Vgs/Rt of
+       a long lvt device, with its own start-up), 13 units against 8 of the constant-gm mirror; loads of
+       two 3.5 um halves (542 ohm at tt); the switch replica on a resistor, so the gm drains sit at 0.45
+       to 0.51 V (notes/bias-threshold-loop.md). The pair carries 1.68 mA at ss_cold and 1.80 mA at tt.
+     - Row iip3_model at every corner, worst -4.36 dBm (ss_cold), in run G. make iip3 (run I2):
+       transistors -3.13, -4.35, -2.95 and -3.09 dBm at tt, ss_cold, ss_hot and ff_hot, the model within
+       0.24 dB of them; the -3 dBm aim stays listed (iip3_transistors). Gain 8.84 dB (ff_hot) to 11.94 dB
+       (ss_cold), nf at most 18.36 dB (ss_hot) and 4.07 mW at tt in run G. New rows bias_loop_startup and
+       bias_loop_alive_held hold the loop's start-up (run G). Power-up at ss_cold, ss_hot and ff_hot
+       (run B2): gate error at most 0.23 mV, residual at most 1.79 mV. Crossings (run X2): see
+       runs/crossings.txt, with the two-tone at ss, -40 C, 1.62 V, res low. The planted fault
+       gm_feed_half now keeps 7 of the 13 loop units and is caught by iip3_model (-7.93 dBm at ss_cold).
+       The attempts are recorded in notes/iip3-ss-cold.md (run N).
+   * - R11. The drawn core was not mirror-symmetric: C(gp,dn) 5.22 fF against C(gn,dp) 2.77 fF, dp to
+       vss 40.5 against 34.5 fF, glp to ifn 2.82 against gln to ifp 0.95 fF.
+     - Medium
+     - layout/alrmix_core.tcl draws one half and its mirror image, with dp, dn, gp, gn and ifp, ifn
+       swapped; the LO pair, which no mirror can swap, is balanced by zones and twists; Cn re-centred at
+       4.08 um (notes/cn-recentre.md).
+     - Every pair of the ten ports matches its mirror pair within 0.3 fF or 5 %, the largest difference
+       0.17 fF (run L2). Row core_isolation: 53.0 dB at tt (run L2, run G). LO at the RF source at tt
+       (lo_leak bench, run of the circuits of run G): -149.3 dBm with Cn against -104.5 dBm without,
+       where the asymmetric core gave -117.7 against -101.3 dBm.
+   * - R12. CI took 35.4 minutes on 8 cores with about a quarter of them idle, mostly in the tail, and
+       ``make test`` drew the core three times.
+     - Medium
+     - The GDS is a file target, drawn once a build; the model bench's runs start their windows 20 ns
+       after the operating point and its sweeps have decks of their own on the bias voltages at rest
+       (notes/model-run-time.md); the faults are listed longest first, and the drawn core's
+       configuration and pytest run beside the whole circuit's.
+     - Run G: 1903 s in all, signoff/alrmix.toml 1882 s (spec 1664 s, faults 217 s) and
+       signoff/alrmix_core.toml 15 s beside it, against 2079 s in run F. The model bench took
+       115 s a corner on average in run G, within its 180 s. The power-up run, the longest, is started only after every locked row's runs
+       have started, which the configuration cannot change, so the run stays over its aim (signoff/pending,
+       ci_time; notes/ci-run-time.md, run P).
+

@@ -3,13 +3,14 @@
 Alrmix is a 2.45 GHz double-balanced active down-conversion mixer IP on SKY130 (sky130A, 1.8 V devices)
 for the receiver of an industrial sensor node. It converts a 2.45 GHz RF input with a 2.44 GHz LO to a low
 IF (1 to 15 MHz, 10 MHz nominal) and trims its own IF offset at start-up. It runs from one supply of 1.62
-to 1.98 V over -40 to 105 C and draws 2.94 mW at 1.8 V and 27 C (run D below, extracted core).
+to 1.98 V over -40 to 105 C and draws 4.07 mW at 1.8 V and 27 C (run G below, extracted core).
 
 The transconductor is a grounded-source nfet_01v8 pair with cross-coupled neutralizing capacitors: a
 cap_mim_m3_1 from each gm gate to the opposite drain cancels the differential gate-drain feedthrough. A
-switching quad with res_high_po loads follows, biased by a constant-gm replica generator. A 6-bit PMOS
-current-steering DAC, a StrongARM comparator and a successive-approximation search in SystemVerilog null
-the IF offset after reset.
+switching quad with res_high_po loads follows. A replica bias feeds the pair mostly from a
+threshold-referenced loop, whose current changes little from -40 to 105 C, and partly from a constant-gm
+core. A 6-bit PMOS current-steering DAC, a StrongARM comparator and a successive-approximation search in
+SystemVerilog null the IF offset after reset.
 
 ## Block diagram
 
@@ -23,14 +24,15 @@ the IF offset after reset.
   rfp --Cc--+-gp--+  dp|  |dn          Cn: gp -> dn and gn -> dp
   rfn --Cc--+-gn--+- M1 (gp, dp)  M2 (gn, dn), sources at vss
             Rb    | (a switch across each Rb closes while pre is high)
-  bias: constant-gm core (res_high_po Rs) and start-up -> vbg (Rb), vlo (Rl), vbp (DAC)
+  bias: threshold loop (Vgs/Rt) and constant-gm core (Rs), each with a start-up -> vbg (Rb), vlo (Rl),
+        vbp (DAC)
 ```
 
 | block | cell | file | view |
 |---|---|---|---|
 | gm pair with Cn, quad, loads | alrmix_core | ip/alrmix_core.spice, layout/alrmix_core.tcl | drawn (Magic), extracted |
 | input and LO coupling, gate bias | alrmix_couple | ip/alrmix_couple.spice | schematic |
-| replica bias with start-up | alrmix_bias | ip/alrmix_bias.spice | schematic |
+| replica bias, threshold loop and constant-gm core with their start-ups | alrmix_bias | ip/alrmix_bias.spice | schematic |
 | trim DAC | alrmix_dac | ip/alrmix_dac.spice | schematic |
 | comparator | alrmix_comp | ip/alrmix_comp.spice | schematic |
 | search | alrmix_sar | rtl/alrmix_sar.sv | RTL, placed and routed on sky130hd by flow/ |
@@ -45,7 +47,7 @@ the IF offset after reset.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | rfp, rfn | input | RF, 2.45 GHz, differential, AC coupled (20 pF a side) |
 | lop, lon | input | LO, 2.44 GHz sine, 0 dBm available from 100 ohm differential, AC coupled (1 pF a side) |
-| ifp, ifn | output | IF, differential, DC coupled, common mode 1.08 V (ss_hot) to 1.34 V (tt) while converting (run D, extracted core); load 1 pF a side |
+| ifp, ifn | output | IF, differential, DC coupled, common mode 1.10 V (ss_cold) to 1.50 V (ff_hot) while converting (run G, extracted core); load 1 pF a side |
 | d0 to d5 | input | trim code from alrmix_sar (d5 the MSB); code k steers k·Iu into ifp and (63 - k)·Iu into ifn |
 | cal | input | from alrmix_sar: high during the search; turns on the comparator and a half-LSB cell into ifn |
 | pre | input | from alrmix_sar: high during reset; closes the switches across the gate bias resistors |
@@ -83,7 +85,7 @@ finds is then wrong (notes/powerup-gate-settling.md).
 
 ## Performance
 
-Run D is `.ci/run` on a clean clone of commit b96c36e with an empty HOME (2026-12-23): `signoff run` on
+Run G is `.ci/run` on a clean clone of commit 8513ada with an empty HOME (2026-12-24): `signoff run` on
 signoff/alrmix.toml and signoff/alrmix_core.toml at tt, ss_cold, ss_hot and ff_hot, with 10 fixed mismatch
 seeds a corner on the transistor trim rows, 20 on the model's and 30 on the comparator's offset. In the
 source column, "extracted" means the whole circuit with the drawn core's capacitance-only extraction
@@ -92,54 +94,57 @@ model with its parameters fitted at that corner. Typical is tt.
 
 | figure | limit | worst (corner) | typical | source | run |
 |---|---|---|---|---|---|
-| voltage conversion gain, 10 MHz IF over RF at the pads | >= 5 dB | 9.33 dB (ss_cold) | 10.54 dB | extracted | D |
-| conversion gain, stretch | >= 8 dB at tt | | 10.54 dB | extracted | D |
-| supply power while converting, LO source excluded | <= 5 mW at tt | | 2.94 mW | extracted | D |
-| isolation improvement with Cn, 2.45 GHz | >= 10 dB at tt | | 69.3 dB | extracted core and extracted bare twin | D |
-| SSB noise figure, estimate, 1 to 15 MHz | <= 20 dB | 18.94 dB (ss_hot) | 17.81 dB | extracted | D |
-| SSB noise figure, estimate, stretch | <= 16 dB at tt | | 17.81 dB, missed | extracted | D |
-| IF offset after the search, worst of 10 seeds | <= 15 mV | 3.60 mV (ss_hot) | 3.16 mV | extracted | D |
-| search time from reset release | <= 16 cycles | 8 cycles | 8 cycles | extracted, search in d_cosim | D |
-| trim codes to spare | >= 1 code | 28 codes (ss_cold) | 29 codes | extracted | D |
-| IF offset before the search (reported) | none | 12.26 mV (ss_hot) | 10.43 mV | extracted | D |
-| bias current after a ramp over its operating point, 100 ns and 1 ms ramps | 0.95 to 1.05 | 0.9997 (ss_hot) to 1.0008 (ss_cold) | 1.0000 to 1.0004 | schematic | D |
-| bias reference current after a ramp | >= 1 uA | 8.68 uA (ss_cold, 1 ms) | 14.19 uA | schematic | D |
-| two-tone IIP3, 2.450 and 2.451 GHz, available source power | >= -6 dBm | -8.91 dBm (ss_cold), missed; -5.00 dBm (ss_hot) elsewhere | -4.65 dBm | model | D |
-| IF offset after the search, worst of 20 seeds | <= 15 mV | 4.46 mV (ff_hot) | 4.11 mV | model | D |
-| model against transistors on conversion gain | <= 1 dB | 0.56 dB (ss_cold) | 0.13 dB | model and extracted | D |
-| logic bench failures (12 cases) | 0 | 0 | | search in d_cosim against the model | D |
-| unknown outputs after reset release (40 cases) | 0 | 0 | | RTL in Icarus | D |
-| routing, antenna and DRC violations of the search | 0 | 0 | | sky130hd, stock OpenROAD flow | D |
-| setup slack, slow and fast corners, 5 % derate, 20 MHz | >= 0 ns | 13.51 ns | | sky130hd, stock OpenROAD flow | D |
-| hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.16 ns | | sky130hd, stock OpenROAD flow | D |
+| voltage conversion gain, 10 MHz IF over RF at the pads | >= 5 dB | 8.84 dB (ff_hot) | 10.44 dB | extracted | G |
+| conversion gain, stretch | >= 8 dB at tt | | 10.44 dB | extracted | G |
+| supply power while converting, LO source excluded | <= 5 mW at tt | | 4.07 mW | extracted | G |
+| isolation improvement with Cn, 2.45 GHz | >= 10 dB at tt | | 53.0 dB | extracted core and extracted bare twin | G |
+| SSB noise figure, estimate, 1 to 15 MHz | <= 20 dB | 18.36 dB (ss_hot) | 17.14 dB | extracted | G |
+| SSB noise figure, estimate, stretch | <= 16 dB at tt | | 17.14 dB, missed | extracted | G |
+| IF offset after the search, worst of 10 seeds | <= 15 mV | 3.54 mV (ff_hot) | 2.94 mV | extracted | G |
+| search time from reset release | <= 16 cycles | 8 cycles | 8 cycles | extracted, search in d_cosim | G |
+| trim codes to spare | >= 1 code | 27 codes (ss_cold) | 28 codes | extracted | G |
+| IF offset before the search (reported) | none | 9.71 mV (ss_cold) | 8.53 mV | extracted | G |
+| bias current after a ramp over its operating point, 100 ns and 1 ms ramps | 0.95 to 1.05 | 0.99997 to 1.0007 (ss_cold) | 1.0000 | schematic | G |
+| bias reference current after a ramp | >= 1 uA | 8.68 uA (ss_cold, 1 ms) | 14.19 uA | schematic | G |
+| two-tone IIP3, 2.450 and 2.451 GHz, available source power | >= -6 dBm | -4.36 dBm (ss_cold) | -3.27 dBm | model | G |
+| IF offset after the search, worst of 20 seeds | <= 15 mV | 3.46 mV (ff_hot) | 3.13 mV | model | G |
+| model against transistors on conversion gain | <= 1 dB | 0.12 dB (tt) | 0.12 dB | model and extracted | G |
+| logic bench failures (12 cases) | 0 | 0 | | search in d_cosim against the model | G |
+| unknown outputs after reset release (40 cases) | 0 | 0 | | RTL in Icarus | G |
+| routing, antenna and DRC violations of the search | 0 | 0 | | sky130hd, stock OpenROAD flow | G |
+| setup slack, slow and fast corners, 5 % derate, 20 MHz | >= 0 ns | 13.51 ns | | sky130hd, stock OpenROAD flow | G |
+| hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.16 ns | | sky130hd, stock OpenROAD flow | G |
 
-The project adds rows of its own, all met in run D:
+The project adds rows of its own, all met in run G:
 
 | figure | limit | worst (corner) | typical | source |
 |---|---|---|---|---|
-| IF common mode while converting | >= 0.75 V | 1.08 V (ss_hot) | 1.34 V | extracted |
-| supply less the IF common mode | >= 0.25 V | 0.318 V (ss_cold) | 0.464 V | extracted |
+| IF common mode while converting | >= 0.75 V | 1.10 V (ss_cold) | 1.30 V | extracted |
+| supply less the IF common mode | >= 0.25 V | 0.482 V (ff_hot) | 0.504 V | extracted |
 | comparator decision for 1 mV at 0.75 V and vdd - 0.25 V | <= 10 ns | 7.26 ns (ss_cold, 0.75 V) | 5.29 ns | schematic |
 | comparator decisions wrong for +-1 mV | 0 | 0 | 0 | schematic |
 | comparator current with cal low | <= 1 uA | 1.8 nA (ff_hot) | 0.2 nA | schematic |
 | comparator offset, sigma of 30 samples, tt and ss_cold | <= 1.5 mV | 1.29 mV (tt, vdd - 0.25 V) | 0.89 to 1.29 mV | schematic |
-| bias current 30 us after release from zero current | >= 1 uA | 8.98 uA (ss_cold) | 14.54 uA | schematic |
-| gm gates' error when pre falls after the 1 us reset | <= 5 mV | 3.58 mV (ss_cold, run B) | 0.75 mV | extracted |
-| IF offset after power-up and the search | <= 15 mV | 2.22 mV (ff_hot, run B) | 1.65 mV | extracted |
+| bias current 30 us after release from zero current | >= 1 uA | 8.62 uA (ss_cold) | 14.34 uA | schematic |
+| threshold loop current after a ramp over its operating point | 0.95 to 1.05 | 0.99999 to 1.0000 | 1.0000 | schematic |
+| threshold loop current 30 us after release from zero current | >= 1 uA | 7.80 uA (ss_hot) | 9.39 uA | schematic |
+| gm gates' error when pre falls after the 1 us reset | <= 5 mV | 0.23 mV (ss_hot, run B2) | 0.03 mV | extracted |
+| IF offset after power-up and the search | <= 15 mV | 1.79 mV (ff_hot, run B2) | 1.28 mV | extracted |
 
-The power-up rows run at tt in CI. Run B (`make powerup-corners`, runs/powerup-corners.txt) gives the
+The power-up rows run at tt in CI. Run B2 (`make powerup-corners`, runs/powerup-corners.txt) gives the
 other corners. The transistors' own two-tone is recorded outside CI by `make iip3` on the extracted core
-(runs/iip3.txt), with the model beside it:
+(runs/iip3.txt, run I2), with the model beside it:
 
 | corner | transistors | model | apart |
 |---|---|---|---|
-| tt | -4.87 dBm | -4.65 dBm | 0.22 dB |
-| ss_hot | -4.83 dBm | -5.00 dBm | 0.16 dB |
-| ff_hot | -4.37 dBm | -4.45 dBm | 0.08 dB |
-| ss_cold | -9.39 dBm (`signoff sim` of the same bench, notes/iip3-ss-cold.md) | -8.91 dBm | 0.48 dB |
+| tt | -3.13 dBm | -3.27 dBm | 0.14 dB |
+| ss_cold | -4.35 dBm | -4.36 dBm | 0.01 dB |
+| ss_hot | -2.95 dBm | -2.93 dBm | 0.02 dB |
+| ff_hot | -3.09 dBm | -3.33 dBm | 0.24 dB |
 
-The IIP3 row is missed at ss_cold on the transistors and the model alike, and stays open in
-signoff/pending (Known limits).
+At the ss, -40 C, 1.62 V, res-low crossing the transistors give -4.07 dBm (`make crossings`,
+runs/crossings.txt). The threshold-referenced bias holds the pair's current at cold, where a constant-gm
+bias left it near weak inversion (notes/bias-threshold-loop.md).
 
 ## Curves
 
@@ -149,19 +154,19 @@ command that made it.
 ![Gain against RF power](gain_compression.png)
 
 Conversion gain against the available RF power at tt on the extracted core (runs/compression.txt, `make
-compression`). The input 1 dB compression point lies near -11.8 dBm. At -5 dBm the IF common mode falls
-to 0.53 V and the gain collapses.
+compression`, on the circuits of run G). The input 1 dB compression point lies near -12.1 dBm. At -5 dBm
+the IF common mode falls to 0.69 V and the gain collapses to 1.8 dB.
 
 ![Noise-figure estimate against IF frequency](nf_spectrum.png)
 
 SSB noise-figure estimate against IF frequency at tt on the extracted core (runs/nf-spectrum.txt, `make
-nf-spectrum`). The gm pair's flicker noise sets the rise below a few MHz. The nf row judges the average
+nf-spectrum`, on the circuits of run G). The gm pair's flicker noise sets the rise below a few MHz. The nf row judges the average
 over 1 to 15 MHz.
 
 ![IF offset before and after trim](offset_trim.png)
 
 The model's IF offset before and after the search, 20 seeds at each corner (runs/offsets.txt, `make
-offsets-record` from the model_cal runs of run D).
+offsets-record` from the model_cal runs of run G).
 
 ## What neutralization buys here
 
@@ -173,14 +178,15 @@ capacitors buy is reverse isolation, which keeps the LO off the antenna:
 
 | figure (tt) | with Cn | without Cn | core | run |
 |---|---|---|---|---|
-| differential drain-to-gate isolation at 2.45 GHz, improvement | 69.3 dB better | reference | extracted core and its extracted bare twin | D |
-| LO reaching the RF source | -117.7 dBm | -101.3 dBm | extracted core and its extracted bare twin | lo_leak bench (`signoff sim signoff/alrmix.toml lo_leak --corner tt`) on the circuits of 8f06634 |
+| differential drain-to-gate isolation at 2.45 GHz, improvement | 53.0 dB better | reference | extracted core and its extracted bare twin | G |
+| LO reaching the RF source | -149.3 dBm | -104.5 dBm | extracted core and its extracted bare twin | lo_leak bench (`signoff sim signoff/alrmix.toml lo_leak --corner tt`) on the circuits of run G |
 | LO reaching the RF source | -151.0 dBm | -103.5 dBm | schematic core, where Cn equals Cgd by construction | lo_leak bench on the schematic core before the layout (R4 of doc/design_review.rst) |
 
 The isolation row asks for 10 dB. On the drawn core the capacitors' null depends on the drawn gate-drain
 coupling, so Cn was re-centred on the extraction (notes/cn-recentre.md). The LO at the RF source improves
-by 16.4 dB, far less than the isolation figure. The isolation bench drives the drains differentially with
-the circuit at rest, so what is left of the LO at the RF source comes by paths that bench does not drive.
+by 44.8 dB. Before the core was drawn as two mirror-image halves it improved by only 16.4 dB (-117.7
+against -101.3 dBm): the unequal loads of the two halves turned the differential LO into common mode,
+which Cn does not cancel (R11 of doc/design_review.rst).
 
 ## Comparison with a published neutralized mixer
 
@@ -190,27 +196,27 @@ W.-H. Choi, Y.-S. Kim, 2008; sections 3 and 4): a 2.4 GHz grounded-source double
 2.45 GHz RF, 2.44 GHz LO, 10 MHz IF, 2 nH bond wires and 75 fF pads. Its table of simulated and measured
 results (section 4) against Alrmix at tt:
 
-| figure | Alrmix, tt (run D; P1dB from runs/compression.txt, IIP3 from runs/iip3.txt) | Choi et al., simulated, without / with Cn | Choi et al., measured, without / with Cn |
+| figure | Alrmix, tt (run G; P1dB from runs/compression.txt, IIP3 from runs/iip3.txt) | Choi et al., simulated, without / with Cn | Choi et al., measured, without / with Cn |
 |---|---|---|---|
 | supply | 1.8 V | 1.5 V | 1.5 V |
-| power | 2.94 mW | 1.88 mW | 1.94 mW |
+| power | 4.07 mW | 1.88 mW | 1.94 mW |
 | LO | 0 dBm | -5 dBm | -5 dBm |
-| voltage conversion gain | 10.54 dB (extracted) | 4.0 / 8.5 dB | 2.8 / 5.7 dB |
-| SSB noise figure | 17.81 dB (estimate, extracted) | 20.6 / 17.1 dB | not measured |
-| input P1dB | about -11.8 dBm (extracted, runs/compression.txt) | -8.3 / -9.6 dBm | -9.5 / -11.2 dBm |
-| IIP3 | -4.87 dBm (transistors, extracted, runs/iip3.txt); -4.65 dBm (model) | 1.0 / 0.3 dBm | 2.1 / 0.7 dBm |
+| voltage conversion gain | 10.44 dB (extracted) | 4.0 / 8.5 dB | 2.8 / 5.7 dB |
+| SSB noise figure | 17.14 dB (estimate, extracted) | 20.6 / 17.1 dB | not measured |
+| input P1dB | about -12.1 dBm (extracted, runs/compression.txt) | -8.3 / -9.6 dBm | -9.5 / -11.2 dBm |
+| IIP3 | -3.13 dBm (transistors, extracted, runs/iip3.txt); -3.27 dBm (model, run G) | 1.0 / 0.3 dBm | 2.1 / 0.7 dBm |
 
 Note the difference in what the capacitors do. In the published mixer they are 1 pF, far above the
 gate-drain capacitance, and raise the conversion gain by 4.5 dB (simulated) at a cost of 0.7 dB of IIP3.
 In Alrmix they match the gate-drain capacitance (about 21 fF), leave the gain unchanged, and null the
-reverse path instead. The Alrmix pair runs at a gm/ID of about 14, chosen with the gate length for the
-noise figure (notes/gm-length.md), and its IIP3 is the lower for it.
+reverse path instead. The Alrmix pair runs at a gm/ID of about 12.5 at tt, chosen with the gate length
+for the noise figure (notes/gm-length.md), and its IIP3 is the lower for it.
 
 "Design of Variable Gain Receiver Front-end with Wide Gain Variable Range and Low Power Consumption for
 5.25 GHz" (Y. Ahn, J. Jeong, 2011; Table 1) gives a second point: a whole front end at 5.25 GHz (an LNA
 and a folded single-balanced mixer at 0.9 V, 0.18 um CMOS) with 33.2 / 16.2 dB of voltage gain, 4.8 /
 8.7 dB of noise figure, -12.6 / -8.5 dBm IIP3 and 7.1 / 2.6 mW at its maximum and minimum gain. Its
-figures include the LNA's gain, so only the power compares directly: Alrmix's 2.94 mW lies between the
+figures include the LNA's gain, so only the power compares directly: Alrmix's 4.07 mW lies between the
 front end's two settings while converting alone.
 
 ## Known limits
@@ -219,19 +225,20 @@ front end's two settings while converting alone.
   transient, so the noise bench holds the quad in each switched state, runs .noise, and refers the
   output noise through the transient conversion gain plus 3 dB. Low-frequency noise ahead of the quad
   (the gm pair's flicker, Rb) is overstated by this estimate, white noise is not.
-- The IIP3 row is met at tt, ss_hot and ff_hot, and missed at ss_cold (model -8.91 dBm, transistors
-  -9.39 dBm, against -6 dBm). The constant-gm bias runs the pair near weak inversion when cold
-  (notes/iip3-ss-cold.md). The row stays open in signoff/pending.
-- The design aimed at -3 dBm IIP3 on the transistors (R2 of doc/design_review.rst) and reaches -4.87
-  to -4.37 dBm at tt, ss_hot and ff_hot on the extracted core (runs/iip3.txt).
-- The noise-figure stretch goal (16 dB at tt) is missed at 17.8 dB.
+- The design aimed at -3 dBm IIP3 on the transistors (R2 of doc/design_review.rst) and reaches -2.95
+  to -3.13 dBm at tt, ss_hot and ff_hot and -4.35 dBm at ss_cold on the extracted core (runs/iip3.txt).
+  At ss_cold the IF common mode, 1.10 V there, limits the quad's headroom (notes/iip3-ss-cold.md).
+- The threshold-referenced bias does not track RL/Rs, so the gain spreads over 8.84 to 11.94 dB across
+  the corners, where the constant-gm bias held 9.3 to 10.7 dB.
+- The noise-figure stretch goal (16 dB at tt) is missed at 17.1 dB.
 - Only the core (gm pair, Cn, quad and loads) is drawn. The coupling networks, bias, DAC and comparator
   are simulated as schematics with estimated wire loads, and the core's extraction holds capacitance only.
 - The isolation figure and the LO at the RF source are given at tt only.
 - The trim is made once, at start-up, with the RF input quiet. Drift of the offset with temperature
   after the trim is not characterised.
-- The bias draws about 166 uA at tt, more than the 0.15 mA that the plan set aside for it, to settle the
-  gm gates within the minimum reset time. The power row is met.
+- The bias draws about 236 uA at tt (startup bench's operating point), more than the 0.2 mA that the
+  plan set aside for it: the replicas' feeds carry the pair's current ratio, and the gm replica's feed
+  settles the gm gates within the minimum reset time. The power row is met.
 - The model carries the conversion path, the two-tone and the offset trim. It has no noise, no LO
   leakage and no supply current, and its parameters are fitted at one corner at a time from block runs.
-- CI takes longer than its 30-minute aim (signoff/pending, ci_time).
+- CI takes longer than its 30-minute aim, 31.7 minutes in run G (signoff/pending, ci_time).

@@ -39,13 +39,14 @@ constant-gm bias as it was:
 
 | corner | pair current, constant-gm / now (mA) | IF common mode at rest, constant-gm / now (V) | gm drain now (V) | gain, constant-gm / now (dB) | IIP3 model, constant-gm / now (dBm) |
 |---|---|---|---|---|---|
-| tt | 1.25 / 1.80 | 1.36 / 1.31 | 0.47 | 10.54 / 10.44 | -4.65 / -3.21 |
+| tt | 1.25 / 1.80 | 1.36 / 1.31 | 0.47 | 10.54 / 10.44 | -4.65 / -3.27 |
 | ss_cold | 0.76 / 1.68 | not recorded / 1.12 | 0.45 | 9.33 / 11.94 | -8.91 / -4.36 |
-| ss_hot | 1.24 / 1.47 | 1.10 / 1.15 | 0.45 | 10.12 / 9.06 | -5.00 / -3.00 |
-| ff_hot | 2.02 / 1.95 | 1.35 / 1.51 | 0.51 | 10.73 / 8.84 | -4.45 / -3.29 |
+| ss_hot | 1.24 / 1.47 | 1.10 / 1.15 | 0.45 | 10.12 / 9.06 | -5.00 / -2.93 |
+| ff_hot | 2.02 / 1.95 | 1.35 / 1.51 | 0.51 | 10.73 / 8.84 | -4.45 / -3.33 |
 
 The constant-gm figures are those of the earlier runs/iip3.txt, notes/iip3-ss-cold.md and run D of the
-README; the new ones are from RUN_NEW. Power at tt is now 4.07 mW, against 2.94 mW.
+README. The new ones are from run G of the README, the clean-clone CI run of 8513ada. Power at tt is now
+4.07 mW, against 2.94 mW.
 
 - Current: the pair now carries 1.47 to 1.95 mA over the four corners, where constant gm gave 0.76 to
   2.02 mA. At ss_cold it is 2.2 times the constant-gm current.

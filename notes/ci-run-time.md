@@ -64,3 +64,25 @@ core-seconds (40 runs of about 140 s in CI). Every 10 % off a trim run, with its
 starts the power-up run about 70 s earlier.
 
 Nothing in this plan drops a seed, corner or sample, or shortens a run where a figure moves.
+
+## Run G
+
+The clean-clone CI run of 8513ada, with the threshold-referenced bias, the mirrored core, this
+branch's changes and the drawn core's configuration and pytest run beside the long one, took 1903 s:
+signoff/alrmix.toml 1882 s (spec 1664 s, faults 217 s), signoff/alrmix_core.toml 15 s. From the run
+folders' times:
+
+| bench | runs | mean (s) | core-seconds |
+|---|---|---|---|
+| trim | 40 | 154 | 6154 |
+| comp_offset | 120 | 18 | 2107 |
+| model_cal | 80 | 19 | 1536 |
+| powerup | 1 | 554 | 554 |
+| model | 4 | 115 | 459 |
+| noise | 4 | 95 | 379 |
+| conv | 4 | 91 | 365 |
+| all others | | | 159 |
+
+The power-up run started 1108 s into the spec part and ended it at 1663 s. The spec part's 11,700
+core-seconds would fill 8 cores in about 1460 s, so the late start of the power-up run costs about
+200 s, and the run stays about 100 s over its aim.
