@@ -195,7 +195,7 @@ Review of the drawn core and the model
        bias_loop_alive_held hold the loop's start-up (run G). Power-up at ss_cold, ss_hot and ff_hot
        (run B2): gate error at most 0.23 mV, residual at most 1.79 mV. Crossings (run X2): see
        runs/crossings.txt, with the two-tone at ss, -40 C, 1.62 V, res low. The planted fault
-       gm_feed_half now keeps 7 of the 13 loop units and is caught by iip3_model (-7.93 dBm at ss_cold).
+       gm_feed_half now keeps 7 of the 13 loop units and is caught by iip3_model (-7.91 dBm at ss_cold, run G).
        The attempts are recorded in notes/iip3-ss-cold.md (run N).
    * - R11. The drawn core was not mirror-symmetric: C(gp,dn) 5.22 fF against C(gn,dp) 2.77 fF, dp to
        vss 40.5 against 34.5 fF, glp to ifn 2.82 against gln to ifp 0.95 fF.

@@ -23,9 +23,10 @@ corners.
 - The switch replica now sits on a resistor (res_high_po, 1.41/45.6 um) in place of the lvt diode. Fed
   mostly from the loop, it holds the gm drains at 0.45 to 0.51 V at every corner. The diode sat at
   0.58 V at ss_cold and took the quad's headroom there.
-- Loads: two series halves of 5.73/3.5 um a side, 542 ohm at tt. The schematic now shows the two halves:
-  the drawn halves carry two heads each, and a single 7.8 um resistor in the schematic read about 14 %
-  below the extracted pair.
+- Loads: two series halves of 5.73/3.5 um a side, 542 ohm at tt. The schematic now shows the two halves,
+  because the drawn halves carry two heads each: with a single 7.8 um resistor in the schematic, the
+  drop across the loads at ss_cold was about 14 % smaller on the schematic than on the extracted core
+  (model bench, IF common mode at rest 1.14 against 1.08 V).
 
 The replica cascode XMC grew from 12 to 16 um with the replica's current. At 12 um it sat at the edge
 of triode at ff_hot, and every DC point of the model bench's sweeps there needed gmin stepping (the core
