@@ -30,7 +30,8 @@ Runs named here:
   ``make crossings`` (CROSSING_JOBS=2) on the circuits of the threshold-referenced bias and the mirrored
   core (runs/iip3.txt, runs/powerup-corners.txt, runs/crossings.txt);
 - run P: the model bench's and the CI run's timing (notes/model-run-time.md, notes/ci-run-time.md);
-- run G: ``.ci/run`` on a clean clone with those circuits (the README names the commit).
+- run G: ``.ci/run`` on a clean clone with those circuits, and run H, its repeat on the next commit (the
+  README names both commits).
 
 Review of the plan
 ------------------
@@ -216,7 +217,8 @@ Review of the drawn core and the model
        configuration and pytest run beside the whole circuit's.
      - Run G: 1903 s in all, signoff/alrmix.toml 1882 s (spec 1664 s, faults 217 s) and
        signoff/alrmix_core.toml 15 s beside it, against 2079 s in run F. The model bench took
-       115 s a corner on average in run G, within its 180 s. The power-up run, the longest, is started only after every locked row's runs
-       have started, which the configuration cannot change, so the run stays over its aim (signoff/pending,
-       ci_time; notes/ci-run-time.md, run P).
+       115 s a corner on average in run G, within its 180 s. Run H, the same on the next commit with the
+       same circuits: 1778 s (spec 1554 s, faults 204 s). The power-up run, the longest, is started only after every locked row's runs have
+       started, which the configuration cannot change, so the aim is met only narrowly and stays listed
+       (signoff/pending, ci_time; notes/ci-run-time.md, run P).
 

@@ -94,9 +94,15 @@ Figures outside CI, each from its own recorded run on the circuits of run G:
 
 Run G exited 0 in 1903 s (31.7 minutes). signoff/alrmix.toml ended SIGNOFF PASS in 1882 s (spec
 1664 s, faults 217 s), with every row met and all four planted faults caught, gm_feed_half among them;
-signoff/alrmix_core.toml ended SIGNOFF PASS in 15 s beside it, and pytest passed 137 tests. The run is
-still 103 s over the 30-minute aim, which stays listed in signoff/pending (ci_time): the power-up run,
-the longest, starts only once every locked row's runs have started (notes/ci-run-time.md).
+signoff/alrmix_core.toml ended SIGNOFF PASS in 15 s beside it, and pytest passed 137 tests. The run was
+103 s over the 30-minute aim.
+
+Run H is the same on commit 815f75f, which changes only text, records and plots after run G. It exited 0
+in 1778 s (29.6 minutes): signoff/alrmix.toml SIGNOFF PASS in 1758 s (spec 1554 s, faults 204 s),
+signoff/alrmix_core.toml SIGNOFF PASS in 13 s, pytest 137 passed, and every figure equal to run G's. The
+two runs differ by 125 s with the same circuits, so the 30-minute aim is met only narrowly and stays
+listed in signoff/pending (ci_time): the power-up run, the longest, starts only once every locked row's
+runs have started (notes/ci-run-time.md).
 
 An earlier clean-clone run of bfab1ca, with the same circuits, failed two of the model's 80 calibration
 runs at ss_cold on a comparator trial that had decided but whose latch had not settled by 14 ns; the

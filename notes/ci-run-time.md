@@ -86,3 +86,8 @@ folders' times:
 The power-up run started 1108 s into the spec part and ended it at 1663 s. The spec part's 11,700
 core-seconds would fill 8 cores in about 1460 s, so the late start of the power-up run costs about
 200 s, and the run stays about 100 s over its aim.
+
+Run H, the same on the next commit (text, records and plots only), took 1778 s: signoff/alrmix.toml
+1758 s (spec 1554 s, faults 204 s). Its power-up run started 1017 s into the spec part and took 535 s.
+The 125 s between the two runs, with the same circuits and figures, is the spread of this machine's
+load, so the aim is met only narrowly.
