@@ -35,9 +35,9 @@ XRt vtx vss vss sky130_fd_pr__res_high_po w=0.35 l=60 ; 9.4 uA at tt
 XCty vty vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF: the loop's dominant pole
 
 * THRESHOLD LOOP START-UP
-XMS4 sy vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up
-XMS5 sy vty vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; senses the loop: vty near 1 V pulls sy low
-XMS6 vbt sy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls vbt down while the loop is off
+XMS4 sy vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; 0.42/20 um weak pull-up: well under 1 uA into XMS5 once the loop runs
+XMS5 sy vty vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; senses the loop: vty near 1 V pulls sy low against XMS4 at every corner; an lvt sensor on vtx (0.63 V there) left it high at ss_cold
+XMS6 vbt sy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls vbt down while the loop is off; with 1/0.15 um the loop runs within the 1 us reset after a 100 ns ramp (powerup)
 
 * GM REPLICA
 XMP3_1 vbg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8 x unit: the constant-gm share of the replica's feed, 16 uA at tt; it keeps some of the gain's tracking of RL/Rs
