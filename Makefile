@@ -1,11 +1,12 @@
 # Alrmix: `make` runs conv at tt; `make test` is what CI runs.
 
 CONFIG  := signoff/alrmix.toml
-CONFIGS := signoff/alrmix.toml signoff/alrmix_core.toml
+LAYOUT_CELLS := alrmix_comp alrmix_dac alrmix_bias
+CONFIGS := signoff/alrmix.toml signoff/alrmix_core.toml $(LAYOUT_CELLS:%=signoff/%.toml)
 PYTHON  ?= python3
 VENV    := build/venv
 APT     := make g++ patch
-LAYOUT_GDS := build/layout/alrmix_core.gds build/layout/alrmix_core_bare.gds
+LAYOUT_GDS := build/layout/alrmix_core.gds build/layout/alrmix_core_bare.gds $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
@@ -15,7 +16,10 @@ include rtl/sar.mk
 # A recipe that fails leaves no target behind to pass for built next time.
 .DELETE_ON_ERROR:
 
-.PHONY: all conv deps apt build model-osdi layout layout-png signoff pytest pending test dr2 iip3 powerup-corners crossings crossings-record model-cal-check compression nf-spectrum offsets-record plots clean
+# the short configurations run beside the whole circuit's in `make test`
+SHORT_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+
+.PHONY: all conv deps apt build model-osdi layout layout-alrmix_core $(LAYOUT_CELLS:%=layout-%) layout-png signoff pytest pending test dr2 iip3 powerup-corners crossings crossings-record model-cal-check compression nf-spectrum offsets-record plots clean
 
 all: conv
 
@@ -51,29 +55,49 @@ $(MODEL_OSDI): model/alrmix.va
 	mkdir -p build/model
 	openvaf model/alrmix.va -o $@
 
-# The core and its bare twin, drawn by one script into build/layout (GDS only, never committed).
-# build draws them only when the script or a core netlist is newer than the GDS. `make layout` always
-# redraws, because a planted fault patches these files in a copy whose GDS may carry any time stamp.
-MAGICRC       := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_SOURCE := layout/alrmix_core.tcl ip/alrmix_core.spice ip/alrmix_core_bare.spice
+# LAYOUT
+# One Magic script a drawn leaf, run in build/layout (GDS only, never committed); the core's script also
+# draws its bare twin. Each script names its unit cells after its block and deletes them first, so the
+# scripts share the folder. build draws a cell only when its script or netlist is newer than its GDS.
+# `make layout` (or layout-CELL) always redraws, because a planted fault patches these files in a copy
+# whose GDS may carry any time stamp.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-define draw-layout
-rm -rf build/layout
+define draw-core
 mkdir -p build/layout
-cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/alrmix_core.tcl </dev/null > magic.log 2>&1
-cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/alrmix_core.tcl bare </dev/null > magic_bare.log 2>&1
+rm -f build/layout/alrmix_core.gds build/layout/alrmix_core_bare.gds
+cd build/layout && $(MAGIC) ../../layout/alrmix_core.tcl </dev/null > magic_alrmix_core.log 2>&1
+cd build/layout && $(MAGIC) ../../layout/alrmix_core.tcl bare </dev/null > magic_alrmix_core_bare.log 2>&1
 test -s build/layout/alrmix_core.gds && test -s build/layout/alrmix_core_bare.gds
 endef
 
-$(LAYOUT_GDS) &: $(LAYOUT_SOURCE)
-	$(draw-layout)
+define draw-cell
+mkdir -p build/layout
+rm -f build/layout/$(1).gds
+cd build/layout && $(MAGIC) ../../layout/$(1).tcl </dev/null > magic_$(1).log 2>&1
+test -s build/layout/$(1).gds
+endef
 
-layout:
-	$(draw-layout)
+build/layout/alrmix_core.gds build/layout/alrmix_core_bare.gds &: layout/alrmix_core.tcl ip/alrmix_core.spice ip/alrmix_core_bare.spice
+	$(draw-core)
 
-# docs/alrmix_core.png is generated here from the drawn core; commit it with a layout change.
+$(LAYOUT_CELLS:%=build/layout/%.gds): build/layout/%.gds: layout/%.tcl ip/%.spice
+	$(call draw-cell,$*)
+
+layout: layout-alrmix_core $(LAYOUT_CELLS:%=layout-%)
+
+layout-alrmix_core:
+	$(draw-core)
+
+$(LAYOUT_CELLS:%=layout-%): layout-%:
+	$(call draw-cell,$*)
+
+# docs/CELL.png for each drawn leaf, generated here from its GDS; commit them with a layout change.
 layout-png: $(LAYOUT_GDS)
-	$${PYTHON_EXE:-python3} layout/png.py build/layout/alrmix_core.gds docs/alrmix_core.png 900
+	for cell in alrmix_core $(LAYOUT_CELLS); do \
+	    $${PYTHON_EXE:-python3} layout/png.py build/layout/$$cell.gds docs/$$cell.png 900 || exit 1; \
+	done
 
 # SIGN-OFF
 signoff: deps build
@@ -91,17 +115,22 @@ pytest: deps build
 pending:
 	@echo "signoff/pending (open rows):"; cat signoff/pending
 
-# The drawn core's configuration and pytest take seconds, so they run beside the whole circuit's
+# The drawn leaves' configurations and pytest take minutes at most, so they run beside the whole circuit's
 # configuration, each into its own log, which is printed once the long run ends.
 test: deps build
 	@mkdir -p build/ci
-	@{ start=$$(date +%s); signoff run signoff/alrmix_core.toml; rc=$$?; \
-	   echo "wall time signoff/alrmix_core.toml: $$(( $$(date +%s) - start )) s"; exit $$rc; } > build/ci/alrmix_core.log 2>&1 & core=$$!; \
+	@pids=; \
+	 for config in $(SHORT_CONFIGS); do \
+	     name=$$(basename $$config .toml); \
+	     { start=$$(date +%s); signoff run $$config; rc=$$?; \
+	       echo "wall time $$config: $$(( $$(date +%s) - start )) s"; exit $$rc; } > build/ci/$$name.log 2>&1 & pids="$$pids $$!"; \
+	 done; \
 	 python3 -m pytest -q tests > build/ci/pytest.log 2>&1 & tests=$$!; \
 	 status=0; start=$$(date +%s); \
-	 signoff run signoff/alrmix.toml || status=1; \
-	 echo "wall time signoff/alrmix.toml: $$(( $$(date +%s) - start )) s"; \
-	 wait $$core || status=1; cat build/ci/alrmix_core.log; \
+	 signoff run $(CONFIG) || status=1; \
+	 echo "wall time $(CONFIG): $$(( $$(date +%s) - start )) s"; \
+	 for pid in $$pids; do wait $$pid || status=1; done; \
+	 for config in $(SHORT_CONFIGS); do cat build/ci/$$(basename $$config .toml).log; done; \
 	 wait $$tests || status=1; cat build/ci/pytest.log; \
 	 $(MAKE) --no-print-directory pending; \
 	 exit $$status
