@@ -13,12 +13,9 @@ XMnor_clk_n eval clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 XMnor_cal_n eval calb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as the clock leg
 XMnor_clk_p norstack clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; series pair: eval rises in 0.4 ns at tt into the tail and precharge gates
 XMnor_cal_p eval calb norstack vdd sky130_fd_pr__pfet_01v8 w=3 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; as the clock leg
-Cwire_eval eval vss 3f ; wire estimate
-Cwire_clk clk vss 1f ; wire estimate
 
 * TAIL
 XMtail tail eval vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; limits the pair current at a high common mode: 4/0.15 left 1.92 mV offset sigma at tt, vdd - 0.35 V; decision 7.3 ns at ss_cold, 0.75 V
-Cwire_tail tail vss 3f ; wire estimate
 
 * INPUT PAIR
 * 8 fingers of 6.5 x 0.5 um a side, W*L 26 um2. At 13 um2 the comparator alone showed an offset
@@ -39,8 +36,6 @@ XMinn_e q inn tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=
 XMinn_f q inn tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
 XMinn_g q inn tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
 XMinn_h q inn tail vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 ad=1.885 as=1.885 pd=13.58 ps=13.58
-Cwire_p p vss 5f ; wire estimate, eight fingers
-Cwire_q q vss 5f ; wire estimate, eight fingers
 
 * LATCH
 * x falls when inp is above inn
@@ -50,8 +45,6 @@ XMlatch_yn_a y x q vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.6 ad=0.725 as=0.725 pd=
 XMlatch_yn_b y x q vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.6 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XMlatch_xp x y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the high side; a 10 mV VT step here moved the trip point 0.04 mV
 XMlatch_yp y x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as x side
-Cwire_x x vss 2f ; wire estimate
-Cwire_y y vss 2f ; wire estimate
 
 * PRECHARGE
 XMpre_p p eval vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; resets p well within the 25 ns high phase
@@ -82,8 +75,6 @@ XMreset_yn reset_stack reset_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=
 XMreset_fn state_b state reset_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as above
 XMreset_yp state_b reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as above
 XMreset_fp state_b state vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as above
-Cwire_state state vss 1f ; wire estimate
-Cwire_state_b state_b vss 1f ; wire estimate
 
 * OUTPUT BUFFER
 * two inverters from state, and a twin load on state_b, so the latch is loaded evenly
@@ -93,6 +84,5 @@ XMbuf2_n out outb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 XMbuf2_p out outb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; 2x the nfet
 XMtwin_n twin state_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; load twin of buf1
 XMtwin_p twin state_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; load twin of buf1
-Cwire_out out vss 2f ; wire estimate
 
 .ends alrmix_comp
