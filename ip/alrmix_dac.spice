@@ -121,15 +121,4 @@ XMUH sh vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.6 l=2 ad=3.074 as=3.074 pd=21.7
 XMSH ifn caln sh vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; into ifn while cal is high
 XMSD vss calp sh vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; to vss while cal is low: vbp sees a constant load
 
-* WIRE ESTIMATES
-Cws0 s0 vss 3f ; wire estimate
-Cws1 s1 vss 4f ; wire estimate
-Cws2 s2 vss 6f ; wire estimate
-Cws3 s3 vss 10f ; wire estimate
-Cws4 s4 vss 18f ; wire estimate
-Cws5 s5 vss 34f ; wire estimate
-Cwsh sh vss 3f ; wire estimate
-Cwifp ifp vss 30f ; wire estimate, switch row to the load
-Cwifn ifn vss 30f ; wire estimate
-Cwbp vbp vss 60f ; wire estimate, spans 64 units
 .ends alrmix_dac
