@@ -1,0 +1,76 @@
+dac: static transfer of the trim DAC over every code, cal high, into the core's loads
+.include ip/alrmix_dac.spice
+
+* SUPPLY AND REFERENCE
+* vbp comes from a copy of the bias's diode (7 x 8/2 um) fed the constant-gm core's current at tt
+* (14.6 uA, measured on ip/alrmix_bias.spice), so the units see a real mirror and its mismatch.
+Vdd vdd 0 {vdd}
+Iref vbp 0 14.6u
+XMP1a vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP1b vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP1c vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP1d vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP1e vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP1f vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP1g vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* LOADS
+* as in ip/alrmix_core.spice: two series res_high_po halves a side
+XRloadp_1 vdd ifp_mid 0 sky130_fd_pr__res_high_po w=5.73 l=3.5
+XRloadp_2 ifp_mid ifp 0 sky130_fd_pr__res_high_po w=5.73 l=3.5
+XRloadn_1 vdd ifn_mid 0 sky130_fd_pr__res_high_po w=5.73 l=3.5
+XRloadn_2 ifn_mid ifn 0 sky130_fd_pr__res_high_po w=5.73 l=3.5
+
+* QUAD CURRENT
+* The DAC only lifts the IF nodes against the quad's pull: 1 mA a side puts the common mode near the
+* 1.30 V of the whole circuit at tt, and the quad's high output resistance is kept as a current sink.
+Iquadp ifp 0 1m
+Iquadn ifn 0 1m
+
+* CODE AND CAL
+Vd0 d0 0 0
+Vd1 d1 0 0
+Vd2 d2 0 0
+Vd3 d3 0 0
+Vd4 d4 0 0
+Vd5 d5 0 0
+Vcal cal 0 {vdd}
+
+Xdut vdd 0 vbp d0 d1 d2 d3 d4 d5 cal ifp ifn alrmix_dac
+
+.save v(ifp) v(ifn) v(vdd)
+.control
+set num_threads=1
+let supply = 0
+op
+let const.supply = v(vdd)
+setplot const
+
+* SWEEP
+* One operating point a code; the IF difference is kept in the constant plot.
+let code = vector(64)
+let ifd = vector(64)
+let step = 0
+while step < 64
+  let level0 = (const.step - 2 * floor(const.step / 2)) * const.supply
+  let level1 = (floor(const.step / 2) - 2 * floor(const.step / 4)) * const.supply
+  let level2 = (floor(const.step / 4) - 2 * floor(const.step / 8)) * const.supply
+  let level3 = (floor(const.step / 8) - 2 * floor(const.step / 16)) * const.supply
+  let level4 = (floor(const.step / 16) - 2 * floor(const.step / 32)) * const.supply
+  let level5 = floor(const.step / 32) * const.supply
+  alter vd0 dc = $&level0
+  alter vd1 dc = $&level1
+  alter vd2 dc = $&level2
+  alter vd3 dc = $&level3
+  alter vd4 dc = $&level4
+  alter vd5 dc = $&level5
+  op
+  let const.ifd[const.step] = v(ifp) - v(ifn)
+  let const.step = const.step + 1
+end
+
+setplot const
+setscale code
+wrdata dac.txt ifd
+.endc
+.end
