@@ -85,17 +85,4 @@ XCbg vbg vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF
 XClo vlo vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF: half the first cut's 2 pF, so vlo settles within the reset; the differential LO cancels at vlo, only its common mode reaches it
 XCbp vbp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pF against DAC kickback
 
-* WIRE ESTIMATES
-Cwng ng vss 5f ; wire estimate
-Cwns ns vss 3f ; wire estimate
-Cwsx sx vss 2f ; wire estimate
-Cwnrd nrd vss 3f ; wire estimate
-Cwnsw nsw vss 3f ; wire estimate
-Cwbg vbg vss 20f ; wire estimate, PMOS row to replica
-Cwbp vbp vss 40f ; wire estimate, spans the PMOS row
-Cwlo vlo vss 10f ; wire estimate
-Cwbt vbt vss 20f ; wire estimate, threshold loop's PMOS row
-Cwty vty vss 3f ; wire estimate
-Cwtx vtx vss 3f ; wire estimate
-Cwsy sy vss 2f ; wire estimate
 .ends alrmix_bias
