@@ -224,10 +224,8 @@ proc mos_row {x y units below above shared} {
 }
 
 # RESISTORS AND CAPACITORS
-# Rs between its two dummies, then Rd and Rt, each one straight segment; the decoupling capacitors
-# beside them. Every foot and every bottom plate is on vss.
-channel band_below {vss vbp vbg vlo vty}
-set base [expr {$cursor + 2.0}]
+# Rs between its two dummies, then Rd and Rt, each one straight segment. Every foot and every
+# bottom plate is on vss.
 set resistor_row {
     bias_rs vss
     bias_rs ns
@@ -239,34 +237,25 @@ set band_top 0
 foreach {cell net} $resistor_row {
     set band_top [expr {max($band_top, [lindex $resistor($cell) 2] + 4.16)}]
 }
-set cursor [expr {$base + $band_top}]
-channel band_above {vss ns nsw vtx}
 
-set x [expr {$x0 + 0.5}]
-foreach {cell net} $resistor_row {
-    lassign $resistor($cell) device w l
-    set half [expr {$w / 2.0 + 0.2}]
-    set x [expr {$x + $half}]
-    place $cell $x [expr {$base + $l / 2.0 + 2.08}]
-    drop band_below vss $x [expr {$base + 1.0}]
-    drop band_above $net $x [expr {$base + $l + 3.16}]
-    set x [expr {$x + $half + 2.0}]
-}
-
-set x [expr {$x + 2.0}]
-foreach {cell net} {bias_cbp vbp bias_clo vlo bias_cbg vbg bias_cty vty} {
-    lassign $capacitor($cell) w l
-    set x [expr {$x + $w / 2.0 + 0.93}]
-    set y [expr {$base + $l / 2.0 + 0.2}]
-    place $cell $x $y
-    # The top plate leaves on m4 and drops on m3 1.4 um below the bottom plate (capm.11).
-    set plate [expr {$x - 0.73}]
-    set y_via [expr {$base - 1.75}]
-    rect m4 [expr {$plate - 0.35}] $y_via [expr {$plate + 0.35}] $y
-    via3 $plate $y_via
-    drop3 band_below $net $plate $y_via
-    drop3 band_below vss [expr {$x - $w / 2.0 - 0.43}] [expr {$base + 0.5}]
-    set x [expr {$x + $w / 2.0 + 0.93 + 3.0}]
+# capacitors in a row from x with their bottom plates at y; returns the x where the row ends
+proc capacitors {x y name} {
+    global capacitor
+    foreach {cell net} {bias_cbp vbp bias_clo vlo bias_cbg vbg bias_cty vty} {
+        lassign $capacitor($cell) w l
+        set x [expr {$x + $w / 2.0 + 0.93}]
+        set centre [expr {$y + $l / 2.0 + 0.2}]
+        place $cell $x $centre
+        # The top plate leaves on m4 and drops on m3 1.4 um below the bottom plate (capm.11).
+        set plate [expr {$x - 0.73}]
+        set y_via [expr {$y - 1.75}]
+        rect m4 [expr {$plate - 0.35}] $y_via [expr {$plate + 0.35}] $centre
+        via3 $plate $y_via
+        drop3 $name $net $plate $y_via
+        drop3 $name vss [expr {$x - $w / 2.0 - 0.43}] [expr {$y + 0.5}]
+        set x [expr {$x + $w / 2.0 + 0.93 + 2.0}]
+    }
+    return [expr {$x - 2.0}]
 }
 
 # NMOS ROWS
@@ -304,22 +293,49 @@ lappend loop_row {bias_p16 {vdd vdd vdd vdd}}
 set weak_row {{bias_pweak {sx vss vdd vdd}} {bias_pweak {sy vss vdd vdd}}}
 
 # ROWS
+# The capacitors lie on m3 and m4 over the rows above the core row, which use m1 and m2 only, and drop
+# to that row's upper channel. The resistors stand right of everything, feet on the core row's vss
+# track and heads up to the mirror row's lower channel.
+set res_base 0
+set res_top 0
+set right_edge 0
 foreach {name units below above} [list \
-    core $core_row {vss ng vbp ns sx sy vbt} {ng sx vty sy vss} \
+    core $core_row {vss ng vbp ns sx sy vbt} {ng sx vty sy vss vbp vbg vlo} \
     replica $replica_row {vss vty vbt vtx vbg nrd vlo nsw} {vtx vty vlo vbg} \
     loop [concat $loop_row $weak_row] {vdd vbt vty vbg vlo sx sy} {vbt vdd vss} \
-    mirror $mirror_row {vdd vbp ng vbg vlo} {vbp vdd}] {
+    mirror $mirror_row {vdd vbp ng vbg vlo vss ns nsw vtx} {vbp vdd}] {
+    if {$name eq "mirror"} {
+        set cursor [expr {max($cursor, $res_top + 0.5)}]
+    }
     channel ${name}_below $below
     set y [expr {$cursor + 0.8}]
     set cursor [expr {$y + [row_height $units] + 0.4}]
     channel ${name}_above $above
+    set x [expr {$x0 + 0.5}]
     if {$name eq "loop"} {
-        set x [mos_row [expr {$x0 + 0.5}] $y $loop_row ${name}_below ${name}_above 1]
-        mos_row [expr {$x + 2.0}] $y $weak_row ${name}_below ${name}_above 1
+        set x [mos_row $x $y $loop_row ${name}_below ${name}_above 1]
+        set x [mos_row [expr {$x + 2.0}] $y $weak_row ${name}_below ${name}_above 1]
     } else {
-        mos_row [expr {$x0 + 0.5}] $y $units ${name}_below ${name}_above [expr {$name in {mirror}}]
+        set x [mos_row $x $y $units ${name}_below ${name}_above [expr {$name eq "mirror"}]]
+    }
+    set right_edge [expr {max($right_edge, $x)}]
+    if {$name eq "core"} {
+        set res_base [expr {$track_y(core_below,vss) + 1.0}]
+        set res_top [expr {$res_base + $band_top}]
+        set right_edge [expr {max($right_edge, [capacitors [expr {$x0 + 0.5}] [expr {$cursor + 2.5}] core_above])}]
     }
     set cursor [expr {$cursor + 1.0}]
+}
+
+set x [expr {$right_edge + 2.0}]
+foreach {cell net} $resistor_row {
+    lassign $resistor($cell) device w l
+    set half [expr {$w / 2.0 + 0.2}]
+    set x [expr {$x + $half}]
+    place $cell $x [expr {$res_base + $l / 2.0 + 2.08}]
+    drop core_below vss $x [expr {$res_base + 1.0}]
+    drop mirror_below $net $x [expr {$res_base + $l + 3.16}]
+    set x [expr {$x + $half + 2.0}]
 }
 
 # TRACKS AND STRAPS
