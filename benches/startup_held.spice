@@ -33,6 +33,8 @@ xrtcopy rtcopy 0 0 sky130_fd_pr__res_high_po w=0.35 l=60
 * the same way: its PMOS gates at vdd, its follower and sense nodes at ground.
 .nodeset v(vbp)={vdd-1.15} v(xbias.ng)=0.9 v(vbg)=0.78 v(vlo)=1.4 v(xbias.vbt)={vdd-0.7} v(xbias.vtx)=0.55 v(xbias.vty)=1.1
 .ic v(vbp)={vdd} v(xbias.ng)=0 v(xbias.ns)=0 v(xbias.vbt)={vdd} v(xbias.vtx)=0 v(xbias.vty)=0
+* Gear integration: the trapezoidal rule rang here with a 200 ns period, twice the largest step
+.options method=gear
 .tran 10n {tsettle} 0 100n
 .save v(xbias.ns) v(xbias.vtx) i(vrtcopy) i(vrcopy) v(vbg) v(vlo) v(vbp)
 
