@@ -26,20 +26,20 @@ SystemVerilog successive-approximation search null the IF offset after reset.
   bias: threshold loop (Vgs/Rt) and constant-gm core (Rs), each with a start-up -> vbg (Rb), vlo (Rl),
         vbp (DAC)
 
-  alrmix_core (the drawn leaf): RL, the quad, M1 and M2, Cn
+  drawn leaves: alrmix_core (RL, the quad, M1 and M2, Cn), alrmix_bias, alrmix_dac, alrmix_comp
   alrmix_couple (schematic): Cc, Rb and its bypass switch, Cl, Rl
 ```
 
-| cell | file | ports |
-|---|---|---|
-| alrmix | ip/alrmix.spice | vdd vss rfp rfn lop lon ifp ifn d0 d1 d2 d3 d4 d5 clk cal pre cmp |
-| alrmix_core | ip/alrmix_core.spice | gp gn glp gln ifp ifn dp dn vdd vss (gm pair, Cn, quad and loads: the drawn core) |
-| alrmix_core_bare | ip/alrmix_core_bare.spice | as alrmix_core (no Cn: the isolation reference) |
-| alrmix_couple | ip/alrmix_couple.spice | rfp rfn lop lon vbg vlo pre gp gn glp gln vss (Cc, Rb and its bypass, Cl, Rl) |
-| alrmix_bias | ip/alrmix_bias.spice | vdd vss vbg vlo vbp |
-| alrmix_dac | ip/alrmix_dac.spice | vdd vss vbp d0 d1 d2 d3 d4 d5 cal ifp ifn |
-| alrmix_comp | ip/alrmix_comp.spice | vdd vss inp inn clk cal out |
-| alrmix_sar | rtl/alrmix_sar.sv | clk rst_n cmp -> d[5:0] cal pre done (placed and routed on sky130hd by flow/flow.sh) |
+| cell | file | ports | view |
+|---|---|---|---|
+| alrmix | ip/alrmix.spice | vdd vss rfp rfn lop lon ifp ifn d0 d1 d2 d3 d4 d5 clk cal pre cmp | top level, schematic |
+| alrmix_core | ip/alrmix_core.spice | gp gn glp gln ifp ifn dp dn vdd vss (gm pair, Cn, quad and loads) | drawn (layout/alrmix_core.tcl), extracted |
+| alrmix_core_bare | ip/alrmix_core_bare.spice | as alrmix_core (no Cn: the isolation reference) | drawn by the core's script, extracted |
+| alrmix_couple | ip/alrmix_couple.spice | rfp rfn lop lon vbg vlo pre gp gn glp gln vss (Cc, Rb and its bypass, Cl, Rl) | schematic |
+| alrmix_bias | ip/alrmix_bias.spice | vdd vss vbg vlo vbp | drawn (layout/alrmix_bias.tcl), extracted |
+| alrmix_dac | ip/alrmix_dac.spice | vdd vss vbp d0 d1 d2 d3 d4 d5 cal ifp ifn | drawn (layout/alrmix_dac.tcl), extracted |
+| alrmix_comp | ip/alrmix_comp.spice | vdd vss inp inn clk cal out | drawn (layout/alrmix_comp.tcl), extracted |
+| alrmix_sar | rtl/alrmix_sar.sv | clk rst_n cmp -> d[5:0] cal pre done | RTL, placed and routed on sky130hd by flow/flow.sh |
 | alrmix (model) | model/alrmix.va | as alrmix: Verilog-A through OpenVAF, its parameters fitted from block runs at each corner |
 
 Code k steers k·Iu into ifp and (63 - k)·Iu into ifn, d5 being the MSB. cmp = 1 means ifp was above ifn.
@@ -113,10 +113,11 @@ that run equals run G's.
 
 `make` runs the conversion bench at tt and prints its figures. `make test` is what CI runs (.ci/run): it
 installs what the project uses (apt packages as root, a Python venv under build/), builds the search for
-d_cosim, compiles the model with OpenVAF, draws the core and its bare twin into build/layout (only when
-layout/alrmix_core.tcl or a core netlist is newer than the GDS; `make layout` always redraws), runs
-`signoff run` on signoff/alrmix.toml with signoff/alrmix_core.toml and pytest beside it, prints each
-configuration's wall time and the two short runs' logs after it, and prints signoff/pending. The
+d_cosim, compiles the model with OpenVAF, draws the core with its bare twin, the bias, the DAC and the
+comparator into build/layout (each only when its script or netlist is newer than its GDS; `make layout`
+or `make layout-CELL` always redraws), runs `signoff run` on signoff/alrmix.toml with the four drawn
+leaves' own configurations and pytest beside it, prints each configuration's wall time and the short
+runs' logs after it, and prints signoff/pending. The
 model, model_cal, sar_tb, sar_reset and flow benches are command benches inside `signoff run`; the flow
 places and routes the search through the stock OpenROAD flow in its own run folder.
 

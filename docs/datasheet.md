@@ -32,13 +32,19 @@ SystemVerilog null the IF offset after reset.
 |---|---|---|---|
 | gm pair with Cn, quad, loads | alrmix_core | ip/alrmix_core.spice, layout/alrmix_core.tcl | drawn (Magic), extracted |
 | input and LO coupling, gate bias | alrmix_couple | ip/alrmix_couple.spice | schematic |
-| replica bias, threshold loop and constant-gm core with their start-ups | alrmix_bias | ip/alrmix_bias.spice | schematic |
-| trim DAC | alrmix_dac | ip/alrmix_dac.spice | schematic |
-| comparator | alrmix_comp | ip/alrmix_comp.spice | schematic |
+| replica bias, threshold loop and constant-gm core with their start-ups | alrmix_bias | ip/alrmix_bias.spice, layout/alrmix_bias.tcl | drawn (Magic), extracted |
+| trim DAC | alrmix_dac | ip/alrmix_dac.spice, layout/alrmix_dac.tcl | drawn (Magic), extracted |
+| comparator | alrmix_comp | ip/alrmix_comp.spice, layout/alrmix_comp.tcl | drawn (Magic), extracted |
 | search | alrmix_sar | rtl/alrmix_sar.sv | RTL, placed and routed on sky130hd by flow/ |
 | behavioural model | alrmix | model/alrmix.va | Verilog-A (OpenVAF) |
 
 ![Drawn core](alrmix_core.png)
+
+![Drawn bias](alrmix_bias.png)
+
+![Drawn trim DAC](alrmix_dac.png)
+
+![Drawn comparator](alrmix_comp.png)
 
 ## Pins
 
@@ -231,8 +237,9 @@ front end's two settings while converting alone.
 - The threshold-referenced bias does not track RL/Rs, so the gain spreads over 8.84 to 11.94 dB across
   the corners, where the constant-gm bias held 9.3 to 10.7 dB.
 - The noise-figure stretch goal (16 dB at tt) is missed at 17.1 dB.
-- Only the core (gm pair, Cn, quad and loads) is drawn. The coupling networks, bias, DAC and comparator
-  are simulated as schematics with estimated wire loads, and the core's extraction holds capacitance only.
+- The core, the bias, the DAC and the comparator are drawn, and their extractions hold capacitance only.
+  The coupling networks and the top-level wiring between the blocks are simulated as schematics with
+  estimated wire loads.
 - The isolation figure and the LO at the RF source are given at tt only.
 - The trim is made once, at start-up, with the RF input quiet. Drift of the offset with temperature
   after the trim is not characterised.
