@@ -54,11 +54,11 @@ gates and the quad bias have settled, and the code it finds is then wrong.
 ## Results
 
 The datasheet (docs/datasheet.md) gives every figure with its limit, worst corner, typical value and
-source. Run G is `.ci/run` on a clean clone of commit 8513ada with an empty HOME (2026-12-24): `signoff
-run` on both configurations at tt, ss_cold, ss_hot and ff_hot. "extracted" is the whole circuit with the
-drawn core's capacitance-only extraction and the other blocks as schematics, "schematic" a bench without
-the core, and "model" the Verilog-A model fitted at that corner. The noise figure is an estimate from
-.noise with the quad held in each state.
+source. Run I is `.ci/run` on a clean clone of commit da2c1bc with an empty HOME (2026-12-24): `signoff
+run` on signoff/alrmix.toml and the four drawn leaves' configurations at tt, ss_cold, ss_hot and ff_hot.
+"extracted" is the whole circuit with the capacitance-only extractions of the drawn core, bias, DAC and
+comparator and the coupling networks as schematics, and "model" the Verilog-A model fitted at that
+corner. The noise figure is an estimate from .noise with the quad held in each state.
 
 | row | limit | result | worst at | source |
 |---|---|---|---|---|
@@ -68,19 +68,21 @@ the core, and "model" the Verilog-A model fitted at that corner. The noise figur
 | isolation, core_isolation (alrmix_core.toml) | >= 10 dB | 53.0 dB | tt | extracted |
 | nf: SSB noise-figure estimate | <= 20 dB | 16.59 to 18.36 dB | ss_hot | extracted |
 | nf_tt_stretch (stretch) | <= 16 dB | 17.14 dB, missed | tt | extracted |
-| offset_trimmed: after the search, 40 seeds | <= 15 mV | 3.54 mV | ff_hot sample 9 | extracted |
+| offset_trimmed: after the search, 40 seeds | <= 15 mV | 3.93 mV | ff_hot sample 1 | extracted |
 | trim_cycles | <= 16 cycles | 8 cycles, every seed | all | extracted |
-| trim_range: codes to spare | >= 1 code | 27 codes | ss_cold sample 1 | extracted |
-| offset_untrimmed (reported) | none | 0.07 to 9.71 mV | ss_cold | extracted |
-| bias_startup, bias_alive, bias_alive_held | 0.95 to 1.05; >= 1 uA | 0.99997 to 1.0007; 8.68 uA; 8.62 uA | ss_cold | schematic |
-| iip3_model: two-tone IIP3 | >= -6 dBm | -2.93 to -4.36 dBm | ss_cold | model |
-| offset_trimmed_model: after the search, 80 seeds | <= 15 mV | 3.46 mV | ff_hot sample 9 | model |
-| model_agreement: conversion gain, model against transistors | <= 1 dB | 0.08 to 0.12 dB | tt | model and extracted |
+| trim_range: codes to spare | >= 1 code | 28 codes | ss_cold sample 1 | extracted |
+| offset_untrimmed (reported) | none | 0.05 to 8.27 mV | | extracted |
+| bias_startup, bias_alive, bias_alive_held | 0.95 to 1.05; >= 1 uA | 0.99948 to 1.0002; 8.68 uA; 8.68 uA | ss_cold | extracted |
+| iip3_model: two-tone IIP3 | >= -6 dBm | -3.06 to -4.41 dBm | ss_cold | model |
+| offset_trimmed_model: after the search, 80 seeds | <= 15 mV | 3.90 mV | ff_hot sample 10 | model |
+| model_agreement: conversion gain, model against transistors | <= 1 dB | 0.09 to 0.12 dB | tt | model and extracted |
 | logic_bench, logic_reset | 0 | 0 failures in 12 cases; 0 unknown outputs in 40 cases | | d_cosim with the model; Icarus |
 | flow_violations, flow_setup, flow_hold | 0; >= 0 ns | 0; 13.51 ns; 0.16 ns | | sky130hd, stock OpenROAD flow |
-| project rows: IF window, comparator, power-up, threshold loop start-up | see the datasheet | all met | | extracted and schematic |
+| project rows: IF window, comparator, power-up, threshold loop start-up | see the datasheet | all met | | extracted |
+| drawn leaves' rows: comp_decide, dac_dnl, bias_alive_held (own configurations) | <= 10 ns; <= 0.5 LSB; >= 1 uA | 6.84 ns; 0.27 LSB; 14.19 uA | tt | extracted leaf |
 
-Figures outside CI, each from its own recorded run on the circuits of run G:
+Figures outside CI, each from its own recorded run on the circuits of run G, before the bias, DAC and
+comparator were drawn (not yet made again with them drawn):
 
 | figure | result | source | run |
 |---|---|---|---|
@@ -91,6 +93,13 @@ Figures outside CI, each from its own recorded run on the circuits of run G:
 | gain against RF power; input 1 dB compression | about -12.1 dBm at tt | extracted | `make compression`, runs/compression.txt |
 | model offsets checked against a 100 ns run with the LO on, 3 seeds | vos within 3.7 uV, step0 within 1.3 uV | extracted | `make model-cal-check`, runs/model-cal-check.txt |
 | noise-figure estimate against IF frequency, tt | see docs/nf_spectrum.png | extracted | `make nf-spectrum`, runs/nf-spectrum.txt |
+
+Run I exited 0. signoff/alrmix.toml ended SIGNOFF PASS in 2655 s (spec 2364 s, faults 290 s), with every
+row met and all four planted faults caught; the core's, comparator's, DAC's and bias's configurations each
+ended SIGNOFF PASS in 12 to 23 s beside it, and pytest passed 150 tests. The run is 15 minutes over the
+30-minute aim (ci_time in signoff/pending). An earlier clean run, on b0639dc, exited 2 because the
+planted gm_feed_half fault was no longer caught once the bias was simulated from its layout
+(notes/bias-faults-drawn.md).
 
 Run G exited 0 in 1903 s (31.7 minutes). signoff/alrmix.toml ended SIGNOFF PASS in 1882 s (spec
 1664 s, faults 217 s), with every row met and all four planted faults caught, gm_feed_half among them;

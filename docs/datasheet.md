@@ -3,7 +3,7 @@
 Alrmix is a 2.45 GHz double-balanced active down-conversion mixer IP on SKY130 (sky130A, 1.8 V devices)
 for the receiver of an industrial sensor node. It converts a 2.45 GHz RF input with a 2.44 GHz LO to a low
 IF (1 to 15 MHz, 10 MHz nominal) and trims its own IF offset at start-up. It runs from one supply of 1.62
-to 1.98 V over -40 to 105 C and draws 4.07 mW at 1.8 V and 27 C (run G below, extracted core).
+to 1.98 V over -40 to 105 C and draws 4.07 mW at 1.8 V and 27 C (run I below, extracted).
 
 The transconductor is a grounded-source nfet_01v8 pair with cross-coupled neutralizing capacitors: a
 cap_mim_m3_1 from each gm gate to the opposite drain cancels the differential gate-drain feedthrough. A
@@ -53,7 +53,7 @@ SystemVerilog null the IF offset after reset.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | rfp, rfn | input | RF, 2.45 GHz, differential, AC coupled (20 pF a side) |
 | lop, lon | input | LO, 2.44 GHz sine, 0 dBm available from 100 ohm differential, AC coupled (1 pF a side) |
-| ifp, ifn | output | IF, differential, DC coupled, common mode 1.10 V (ss_cold) to 1.50 V (ff_hot) while converting (run G, extracted core); load 1 pF a side |
+| ifp, ifn | output | IF, differential, DC coupled, common mode 1.10 V (ss_cold) to 1.50 V (ff_hot) while converting (run I, extracted); load 1 pF a side |
 | d0 to d5 | input | trim code from alrmix_sar (d5 the MSB); code k steers k·Iu into ifp and (63 - k)·Iu into ifn |
 | cal | input | from alrmix_sar: high during the search; turns on the comparator and a half-LSB cell into ifn |
 | pre | input | from alrmix_sar: high during reset; closes the switches across the gate bias resistors |
@@ -91,51 +91,59 @@ finds is then wrong (notes/powerup-gate-settling.md).
 
 ## Performance
 
-Run G is `.ci/run` on a clean clone of commit 8513ada with an empty HOME (2026-12-24): `signoff run` on
-signoff/alrmix.toml and signoff/alrmix_core.toml at tt, ss_cold, ss_hot and ff_hot, with 10 fixed mismatch
-seeds a corner on the transistor trim rows, 20 on the model's and 30 on the comparator's offset. In the
-source column, "extracted" means the whole circuit with the drawn core's capacitance-only extraction
-and every other block as its schematic, "schematic" a bench with no core in it, and "model" the Verilog-A
-model with its parameters fitted at that corner. Typical is tt.
+Run I is `.ci/run` on a clean clone of commit da2c1bc with an empty HOME (2026-12-24): `signoff run` on
+signoff/alrmix.toml and the drawn leaves' own configurations at tt, ss_cold, ss_hot and ff_hot, with 10
+fixed mismatch seeds a corner on the transistor trim rows, 20 on the model's and 30 on the comparator's
+offset. In the source column, "extracted" means the whole circuit with the capacitance-only extractions
+of the drawn core, bias, DAC and comparator, and the coupling networks as schematics; "model" is the
+Verilog-A model with its parameters fitted at that corner. Typical is tt.
 
 | figure | limit | worst (corner) | typical | source | run |
 |---|---|---|---|---|---|
-| voltage conversion gain, 10 MHz IF over RF at the pads | >= 5 dB | 8.84 dB (ff_hot) | 10.44 dB | extracted | G |
-| conversion gain, stretch | >= 8 dB at tt | | 10.44 dB | extracted | G |
-| supply power while converting, LO source excluded | <= 5 mW at tt | | 4.07 mW | extracted | G |
-| isolation improvement with Cn, 2.45 GHz | >= 10 dB at tt | | 53.0 dB | extracted core and extracted bare twin | G |
-| SSB noise figure, estimate, 1 to 15 MHz | <= 20 dB | 18.36 dB (ss_hot) | 17.14 dB | extracted | G |
-| SSB noise figure, estimate, stretch | <= 16 dB at tt | | 17.14 dB, missed | extracted | G |
-| IF offset after the search, worst of 10 seeds | <= 15 mV | 3.54 mV (ff_hot) | 2.94 mV | extracted | G |
-| search time from reset release | <= 16 cycles | 8 cycles | 8 cycles | extracted, search in d_cosim | G |
-| trim codes to spare | >= 1 code | 27 codes (ss_cold) | 28 codes | extracted | G |
-| IF offset before the search (reported) | none | 9.71 mV (ss_cold) | 8.53 mV | extracted | G |
-| bias current after a ramp over its operating point, 100 ns and 1 ms ramps | 0.95 to 1.05 | 0.99997 to 1.0007 (ss_cold) | 1.0000 | schematic | G |
-| bias reference current after a ramp | >= 1 uA | 8.68 uA (ss_cold, 1 ms) | 14.19 uA | schematic | G |
-| two-tone IIP3, 2.450 and 2.451 GHz, available source power | >= -6 dBm | -4.36 dBm (ss_cold) | -3.27 dBm | model | G |
-| IF offset after the search, worst of 20 seeds | <= 15 mV | 3.46 mV (ff_hot) | 3.13 mV | model | G |
-| model against transistors on conversion gain | <= 1 dB | 0.12 dB (tt) | 0.12 dB | model and extracted | G |
-| logic bench failures (12 cases) | 0 | 0 | | search in d_cosim against the model | G |
-| unknown outputs after reset release (40 cases) | 0 | 0 | | RTL in Icarus | G |
-| routing, antenna and DRC violations of the search | 0 | 0 | | sky130hd, stock OpenROAD flow | G |
-| setup slack, slow and fast corners, 5 % derate, 20 MHz | >= 0 ns | 13.51 ns | | sky130hd, stock OpenROAD flow | G |
-| hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.16 ns | | sky130hd, stock OpenROAD flow | G |
+| voltage conversion gain, 10 MHz IF over RF at the pads | >= 5 dB | 8.84 dB (ff_hot) | 10.44 dB | extracted | I |
+| conversion gain, stretch | >= 8 dB at tt | | 10.44 dB | extracted | I |
+| supply power while converting, LO source excluded | <= 5 mW at tt | | 4.07 mW | extracted | I |
+| isolation improvement with Cn, 2.45 GHz | >= 10 dB at tt | | 53.0 dB | extracted core and extracted bare twin | I |
+| SSB noise figure, estimate, 1 to 15 MHz | <= 20 dB | 18.36 dB (ss_hot) | 17.14 dB | extracted | I |
+| SSB noise figure, estimate, stretch | <= 16 dB at tt | | 17.14 dB, missed | extracted | I |
+| IF offset after the search, worst of 10 seeds | <= 15 mV | 3.93 mV (ff_hot) | 2.33 mV | extracted | I |
+| search time from reset release | <= 16 cycles | 8 cycles | 8 cycles | extracted, search in d_cosim | I |
+| trim codes to spare | >= 1 code | 28 codes (ss_cold) | 29 codes | extracted | I |
+| IF offset before the search (reported) | none | 8.27 mV | 7.60 mV | extracted | I |
+| bias current after a ramp over its operating point, 100 ns and 1 ms ramps | 0.95 to 1.05 | 0.99948 to 1.0002 (ss_cold) | 1.0000 | extracted | I |
+| bias reference current after a ramp | >= 1 uA | 8.68 uA (ss_cold, 100 ns) | 14.19 uA | extracted | I |
+| two-tone IIP3, 2.450 and 2.451 GHz, available source power | >= -6 dBm | -4.41 dBm (ss_cold) | -3.35 dBm | model | I |
+| IF offset after the search, worst of 20 seeds | <= 15 mV | 3.90 mV (ff_hot) | 3.14 mV | model | I |
+| model against transistors on conversion gain | <= 1 dB | 0.12 dB (tt) | 0.12 dB | model and extracted | I |
+| logic bench failures (12 cases) | 0 | 0 | | search in d_cosim against the model | I |
+| unknown outputs after reset release (40 cases) | 0 | 0 | | RTL in Icarus | I |
+| routing, antenna and DRC violations of the search | 0 | 0 | | sky130hd, stock OpenROAD flow | I |
+| setup slack, slow and fast corners, 5 % derate, 20 MHz | >= 0 ns | 13.51 ns | | sky130hd, stock OpenROAD flow | I |
+| hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.16 ns | | sky130hd, stock OpenROAD flow | I |
 
-The project adds rows of its own, all met in run G:
+The project adds rows of its own, all met in run I:
 
 | figure | limit | worst (corner) | typical | source |
 |---|---|---|---|---|
 | IF common mode while converting | >= 0.75 V | 1.10 V (ss_cold) | 1.30 V | extracted |
 | supply less the IF common mode | >= 0.25 V | 0.482 V (ff_hot) | 0.504 V | extracted |
-| comparator decision for 1 mV at 0.75 V and vdd - 0.25 V | <= 10 ns | 7.26 ns (ss_cold, 0.75 V) | 5.29 ns | schematic |
-| comparator decisions wrong for +-1 mV | 0 | 0 | 0 | schematic |
-| comparator current with cal low | <= 1 uA | 1.8 nA (ff_hot) | 0.2 nA | schematic |
-| comparator offset, sigma of 30 samples, tt and ss_cold | <= 1.5 mV | 1.29 mV (tt, vdd - 0.25 V) | 0.89 to 1.29 mV | schematic |
-| bias current 30 us after release from zero current | >= 1 uA | 8.62 uA (ss_cold) | 14.34 uA | schematic |
-| threshold loop current after a ramp over its operating point | 0.95 to 1.05 | 0.99999 to 1.0000 | 1.0000 | schematic |
-| threshold loop current 30 us after release from zero current | >= 1 uA | 7.80 uA (ss_hot) | 9.39 uA | schematic |
-| gm gates' error when pre falls after the 1 us reset | <= 5 mV | 0.23 mV (ss_hot, run B2) | 0.03 mV | extracted |
-| IF offset after power-up and the search | <= 15 mV | 1.79 mV (ff_hot, run B2) | 1.28 mV | extracted |
+| comparator decision for 1 mV at 0.75 V and vdd - 0.25 V | <= 10 ns | 9.47 ns (ss_cold, 0.75 V) | 4.92 to 6.84 ns | extracted |
+| comparator decisions wrong for +-1 mV | 0 | 0 | 0 | extracted |
+| comparator current with cal low | <= 1 uA | 1.3 nA (ff_hot) | 0.2 nA | extracted |
+| comparator offset, sigma of 30 samples, tt and ss_cold | <= 1.5 mV | 1.46 mV (tt, vdd - 0.25 V) | 0.92 to 1.46 mV | extracted |
+| bias current 30 us after release from zero current | >= 1 uA | 8.68 uA (ss_cold) | 14.19 uA | extracted |
+| threshold loop current after a ramp over its operating point | 0.95 to 1.05 | 0.99992 to 1.0000 | 1.0000 | extracted |
+| threshold loop current 30 us after release from zero current | >= 1 uA | 7.80 uA (ss_hot) | 9.39 uA | extracted |
+| gm gates' error when pre falls after the 1 us reset | <= 5 mV | 0.23 mV (ss_hot, run B2) | 0.04 mV | extracted |
+| IF offset after power-up and the search | <= 15 mV | 1.79 mV (ff_hot, run B2) | 1.29 mV | extracted |
+
+Each drawn leaf's own configuration holds one row at tt on that leaf alone, extracted, all met in run I:
+the comparator's decision time (comp_decide, 4.92 to 6.84 ns), the DAC's worst step nonlinearity over
+every code, worst of 20 mismatch samples (dac_dnl, 0.27 LSB against 0.5 LSB) and the bias current after release from
+zero current (bias_alive_held, 14.19 uA). The drawn comparator decides later than its schematic did
+(7.26 ns worst in run G), because p, q, x and y carry more wiring than their old estimates
+(notes/comp-layout.md). The records outside CI below (runs B2 and I2, the curves and the comparisons) were
+made before the bias, DAC and comparator were drawn, on the circuits of run G.
 
 The power-up rows run at tt in CI. Run B2 (`make powerup-corners`, runs/powerup-corners.txt) gives the
 other corners. The transistors' own two-tone is recorded outside CI by `make iip3` on the extracted core
@@ -248,5 +256,5 @@ front end's two settings while converting alone.
   settles the gm gates within the minimum reset time. The power row is met.
 - The model carries the conversion path, the two-tone and the offset trim. It has no noise, no LO
   leakage and no supply current, and its parameters are fitted at one corner at a time from block runs.
-- CI meets its 30-minute aim only narrowly: 31.7 minutes in run G and 29.6 minutes in run H, with the
-  same circuits (signoff/pending, ci_time).
+- CI misses its 30-minute aim: the whole circuit's configuration took 44 minutes in run I, with the bias,
+  DAC and comparator drawn, against 31.7 and 29.6 minutes in runs G and H before (signoff/pending, ci_time).
