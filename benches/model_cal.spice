@@ -48,6 +48,9 @@ Rholdn hn xdut.gln 1e12
 Ishift ifp ifn dc 0
 Istep ifp ifn dc 0 pwl(0 0 1u 0 1.001u 5u)
 
+* KLU in place of Sparse 1.3: the same figures, about a tenth less time (notes/ci-run-time.md).
+.options klu
+
 .control
 set num_threads=1
 

@@ -41,6 +41,9 @@ Ccmp cmp 0 5f
 * too small at the search's output bridge); Gear integration runs through it.
 .options method=gear
 
+* KLU in place of Sparse 1.3: the same figures, about a tenth less time (notes/ci-run-time.md).
+.options klu
+
 .control
 set num_threads=1
 save v(xdut.gp) v(xdut.gn) v(xdut.vbg)

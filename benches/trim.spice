@@ -31,6 +31,9 @@ Ccmp cmp 0 5f
 .nodeset v(xdut.xcomp.state)=0
 
 .save v(ifp) v(ifn) v(rstn) v(done) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
+* KLU in place of Sparse 1.3: the same figures, about a tenth less time (notes/ci-run-time.md).
+.options klu
+
 .control
 set num_threads=1
 * The run ends 40 ns after done rises near 428 ns, once the residual window has passed. A 20 ps

@@ -32,6 +32,11 @@ Runs named here:
 - run P: the model bench's and the CI run's timing (notes/model-run-time.md, notes/ci-run-time.md);
 - run G: ``.ci/run`` on a clean clone with those circuits, and run H, its repeat on the next commit (the
   README names both commits).
+- run J: ``.ci/run`` on a clean clone once the bias, DAC and comparator were drawn (the README names
+  the commit);
+- run I3: ``make iip3`` at tt, ss_cold, ss_hot and ff_hot with the core, bias, DAC and comparator
+  extracted (runs/iip3.txt);
+- run Q: the attempts at the CI time on the circuits of run J (notes/ci-run-time.md).
 
 Review of the plan
 ------------------
@@ -197,7 +202,8 @@ Review of the drawn core and the model
        (run B2): gate error at most 0.23 mV, residual at most 1.79 mV. Crossings (run X2): see
        runs/crossings.txt, with the two-tone at ss, -40 C, 1.62 V, res low. The planted fault
        gm_feed_half now keeps 7 of the 13 loop units and is caught by iip3_model (-7.91 dBm at ss_cold, run G).
-       The attempts are recorded in notes/iip3-ss-cold.md (run N).
+       The attempts are recorded in notes/iip3-ss-cold.md (run N). With the bias, DAC and comparator drawn too (run I3): transistors
+       -3.15, -4.39, -2.99 and -3.07 dBm, the model within 0.33 dB of them.
    * - R11. The drawn core was not mirror-symmetric: C(gp,dn) 5.22 fF against C(gn,dp) 2.77 fF, dp to
        vss 40.5 against 34.5 fF, glp to ifn 2.82 against gln to ifp 0.95 fF.
      - Medium
@@ -220,5 +226,11 @@ Review of the drawn core and the model
        115 s a corner on average in run G, within its 180 s. Run H, the same on the next commit with the
        same circuits: 1778 s (spec 1554 s, faults 204 s). The power-up run, the longest, is started only after every locked row's runs have
        started, which the configuration cannot change, so the aim is met only narrowly and stays listed
-       (signoff/pending, ci_time; notes/ci-run-time.md, run P).
+       (signoff/pending, ci_time; notes/ci-run-time.md, run P). Run J, with the bias, DAC and comparator drawn: 2655 s for
+       signoff/alrmix.toml (spec 2364 s, faults 290 s); the spec part's work grew from about 11,700 to
+       16,000 core-seconds. Run Q: KLU with device bypass on every simulation gave 1764 s but voided the
+       noise rows and some comparator runs and moved trim residuals by up to 0.13 mV and one final code,
+       against 0.005 mV for the default tolerances (reltol 1e-4 references); the row order and trtol gave
+       nothing; KLU alone in the long decks moves no figure beyond 0.0004 dB and is kept. The aim is out
+       of reach on 8 cores and stays listed as missed (ci_time).
 

@@ -36,6 +36,9 @@ Ccmp cmp 0 5f
 .nodeset v(xdut.xcomp.state)=0
 
 .save v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) i(Vdd)
+* KLU in place of Sparse 1.3: the same figures, about a tenth less time (notes/ci-run-time.md).
+.options klu
+
 .control
 set num_threads=1
 tran 10p 120n 0 10p

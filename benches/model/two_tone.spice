@@ -39,6 +39,9 @@ Ccmp cmp 0 5f
 
 .options reltol=1e-4
 .save v(ifp) v(ifn) v(xdut.gp) v(xdut.gn)
+* KLU in place of Sparse 1.3: the same figures, about a tenth less time (notes/ci-run-time.md).
+.options klu
+
 .control
 set num_threads=1
 tran 20p 220n 0 20p

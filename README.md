@@ -54,7 +54,7 @@ gates and the quad bias have settled, and the code it finds is then wrong.
 ## Results
 
 The datasheet (docs/datasheet.md) gives every figure with its limit, worst corner, typical value and
-source. Run I is `.ci/run` on a clean clone of commit da2c1bc with an empty HOME (2026-12-24): `signoff
+source. Run J is `.ci/run` on a clean clone of commit da2c1bc with an empty HOME (2026-12-24): `signoff
 run` on signoff/alrmix.toml and the four drawn leaves' configurations at tt, ss_cold, ss_hot and ff_hot.
 "extracted" is the whole circuit with the capacitance-only extractions of the drawn core, bias, DAC and
 comparator and the coupling networks as schematics, and "model" the Verilog-A model fitted at that
@@ -81,12 +81,13 @@ corner. The noise figure is an estimate from .noise with the quad held in each s
 | project rows: IF window, comparator, power-up, threshold loop start-up | see the datasheet | all met | | extracted |
 | drawn leaves' rows: comp_decide, dac_dnl, bias_alive_held (own configurations) | <= 10 ns; <= 0.5 LSB; >= 1 uA | 6.84 ns; 0.27 LSB; 14.19 uA | tt | extracted leaf |
 
-Figures outside CI, each from its own recorded run on the circuits of run G, before the bias, DAC and
-comparator were drawn (not yet made again with them drawn):
+Figures outside CI, each from its own recorded run. The two-tone IIP3 (run I3, 2026-12-24) was made with
+the core, bias, DAC and comparator extracted; the others are from the circuits of run G, before the
+bias, DAC and comparator were drawn, and have not been made again since.
 
 | figure | result | source | run |
 |---|---|---|---|
-| two-tone IIP3 of the transistors, -30 and -25 dBm a tone (aim -3 dBm, listed in signoff/pending) | -3.13 dBm (tt), -4.35 dBm (ss_cold), -2.95 dBm (ss_hot), -3.09 dBm (ff_hot); model within 0.24 dB of each | extracted; model | `make iip3`, runs/iip3.txt |
+| two-tone IIP3 of the transistors, -30 and -25 dBm a tone (aim -3 dBm, listed in signoff/pending) | -3.15 dBm (tt), -4.39 dBm (ss_cold), -2.99 dBm (ss_hot), -3.07 dBm (ff_hot); model within 0.33 dB of each | extracted; model | `make iip3`, runs/iip3.txt |
 | power-up at ss_cold, ss_hot and ff_hot | gate error 0.20, 0.23, 0.06 mV; residual 0.87, 1.53, 1.79 mV | extracted | `make powerup-corners`, runs/powerup-corners.txt |
 | LO reaching the RF source, with and without Cn | -149.3 and -104.5 dBm (tt) | extracted core and its extracted bare twin | `signoff sim signoff/alrmix.toml lo_leak --corner tt` |
 | each block's shortest bench at six crossings, and the two-tone at ss, -40 C, 1.62 V, res low | every row met; gain at least 8.02 dB; IF common mode 1.08 to 1.46 V; IIP3 -4.07 dBm (transistors) | extracted | `make crossings`, runs/crossings.txt |
@@ -94,7 +95,7 @@ comparator were drawn (not yet made again with them drawn):
 | model offsets checked against a 100 ns run with the LO on, 3 seeds | vos within 3.7 uV, step0 within 1.3 uV | extracted | `make model-cal-check`, runs/model-cal-check.txt |
 | noise-figure estimate against IF frequency, tt | see docs/nf_spectrum.png | extracted | `make nf-spectrum`, runs/nf-spectrum.txt |
 
-Run I exited 0. signoff/alrmix.toml ended SIGNOFF PASS in 2655 s (spec 2364 s, faults 290 s), with every
+Run J exited 0. signoff/alrmix.toml ended SIGNOFF PASS in 2655 s (spec 2364 s, faults 290 s), with every
 row met and all four planted faults caught; the core's, comparator's, DAC's and bias's configurations each
 ended SIGNOFF PASS in 12 to 23 s beside it, and pytest passed 150 tests. The run is 15 minutes over the
 30-minute aim (ci_time in signoff/pending). An earlier clean run, on b0639dc, exited 2 because the

@@ -3,7 +3,7 @@
 Alrmix is a 2.45 GHz double-balanced active down-conversion mixer IP on SKY130 (sky130A, 1.8 V devices)
 for the receiver of an industrial sensor node. It converts a 2.45 GHz RF input with a 2.44 GHz LO to a low
 IF (1 to 15 MHz, 10 MHz nominal) and trims its own IF offset at start-up. It runs from one supply of 1.62
-to 1.98 V over -40 to 105 C and draws 4.07 mW at 1.8 V and 27 C (run I below, extracted).
+to 1.98 V over -40 to 105 C and draws 4.07 mW at 1.8 V and 27 C (run J below, extracted).
 
 The transconductor is a grounded-source nfet_01v8 pair with cross-coupled neutralizing capacitors: a
 cap_mim_m3_1 from each gm gate to the opposite drain cancels the differential gate-drain feedthrough. A
@@ -53,7 +53,7 @@ SystemVerilog null the IF offset after reset.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | rfp, rfn | input | RF, 2.45 GHz, differential, AC coupled (20 pF a side) |
 | lop, lon | input | LO, 2.44 GHz sine, 0 dBm available from 100 ohm differential, AC coupled (1 pF a side) |
-| ifp, ifn | output | IF, differential, DC coupled, common mode 1.10 V (ss_cold) to 1.50 V (ff_hot) while converting (run I, extracted); load 1 pF a side |
+| ifp, ifn | output | IF, differential, DC coupled, common mode 1.10 V (ss_cold) to 1.50 V (ff_hot) while converting (run J, extracted); load 1 pF a side |
 | d0 to d5 | input | trim code from alrmix_sar (d5 the MSB); code k steers k·Iu into ifp and (63 - k)·Iu into ifn |
 | cal | input | from alrmix_sar: high during the search; turns on the comparator and a half-LSB cell into ifn |
 | pre | input | from alrmix_sar: high during reset; closes the switches across the gate bias resistors |
@@ -91,7 +91,7 @@ finds is then wrong (notes/powerup-gate-settling.md).
 
 ## Performance
 
-Run I is `.ci/run` on a clean clone of commit da2c1bc with an empty HOME (2026-12-24): `signoff run` on
+Run J is `.ci/run` on a clean clone of commit da2c1bc with an empty HOME (2026-12-24): `signoff run` on
 signoff/alrmix.toml and the drawn leaves' own configurations at tt, ss_cold, ss_hot and ff_hot, with 10
 fixed mismatch seeds a corner on the transistor trim rows, 20 on the model's and 30 on the comparator's
 offset. In the source column, "extracted" means the whole circuit with the capacitance-only extractions
@@ -100,28 +100,28 @@ Verilog-A model with its parameters fitted at that corner. Typical is tt.
 
 | figure | limit | worst (corner) | typical | source | run |
 |---|---|---|---|---|---|
-| voltage conversion gain, 10 MHz IF over RF at the pads | >= 5 dB | 8.84 dB (ff_hot) | 10.44 dB | extracted | I |
-| conversion gain, stretch | >= 8 dB at tt | | 10.44 dB | extracted | I |
-| supply power while converting, LO source excluded | <= 5 mW at tt | | 4.07 mW | extracted | I |
-| isolation improvement with Cn, 2.45 GHz | >= 10 dB at tt | | 53.0 dB | extracted core and extracted bare twin | I |
-| SSB noise figure, estimate, 1 to 15 MHz | <= 20 dB | 18.36 dB (ss_hot) | 17.14 dB | extracted | I |
-| SSB noise figure, estimate, stretch | <= 16 dB at tt | | 17.14 dB, missed | extracted | I |
-| IF offset after the search, worst of 10 seeds | <= 15 mV | 3.93 mV (ff_hot) | 2.33 mV | extracted | I |
-| search time from reset release | <= 16 cycles | 8 cycles | 8 cycles | extracted, search in d_cosim | I |
-| trim codes to spare | >= 1 code | 28 codes (ss_cold) | 29 codes | extracted | I |
-| IF offset before the search (reported) | none | 8.27 mV | 7.60 mV | extracted | I |
-| bias current after a ramp over its operating point, 100 ns and 1 ms ramps | 0.95 to 1.05 | 0.99948 to 1.0002 (ss_cold) | 1.0000 | extracted | I |
-| bias reference current after a ramp | >= 1 uA | 8.68 uA (ss_cold, 100 ns) | 14.19 uA | extracted | I |
-| two-tone IIP3, 2.450 and 2.451 GHz, available source power | >= -6 dBm | -4.41 dBm (ss_cold) | -3.35 dBm | model | I |
-| IF offset after the search, worst of 20 seeds | <= 15 mV | 3.90 mV (ff_hot) | 3.14 mV | model | I |
-| model against transistors on conversion gain | <= 1 dB | 0.12 dB (tt) | 0.12 dB | model and extracted | I |
-| logic bench failures (12 cases) | 0 | 0 | | search in d_cosim against the model | I |
-| unknown outputs after reset release (40 cases) | 0 | 0 | | RTL in Icarus | I |
-| routing, antenna and DRC violations of the search | 0 | 0 | | sky130hd, stock OpenROAD flow | I |
-| setup slack, slow and fast corners, 5 % derate, 20 MHz | >= 0 ns | 13.51 ns | | sky130hd, stock OpenROAD flow | I |
-| hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.16 ns | | sky130hd, stock OpenROAD flow | I |
+| voltage conversion gain, 10 MHz IF over RF at the pads | >= 5 dB | 8.84 dB (ff_hot) | 10.44 dB | extracted | J |
+| conversion gain, stretch | >= 8 dB at tt | | 10.44 dB | extracted | J |
+| supply power while converting, LO source excluded | <= 5 mW at tt | | 4.07 mW | extracted | J |
+| isolation improvement with Cn, 2.45 GHz | >= 10 dB at tt | | 53.0 dB | extracted core and extracted bare twin | J |
+| SSB noise figure, estimate, 1 to 15 MHz | <= 20 dB | 18.36 dB (ss_hot) | 17.14 dB | extracted | J |
+| SSB noise figure, estimate, stretch | <= 16 dB at tt | | 17.14 dB, missed | extracted | J |
+| IF offset after the search, worst of 10 seeds | <= 15 mV | 3.93 mV (ff_hot) | 2.33 mV | extracted | J |
+| search time from reset release | <= 16 cycles | 8 cycles | 8 cycles | extracted, search in d_cosim | J |
+| trim codes to spare | >= 1 code | 28 codes (ss_cold) | 29 codes | extracted | J |
+| IF offset before the search (reported) | none | 8.27 mV | 7.60 mV | extracted | J |
+| bias current after a ramp over its operating point, 100 ns and 1 ms ramps | 0.95 to 1.05 | 0.99948 to 1.0002 (ss_cold) | 1.0000 | extracted | J |
+| bias reference current after a ramp | >= 1 uA | 8.68 uA (ss_cold, 100 ns) | 14.19 uA | extracted | J |
+| two-tone IIP3, 2.450 and 2.451 GHz, available source power | >= -6 dBm | -4.41 dBm (ss_cold) | -3.35 dBm | model | J |
+| IF offset after the search, worst of 20 seeds | <= 15 mV | 3.90 mV (ff_hot) | 3.14 mV | model | J |
+| model against transistors on conversion gain | <= 1 dB | 0.12 dB (tt) | 0.12 dB | model and extracted | J |
+| logic bench failures (12 cases) | 0 | 0 | | search in d_cosim against the model | J |
+| unknown outputs after reset release (40 cases) | 0 | 0 | | RTL in Icarus | J |
+| routing, antenna and DRC violations of the search | 0 | 0 | | sky130hd, stock OpenROAD flow | J |
+| setup slack, slow and fast corners, 5 % derate, 20 MHz | >= 0 ns | 13.51 ns | | sky130hd, stock OpenROAD flow | J |
+| hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.16 ns | | sky130hd, stock OpenROAD flow | J |
 
-The project adds rows of its own, all met in run I:
+The project adds rows of its own, all met in run J:
 
 | figure | limit | worst (corner) | typical | source |
 |---|---|---|---|---|
@@ -137,24 +137,25 @@ The project adds rows of its own, all met in run I:
 | gm gates' error when pre falls after the 1 us reset | <= 5 mV | 0.23 mV (ss_hot, run B2) | 0.04 mV | extracted |
 | IF offset after power-up and the search | <= 15 mV | 1.79 mV (ff_hot, run B2) | 1.29 mV | extracted |
 
-Each drawn leaf's own configuration holds one row at tt on that leaf alone, extracted, all met in run I:
+Each drawn leaf's own configuration holds one row at tt on that leaf alone, extracted, all met in run J:
 the comparator's decision time (comp_decide, 4.92 to 6.84 ns), the DAC's worst step nonlinearity over
 every code, worst of 20 mismatch samples (dac_dnl, 0.27 LSB against 0.5 LSB) and the bias current after release from
 zero current (bias_alive_held, 14.19 uA). The drawn comparator decides later than its schematic did
 (7.26 ns worst in run G), because p, q, x and y carry more wiring than their old estimates
-(notes/comp-layout.md). The records outside CI below (runs B2 and I2, the curves and the comparisons) were
-made before the bias, DAC and comparator were drawn, on the circuits of run G.
+(notes/comp-layout.md). The transistors' two-tone below (run I3) was made with the bias, DAC and
+comparator drawn; the other records outside CI (run B2, the curves and the comparisons) were made before
+they were drawn, on the circuits of run G.
 
 The power-up rows run at tt in CI. Run B2 (`make powerup-corners`, runs/powerup-corners.txt) gives the
-other corners. The transistors' own two-tone is recorded outside CI by `make iip3` on the extracted core
-(runs/iip3.txt, run I2), with the model beside it:
+other corners. The transistors' own two-tone is recorded outside CI by `make iip3` with the core, bias,
+DAC and comparator extracted (runs/iip3.txt, run I3), with the model beside it:
 
 | corner | transistors | model | apart |
 |---|---|---|---|
-| tt | -3.13 dBm | -3.27 dBm | 0.14 dB |
-| ss_cold | -4.35 dBm | -4.36 dBm | 0.01 dB |
-| ss_hot | -2.95 dBm | -2.93 dBm | 0.02 dB |
-| ff_hot | -3.09 dBm | -3.33 dBm | 0.24 dB |
+| tt | -3.15 dBm | -3.35 dBm | 0.20 dB |
+| ss_cold | -4.39 dBm | -4.42 dBm | 0.03 dB |
+| ss_hot | -2.99 dBm | -3.06 dBm | 0.07 dB |
+| ff_hot | -3.07 dBm | -3.40 dBm | 0.33 dB |
 
 At the ss, -40 C, 1.62 V, res-low crossing the transistors give -4.07 dBm (`make crossings`,
 runs/crossings.txt). The threshold-referenced bias holds the pair's current at cold, where a constant-gm
@@ -210,7 +211,7 @@ W.-H. Choi, Y.-S. Kim, 2008; sections 3 and 4): a 2.4 GHz grounded-source double
 2.45 GHz RF, 2.44 GHz LO, 10 MHz IF, 2 nH bond wires and 75 fF pads. Its table of simulated and measured
 results (section 4) against Alrmix at tt:
 
-| figure | Alrmix, tt (run G; P1dB from runs/compression.txt, IIP3 from runs/iip3.txt) | Choi et al., simulated, without / with Cn | Choi et al., measured, without / with Cn |
+| figure | Alrmix, tt (run G; P1dB from runs/compression.txt, IIP3 from runs/iip3.txt, run I3) | Choi et al., simulated, without / with Cn | Choi et al., measured, without / with Cn |
 |---|---|---|---|
 | supply | 1.8 V | 1.5 V | 1.5 V |
 | power | 4.07 mW | 1.88 mW | 1.94 mW |
@@ -218,7 +219,7 @@ results (section 4) against Alrmix at tt:
 | voltage conversion gain | 10.44 dB (extracted) | 4.0 / 8.5 dB | 2.8 / 5.7 dB |
 | SSB noise figure | 17.14 dB (estimate, extracted) | 20.6 / 17.1 dB | not measured |
 | input P1dB | about -12.1 dBm (extracted, runs/compression.txt) | -8.3 / -9.6 dBm | -9.5 / -11.2 dBm |
-| IIP3 | -3.13 dBm (transistors, extracted, runs/iip3.txt); -3.27 dBm (model, run G) | 1.0 / 0.3 dBm | 2.1 / 0.7 dBm |
+| IIP3 | -3.15 dBm (transistors, extracted, run I3); -3.35 dBm (model, run I3) | 1.0 / 0.3 dBm | 2.1 / 0.7 dBm |
 
 Note the difference in what the capacitors do. In the published mixer they are 1 pF, far above the
 gate-drain capacitance, and raise the conversion gain by 4.5 dB (simulated) at a cost of 0.7 dB of IIP3.
@@ -239,8 +240,9 @@ front end's two settings while converting alone.
   transient, so the noise bench holds the quad in each switched state, runs .noise, and refers the
   output noise through the transient conversion gain plus 3 dB. Low-frequency noise ahead of the quad
   (the gm pair's flicker, Rb) is overstated by this estimate, white noise is not.
-- The design aimed at -3 dBm IIP3 on the transistors (R2 of doc/design_review.rst) and reaches -2.95
-  to -3.13 dBm at tt, ss_hot and ff_hot and -4.35 dBm at ss_cold on the extracted core (runs/iip3.txt).
+- The design aimed at -3 dBm IIP3 on the transistors (R2 of doc/design_review.rst) and reaches -2.99
+  to -3.15 dBm at tt, ss_hot and ff_hot and -4.39 dBm at ss_cold with the core, bias, DAC and comparator
+  extracted (runs/iip3.txt, run I3).
   At ss_cold the IF common mode, 1.10 V there, limits the quad's headroom (notes/iip3-ss-cold.md).
 - The threshold-referenced bias does not track RL/Rs, so the gain spreads over 8.84 to 11.94 dB across
   the corners, where the constant-gm bias held 9.3 to 10.7 dB.
@@ -256,5 +258,5 @@ front end's two settings while converting alone.
   settles the gm gates within the minimum reset time. The power row is met.
 - The model carries the conversion path, the two-tone and the offset trim. It has no noise, no LO
   leakage and no supply current, and its parameters are fitted at one corner at a time from block runs.
-- CI misses its 30-minute aim: the whole circuit's configuration took 44 minutes in run I, with the bias,
+- CI misses its 30-minute aim: the whole circuit's configuration took 44 minutes in run J, with the bias,
   DAC and comparator drawn, against 31.7 and 29.6 minutes in runs G and H before (signoff/pending, ci_time).

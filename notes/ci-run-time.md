@@ -91,3 +91,77 @@ Run H, the same on the next commit (text, records and plots only), took 1778 s: 
 1758 s (spec 1554 s, faults 204 s). Its power-up run started 1017 s into the spec part and took 535 s.
 The 125 s between the two runs, with the same circuits and figures, is the spread of this machine's
 load, so the aim is met only narrowly.
+
+## Run J: the leaves drawn
+
+Run J is the clean-clone CI run of da2c1bc, with the bias, the DAC and the comparator drawn and
+simulated extracted. It took about 45 minutes: signoff/alrmix.toml 2655 s (spec 2364 s, faults 290 s).
+From its run folders:
+
+| bench | runs | mean (s) | core-seconds | run G mean (s) |
+|---|---|---|---|---|
+| trim | 40 | 201 | 8033 | 154 |
+| comp_offset | 120 | 25 | 2958 | 18 |
+| model_cal | 80 | 30 | 2389 | 19 |
+| powerup | 1 | 863 | 863 | 554 |
+| model | 4 | 182 | 729 | 115 |
+| conv | 4 | 104 | 417 | 91 |
+| noise | 4 | 101 | 405 | 95 |
+
+The spec part's work grew from about 11,700 to 16,000 core-seconds. The extracted DAC alone has 150
+transistors against 106 in its schematic: the ring of 44 dummies, each a device with all four terminals
+on vdd, which ngspice evaluates at every Newton iteration like any other. Across the three leaves, 52
+devices are such dummies. The power-up run started 1489 s into the spec part and ended it at 2352 s.
+
+## Cause of the time
+
+A trim run at tt with `rusage all` (first 120 ns of the deck): 12,341 accepted time points, all at the
+10 ps maximum step, 3.2 Newton iterations each, and 73 % of the time in loading the devices, 14 % in
+factoring and 7 % in solving. The time is the device count times the time point count. Neither can be
+cut without changing the circuit or the bench:
+
+- the time points are set by the LO, the 20 MHz search clock and the 1 us reset that the
+  specification names;
+- every device in the extraction is in the layout.
+
+Even with every run packed perfectly on 8 cores, 16,000 core-seconds take 2000 s, before the faults
+(at least one model-bench corner, about 145 s) and the build (about 45 s): about 36 minutes.
+
+## Attempts after run J (run Q)
+
+Each was run on this machine with the circuits of run J. The figures were compared with run J's
+values.csv. The reference runs use reltol=1e-4 in place of the default 1e-3, on copies of run J's trim
+decks.
+
+1. KLU and device bypass (`options = "klu bypass=1"` in a [spice] table) on every simulation, one whole
+   `signoff run` (spec and faults): 1764 s, spec 1478 s (power-up run 487 s, started at 982 s), faults
+   286 s; with the build, about 30 minutes. Rejected, for three reasons:
+   - ngspice has no noise analysis under KLU, so the noise rows had no value;
+   - 38 of the 120 comp_offset runs and 5 of the 8 comp runs printed no figure;
+   - bypass moved figures by more than the simulation's own error.
+
+   | figure | reference (reltol 1e-4) | default | bypass |
+   |---|---|---|---|
+   | trim residual, tt sample 4 | 0.3459 mV | 0.3482 mV | 0.4271 mV |
+   | trim residual, ss_cold sample 1 | 0.6747 mV | 0.6697 mV | 0.5398 mV |
+   | trim residual, ss_cold sample 10 | 0.9949 mV, code 33 | 0.9947 mV, code 33 | 2.6910 mV, code 34 |
+   | trim residual, ff_hot sample 1 (the worst) | 3.9347 mV | 3.9313 mV | 4.0312 mV |
+
+   Bypass also took the comparator's idle current from 0.15 nA to 168 nA (ss_cold, cmsel=0), one
+   offset_trimmed_model seed from 0.56 to 4.35 mV (tt sample 1) and the power-up gate error from 0.04 to
+   0.31 mV.
+2. The power-up rows ahead of the locked rows, from a file included before the locked limits: signoff
+   still started every locked row's runs first (trim at 116 s, no power-up run). No gain.
+3. trtol 7 in place of the 1 that ngspice forces when a deck holds XSPICE devices (`set xtrtol=7`),
+   three trim decks: 183 to 194 s against 176 to 182 s, since the 10 ps maximum step is what sets the
+   steps. Figures within 0.5 uV of the default. No gain.
+4. KLU alone, in the long transient decks (trim, powerup, model_cal, and the model bench's conv and
+   two_tone): the same figures as Sparse 1.3 to every printed digit, except the model's IIP3 at tt
+   (-3.3499 to -3.3495 dBm), checked on trim at ss_cold (2 seeds), model_cal at tt (4 seeds), the model
+   bench at tt and powerup at tt. About a tenth less time for a trim run with two others beside it (157 against 172 s); run
+   side by side with other work the gain was within the machine's spread. comp_offset kept Sparse 1.3,
+   whose runs were no faster under KLU. This change is kept; its CI run is named in the README.
+
+The 30-minute aim is out of reach on 8 cores with the leaves extracted, unless the time points or the
+simulation's tolerances are loosened, which moves figures. ci_time stays in signoff/pending as missed,
+with the best clean-clone figure.
