@@ -36,7 +36,8 @@ Runs named here:
   the commit);
 - run I3: ``make iip3`` at tt, ss_cold, ss_hot and ff_hot with the core, bias, DAC and comparator
   extracted (runs/iip3.txt);
-- run Q: the attempts at the CI time on the circuits of run J (notes/ci-run-time.md).
+- run Q: the attempts at the CI time on the circuits of run J (notes/ci-run-time.md);
+- run K: ``.ci/run`` on a clean clone with KLU kept in the long decks (the README names the commit).
 
 Review of the plan
 ------------------
@@ -231,6 +232,8 @@ Review of the drawn core and the model
        16,000 core-seconds. Run Q: KLU with device bypass on every simulation gave 1764 s but voided the
        noise rows and some comparator runs and moved trim residuals by up to 0.13 mV and one final code,
        against 0.005 mV for the default tolerances (reltol 1e-4 references); the row order and trtol gave
-       nothing; KLU alone in the long decks moves no figure beyond 0.0004 dB and is kept. The aim is out
-       of reach on 8 cores and stays listed as missed (ci_time).
+       nothing; KLU alone in the long decks moves no figure beyond 0.004 dB and is kept. Run K: 2256 s in
+       all (spec 1939 s, faults 284 s), every figure equal to run J's but iip3_model (0.0038 dB) and
+       offset_untrimmed (0.0002 mV). The spec part's 13,900 core-seconds take 1740 s even if perfectly
+       packed, so the aim is out of reach on 8 cores and stays listed as missed (ci_time).
 

@@ -54,7 +54,7 @@ gates and the quad bias have settled, and the code it finds is then wrong.
 ## Results
 
 The datasheet (docs/datasheet.md) gives every figure with its limit, worst corner, typical value and
-source. Run J is `.ci/run` on a clean clone of commit da2c1bc with an empty HOME (2026-12-24): `signoff
+source. Run K is `.ci/run` on a clean clone of commit d51c537 with an empty HOME (2026-12-24): `signoff
 run` on signoff/alrmix.toml and the four drawn leaves' configurations at tt, ss_cold, ss_hot and ff_hot.
 "extracted" is the whole circuit with the capacitance-only extractions of the drawn core, bias, DAC and
 comparator and the coupling networks as schematics, and "model" the Verilog-A model fitted at that
@@ -73,7 +73,7 @@ corner. The noise figure is an estimate from .noise with the quad held in each s
 | trim_range: codes to spare | >= 1 code | 28 codes | ss_cold sample 1 | extracted |
 | offset_untrimmed (reported) | none | 0.05 to 8.27 mV | | extracted |
 | bias_startup, bias_alive, bias_alive_held | 0.95 to 1.05; >= 1 uA | 0.99948 to 1.0002; 8.68 uA; 8.68 uA | ss_cold | extracted |
-| iip3_model: two-tone IIP3 | >= -6 dBm | -3.06 to -4.41 dBm | ss_cold | model |
+| iip3_model: two-tone IIP3 | >= -6 dBm | -3.06 to -4.42 dBm | ss_cold | model |
 | offset_trimmed_model: after the search, 80 seeds | <= 15 mV | 3.90 mV | ff_hot sample 10 | model |
 | model_agreement: conversion gain, model against transistors | <= 1 dB | 0.09 to 0.12 dB | tt | model and extracted |
 | logic_bench, logic_reset | 0 | 0 failures in 12 cases; 0 unknown outputs in 40 cases | | d_cosim with the model; Icarus |
@@ -95,10 +95,16 @@ bias, DAC and comparator were drawn, and have not been made again since.
 | model offsets checked against a 100 ns run with the LO on, 3 seeds | vos within 3.7 uV, step0 within 1.3 uV | extracted | `make model-cal-check`, runs/model-cal-check.txt |
 | noise-figure estimate against IF frequency, tt | see docs/nf_spectrum.png | extracted | `make nf-spectrum`, runs/nf-spectrum.txt |
 
-Run J exited 0. signoff/alrmix.toml ended SIGNOFF PASS in 2655 s (spec 2364 s, faults 290 s), with every
-row met and all four planted faults caught; the core's, comparator's, DAC's and bias's configurations each
-ended SIGNOFF PASS in 12 to 23 s beside it, and pytest passed 150 tests. The run is 15 minutes over the
-30-minute aim (ci_time in signoff/pending). An earlier clean run, on b0639dc, exited 2 because the
+Run K exited 0 in 2256 s (37.6 minutes). signoff/alrmix.toml ended SIGNOFF PASS (spec 1939 s, faults
+284 s), with every row met and all four planted faults caught; the core's, comparator's, DAC's and bias's
+configurations each ended SIGNOFF PASS beside it, and pytest passed 150 tests. The run is 7.6 minutes over
+the 30-minute aim, which is out of reach on 8 cores with the leaves extracted (ci_time in
+signoff/pending, notes/ci-run-time.md). Its figures equal run J's, except iip3_model (at most 0.0038 dB)
+and offset_untrimmed (0.0002 mV): KLU replaced Sparse 1.3 in the long transient decks between them.
+
+Run J, on da2c1bc, the first with the bias, DAC and comparator drawn, exited 0: signoff/alrmix.toml
+SIGNOFF PASS in 2655 s (spec 2364 s, faults 290 s), the leaves' configurations in 12 to 23 s, pytest 150
+passed. An earlier clean run, on b0639dc, exited 2 because the
 planted gm_feed_half fault was no longer caught once the bias was simulated from its layout
 (notes/bias-faults-drawn.md).
 

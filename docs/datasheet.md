@@ -3,7 +3,7 @@
 Alrmix is a 2.45 GHz double-balanced active down-conversion mixer IP on SKY130 (sky130A, 1.8 V devices)
 for the receiver of an industrial sensor node. It converts a 2.45 GHz RF input with a 2.44 GHz LO to a low
 IF (1 to 15 MHz, 10 MHz nominal) and trims its own IF offset at start-up. It runs from one supply of 1.62
-to 1.98 V over -40 to 105 C and draws 4.07 mW at 1.8 V and 27 C (run J below, extracted).
+to 1.98 V over -40 to 105 C and draws 4.07 mW at 1.8 V and 27 C (run K below, extracted).
 
 The transconductor is a grounded-source nfet_01v8 pair with cross-coupled neutralizing capacitors: a
 cap_mim_m3_1 from each gm gate to the opposite drain cancels the differential gate-drain feedthrough. A
@@ -53,7 +53,7 @@ SystemVerilog null the IF offset after reset.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | rfp, rfn | input | RF, 2.45 GHz, differential, AC coupled (20 pF a side) |
 | lop, lon | input | LO, 2.44 GHz sine, 0 dBm available from 100 ohm differential, AC coupled (1 pF a side) |
-| ifp, ifn | output | IF, differential, DC coupled, common mode 1.10 V (ss_cold) to 1.50 V (ff_hot) while converting (run J, extracted); load 1 pF a side |
+| ifp, ifn | output | IF, differential, DC coupled, common mode 1.10 V (ss_cold) to 1.50 V (ff_hot) while converting (run K, extracted); load 1 pF a side |
 | d0 to d5 | input | trim code from alrmix_sar (d5 the MSB); code k steers k·Iu into ifp and (63 - k)·Iu into ifn |
 | cal | input | from alrmix_sar: high during the search; turns on the comparator and a half-LSB cell into ifn |
 | pre | input | from alrmix_sar: high during reset; closes the switches across the gate bias resistors |
@@ -91,7 +91,7 @@ finds is then wrong (notes/powerup-gate-settling.md).
 
 ## Performance
 
-Run J is `.ci/run` on a clean clone of commit da2c1bc with an empty HOME (2026-12-24): `signoff run` on
+Run K is `.ci/run` on a clean clone of commit d51c537 with an empty HOME (2026-12-24): `signoff run` on
 signoff/alrmix.toml and the drawn leaves' own configurations at tt, ss_cold, ss_hot and ff_hot, with 10
 fixed mismatch seeds a corner on the transistor trim rows, 20 on the model's and 30 on the comparator's
 offset. In the source column, "extracted" means the whole circuit with the capacitance-only extractions
@@ -100,28 +100,28 @@ Verilog-A model with its parameters fitted at that corner. Typical is tt.
 
 | figure | limit | worst (corner) | typical | source | run |
 |---|---|---|---|---|---|
-| voltage conversion gain, 10 MHz IF over RF at the pads | >= 5 dB | 8.84 dB (ff_hot) | 10.44 dB | extracted | J |
-| conversion gain, stretch | >= 8 dB at tt | | 10.44 dB | extracted | J |
-| supply power while converting, LO source excluded | <= 5 mW at tt | | 4.07 mW | extracted | J |
-| isolation improvement with Cn, 2.45 GHz | >= 10 dB at tt | | 53.0 dB | extracted core and extracted bare twin | J |
-| SSB noise figure, estimate, 1 to 15 MHz | <= 20 dB | 18.36 dB (ss_hot) | 17.14 dB | extracted | J |
-| SSB noise figure, estimate, stretch | <= 16 dB at tt | | 17.14 dB, missed | extracted | J |
-| IF offset after the search, worst of 10 seeds | <= 15 mV | 3.93 mV (ff_hot) | 2.33 mV | extracted | J |
-| search time from reset release | <= 16 cycles | 8 cycles | 8 cycles | extracted, search in d_cosim | J |
-| trim codes to spare | >= 1 code | 28 codes (ss_cold) | 29 codes | extracted | J |
-| IF offset before the search (reported) | none | 8.27 mV | 7.60 mV | extracted | J |
-| bias current after a ramp over its operating point, 100 ns and 1 ms ramps | 0.95 to 1.05 | 0.99948 to 1.0002 (ss_cold) | 1.0000 | extracted | J |
-| bias reference current after a ramp | >= 1 uA | 8.68 uA (ss_cold, 100 ns) | 14.19 uA | extracted | J |
-| two-tone IIP3, 2.450 and 2.451 GHz, available source power | >= -6 dBm | -4.41 dBm (ss_cold) | -3.35 dBm | model | J |
-| IF offset after the search, worst of 20 seeds | <= 15 mV | 3.90 mV (ff_hot) | 3.14 mV | model | J |
-| model against transistors on conversion gain | <= 1 dB | 0.12 dB (tt) | 0.12 dB | model and extracted | J |
-| logic bench failures (12 cases) | 0 | 0 | | search in d_cosim against the model | J |
-| unknown outputs after reset release (40 cases) | 0 | 0 | | RTL in Icarus | J |
-| routing, antenna and DRC violations of the search | 0 | 0 | | sky130hd, stock OpenROAD flow | J |
-| setup slack, slow and fast corners, 5 % derate, 20 MHz | >= 0 ns | 13.51 ns | | sky130hd, stock OpenROAD flow | J |
-| hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.16 ns | | sky130hd, stock OpenROAD flow | J |
+| voltage conversion gain, 10 MHz IF over RF at the pads | >= 5 dB | 8.84 dB (ff_hot) | 10.44 dB | extracted | K |
+| conversion gain, stretch | >= 8 dB at tt | | 10.44 dB | extracted | K |
+| supply power while converting, LO source excluded | <= 5 mW at tt | | 4.07 mW | extracted | K |
+| isolation improvement with Cn, 2.45 GHz | >= 10 dB at tt | | 53.0 dB | extracted core and extracted bare twin | K |
+| SSB noise figure, estimate, 1 to 15 MHz | <= 20 dB | 18.36 dB (ss_hot) | 17.14 dB | extracted | K |
+| SSB noise figure, estimate, stretch | <= 16 dB at tt | | 17.14 dB, missed | extracted | K |
+| IF offset after the search, worst of 10 seeds | <= 15 mV | 3.93 mV (ff_hot) | 2.33 mV | extracted | K |
+| search time from reset release | <= 16 cycles | 8 cycles | 8 cycles | extracted, search in d_cosim | K |
+| trim codes to spare | >= 1 code | 28 codes (ss_cold) | 29 codes | extracted | K |
+| IF offset before the search (reported) | none | 8.27 mV | 7.60 mV | extracted | K |
+| bias current after a ramp over its operating point, 100 ns and 1 ms ramps | 0.95 to 1.05 | 0.99948 to 1.0002 (ss_cold) | 1.0000 | extracted | K |
+| bias reference current after a ramp | >= 1 uA | 8.68 uA (ss_cold, 100 ns) | 14.19 uA | extracted | K |
+| two-tone IIP3, 2.450 and 2.451 GHz, available source power | >= -6 dBm | -4.42 dBm (ss_cold) | -3.35 dBm | model | K |
+| IF offset after the search, worst of 20 seeds | <= 15 mV | 3.90 mV (ff_hot) | 3.14 mV | model | K |
+| model against transistors on conversion gain | <= 1 dB | 0.12 dB (tt) | 0.12 dB | model and extracted | K |
+| logic bench failures (12 cases) | 0 | 0 | | search in d_cosim against the model | K |
+| unknown outputs after reset release (40 cases) | 0 | 0 | | RTL in Icarus | K |
+| routing, antenna and DRC violations of the search | 0 | 0 | | sky130hd, stock OpenROAD flow | K |
+| setup slack, slow and fast corners, 5 % derate, 20 MHz | >= 0 ns | 13.51 ns | | sky130hd, stock OpenROAD flow | K |
+| hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.16 ns | | sky130hd, stock OpenROAD flow | K |
 
-The project adds rows of its own, all met in run J:
+The project adds rows of its own, all met in run K:
 
 | figure | limit | worst (corner) | typical | source |
 |---|---|---|---|---|
@@ -137,7 +137,7 @@ The project adds rows of its own, all met in run J:
 | gm gates' error when pre falls after the 1 us reset | <= 5 mV | 0.23 mV (ss_hot, run B2) | 0.04 mV | extracted |
 | IF offset after power-up and the search | <= 15 mV | 1.79 mV (ff_hot, run B2) | 1.29 mV | extracted |
 
-Each drawn leaf's own configuration holds one row at tt on that leaf alone, extracted, all met in run J:
+Each drawn leaf's own configuration holds one row at tt on that leaf alone, extracted, all met in run K:
 the comparator's decision time (comp_decide, 4.92 to 6.84 ns), the DAC's worst step nonlinearity over
 every code, worst of 20 mismatch samples (dac_dnl, 0.27 LSB against 0.5 LSB) and the bias current after release from
 zero current (bias_alive_held, 14.19 uA). The drawn comparator decides later than its schematic did
@@ -258,5 +258,7 @@ front end's two settings while converting alone.
   settles the gm gates within the minimum reset time. The power row is met.
 - The model carries the conversion path, the two-tone and the offset trim. It has no noise, no LO
   leakage and no supply current, and its parameters are fitted at one corner at a time from block runs.
-- CI misses its 30-minute aim: the whole circuit's configuration took 44 minutes in run J, with the bias,
-  DAC and comparator drawn, against 31.7 and 29.6 minutes in runs G and H before (signoff/pending, ci_time).
+- CI misses its 30-minute aim: run K took 37.6 minutes with the bias, DAC and comparator drawn (run J
+  44 minutes before KLU was kept), against 31.7 and 29.6 minutes in runs G and H before they were drawn.
+  The extracted leaves' work cannot fit in 30 minutes on 8 cores (signoff/pending, ci_time;
+  notes/ci-run-time.md).

@@ -162,6 +162,27 @@ decks.
    side by side with other work the gain was within the machine's spread. comp_offset kept Sparse 1.3,
    whose runs were no faster under KLU. This change is kept; its CI run is named in the README.
 
+## Run K: KLU kept
+
+Run K is the clean-clone CI run of d51c537, which keeps KLU in the long decks. It exited 0 in 2256 s
+(37.6 minutes): signoff/alrmix.toml spec 1939 s and faults 284 s, the drawn leaves' configurations beside
+it. Of the 337 values in values.csv, all are equal to run J's except iip3_model (at most 0.0038 dB, at
+ff_hot) and offset_untrimmed (0.0002 mV, tt sample 1).
+
+| bench | runs | mean (s) | core-seconds | run J mean (s) |
+|---|---|---|---|---|
+| trim | 40 | 160 | 6400 | 201 |
+| comp_offset | 120 | 27 | 3289 | 25 |
+| model_cal | 80 | 23 | 1844 | 30 |
+| powerup | 1 | 714 | 714 | 863 |
+| model | 4 | 133 | 532 | 182 |
+
+The spec part took 13,900 core-seconds against 16,000 in run J; comp_offset, which kept Sparse 1.3,
+took longer than in run J, so part of the difference is the machine's load. The power-up run started
+1212 s into the spec part and ended it at 1926 s. Packed perfectly on 8 cores, 13,900 core-seconds take
+1740 s, and with the faults (at least one model-bench corner, about 130 s) and the build (about 30 s)
+CI could not end under 32 minutes.
+
 The 30-minute aim is out of reach on 8 cores with the leaves extracted, unless the time points or the
 simulation's tolerances are loosened, which moves figures. ci_time stays in signoff/pending as missed,
-with the best clean-clone figure.
+with run K's 2256 s as the best clean-clone figure since the leaves were drawn.
