@@ -37,7 +37,8 @@ Runs named here:
 - run I3: ``make iip3`` at tt, ss_cold, ss_hot and ff_hot with the core, bias, DAC and comparator
   extracted (runs/iip3.txt);
 - run Q: the attempts at the CI time on the circuits of run J (notes/ci-run-time.md);
-- run K: ``.ci/run`` on a clean clone with KLU kept in the long decks (the README names the commit).
+- run K: ``.ci/run`` on a clean clone with KLU kept in the long decks, and run L, its repeat on the next
+  commit (the README names both commits).
 
 Review of the plan
 ------------------
@@ -234,6 +235,6 @@ Review of the drawn core and the model
        against 0.005 mV for the default tolerances (reltol 1e-4 references); the row order and trtol gave
        nothing; KLU alone in the long decks moves no figure beyond 0.004 dB and is kept. Run K: 2256 s in
        all (spec 1939 s, faults 284 s), every figure equal to run J's but iip3_model (0.0038 dB) and
-       offset_untrimmed (0.0002 mV). The spec part's 13,900 core-seconds take 1740 s even if perfectly
+       offset_untrimmed (0.0002 mV). Run L, its repeat: 2044 s, the same figures. The spec part's 13,900 core-seconds take 1740 s even if perfectly
        packed, so the aim is out of reach on 8 cores and stays listed as missed (ci_time).
 

@@ -102,6 +102,11 @@ the 30-minute aim, which is out of reach on 8 cores with the leaves extracted (c
 signoff/pending, notes/ci-run-time.md). Its figures equal run J's, except iip3_model (at most 0.0038 dB)
 and offset_untrimmed (0.0002 mV): KLU replaced Sparse 1.3 in the long transient decks between them.
 
+Run L is the same on commit 752d25a, which changes only text after run K. It exited 0 in 2044 s
+(34.1 minutes): signoff/alrmix.toml SIGNOFF PASS (spec 1748 s, faults 275 s), the leaves' configurations
+SIGNOFF PASS, pytest 150 passed, and every figure equal to run K's. The 212 s between the two is the
+spread of this machine's load.
+
 Run J, on da2c1bc, the first with the bias, DAC and comparator drawn, exited 0: signoff/alrmix.toml
 SIGNOFF PASS in 2655 s (spec 2364 s, faults 290 s), the leaves' configurations in 12 to 23 s, pytest 150
 passed. An earlier clean run, on b0639dc, exited 2 because the

@@ -258,7 +258,7 @@ front end's two settings while converting alone.
   settles the gm gates within the minimum reset time. The power row is met.
 - The model carries the conversion path, the two-tone and the offset trim. It has no noise, no LO
   leakage and no supply current, and its parameters are fitted at one corner at a time from block runs.
-- CI misses its 30-minute aim: run K took 37.6 minutes with the bias, DAC and comparator drawn (run J
+- CI misses its 30-minute aim: runs K and L took 37.6 and 34.1 minutes with the bias, DAC and comparator drawn (run J
   44 minutes before KLU was kept), against 31.7 and 29.6 minutes in runs G and H before they were drawn.
   The extracted leaves' work cannot fit in 30 minutes on 8 cores (signoff/pending, ci_time;
   notes/ci-run-time.md).

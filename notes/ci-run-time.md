@@ -185,4 +185,8 @@ CI could not end under 32 minutes.
 
 The 30-minute aim is out of reach on 8 cores with the leaves extracted, unless the time points or the
 simulation's tolerances are loosened, which moves figures. ci_time stays in signoff/pending as missed,
-with run K's 2256 s as the best clean-clone figure since the leaves were drawn.
+with the best clean-clone figure since the leaves were drawn.
+
+Run L is the same on 752d25a, which changes only text after run K. It exited 0 in 2044 s (34.1 minutes):
+spec 1748 s (power-up run 619 s), faults 275 s, every figure equal to run K's. The 212 s between runs K
+and L, with the same circuits, is the spread of this machine's load. Run L's 2044 s is the best figure.
