@@ -48,7 +48,8 @@ Rholdn hn xdut.gln 1e12
 Ishift ifp ifn dc 0
 Istep ifp ifn dc 0 pwl(0 0 1u 0 1.001u 5u)
 
-* KLU in place of Sparse 1.3: the same figures, about a tenth less time (notes/ci-run-time.md).
+* KLU in place of Sparse 1.3: the figures of run J to within 0.004 dB, in less time (run K,
+* notes/ci-run-time.md). The noise decks keep Sparse 1.3, since ngspice has no .noise under KLU.
 .options klu
 
 .control

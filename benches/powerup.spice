@@ -41,7 +41,8 @@ Ccmp cmp 0 5f
 * too small at the search's output bridge); Gear integration runs through it.
 .options method=gear
 
-* KLU in place of Sparse 1.3: the same figures, about a tenth less time (notes/ci-run-time.md).
+* KLU in place of Sparse 1.3: the figures of run J to within 0.004 dB, in less time (run K,
+* notes/ci-run-time.md). The noise decks keep Sparse 1.3, since ngspice has no .noise under KLU.
 .options klu
 
 .control

@@ -31,7 +31,8 @@ Ccmp cmp 0 5f
 .nodeset v(xdut.xcomp.state)=0
 
 .save v(ifp) v(ifn) v(rstn) v(done) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
-* KLU in place of Sparse 1.3: the same figures, about a tenth less time (notes/ci-run-time.md).
+* KLU in place of Sparse 1.3: the figures of run J to within 0.004 dB, in less time (run K,
+* notes/ci-run-time.md). The noise decks keep Sparse 1.3, since ngspice has no .noise under KLU.
 .options klu
 
 .control

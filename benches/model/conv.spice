@@ -36,7 +36,8 @@ Ccmp cmp 0 5f
 .nodeset v(xdut.xcomp.state)=0
 
 .save v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) i(Vdd)
-* KLU in place of Sparse 1.3: the same figures, about a tenth less time (notes/ci-run-time.md).
+* KLU in place of Sparse 1.3: the figures of run J to within 0.004 dB, in less time (run K,
+* notes/ci-run-time.md). The noise decks keep Sparse 1.3, since ngspice has no .noise under KLU.
 .options klu
 
 .control

@@ -96,7 +96,8 @@ signoff/alrmix.toml and the drawn leaves' own configurations at tt, ss_cold, ss_
 fixed mismatch seeds a corner on the transistor trim rows, 20 on the model's and 30 on the comparator's
 offset. In the source column, "extracted" means the whole circuit with the capacitance-only extractions
 of the drawn core, bias, DAC and comparator, and the coupling networks as schematics; "model" is the
-Verilog-A model with its parameters fitted at that corner. Typical is tt.
+Verilog-A model with its parameters fitted at that corner. Typical is tt. Run L, its repeat on commit 752d25a, gave
+the same figures; the other runs named here are listed in doc/design_review.rst.
 
 | figure | limit | worst (corner) | typical | source | run |
 |---|---|---|---|---|---|
