@@ -10,7 +10,7 @@ lo_leak: LO reaching the RF source with and without the neutralizing capacitors
 
 * REFERENCE CIRCUIT
 * The top cell with the bare core in place of the neutralized one; everything else as ip/alrmix.spice.
-.subckt alrmix_reference vdd vss rfp rfn lop lon ifp ifn d0 d1 d2 d3 d4 d5 clk cal pre cmp
+.subckt alrmix_reference vdd vss rfp rfn lop lon ifp ifn d0 d1 d2 d3 d4 d5 clk cal pre cmp cn0 cn1 cn2 cn3 cn4
 Xcouple rfp rfn lop lon vbg vlo pre gp gn glp gln vss alrmix_couple
 Xcore gp gn glp gln ifp ifn dp dn vdd vss alrmix_core_bare
 Xbias vdd vss vbg vlo vbp alrmix_bias
@@ -30,14 +30,15 @@ Xhigh high 0 alrmix_level level={vdd}
 Xrf rfp rfn 0 alrmix_rf_port emf=0
 Xlo lop lon 0 alrmix_lo_port
 Xif ifp ifn 0 alrmix_if_load
-Xdut vdd 0 rfp rfn lop lon ifp ifn low low low low low high low low low cmp alrmix
+Xcn cn0 cn1 cn2 cn3 cn4 0 alrmix_bank_code code={cn_code}
+Xdut vdd 0 rfp rfn lop lon ifp ifn low low low low low high low low low cmp cn0 cn1 cn2 cn3 cn4 alrmix
 Ccmp cmp 0 5f
 
 * BARE: the same
 Xrf2 rfp2 rfn2 0 alrmix_rf_port emf=0
 Xlo2 lop2 lon2 0 alrmix_lo_port
 Xif2 ifp2 ifn2 0 alrmix_if_load
-Xref vdd 0 rfp2 rfn2 lop2 lon2 ifp2 ifn2 low low low low low high low low low cmp2 alrmix_reference
+Xref vdd 0 rfp2 rfn2 lop2 lon2 ifp2 ifn2 low low low low low high low low low cmp2 cn0 cn1 cn2 cn3 cn4 alrmix_reference
 Ccmp2 cmp2 0 5f
 
 * The decision latches have no reset: start them in one state, not at their balanced midpoint.

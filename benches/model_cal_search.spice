@@ -14,7 +14,8 @@ Rrst rst_source rstn 50
 * SEARCH
 Xsearch clk rstn cmp pre cal d0 d1 d2 d3 d4 d5 done alrmix_search
 
-Ndut vdd 0 rfp rfn lop lon ifp ifn d0 d1 d2 d3 d4 d5 clk cal pre cmp alrmix_cal
+Xcn cn0 cn1 cn2 cn3 cn4 0 alrmix_bank_code code={cn_code}
+Ndut vdd 0 rfp rfn lop lon ifp ifn d0 d1 d2 d3 d4 d5 clk cal pre cmp cn0 cn1 cn2 cn3 cn4 alrmix_cal
 Ccmp cmp 0 5f
 
 .save v(ifp) v(ifn) v(rstn) v(done) v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)

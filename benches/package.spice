@@ -37,3 +37,15 @@ Cln ifn vss 1p
 Vl l vss dc {level}
 Rl l out 50
 .ends alrmix_level
+
+* BANK CODE
+* The neutralizing bank's five bits held at a code, each through alrmix_level; cn4 is the MSB.
+* cn_code is the tt best code of the extracted core, which every deck holds unless it sets its own.
+.param cn_code=16
+.subckt alrmix_bank_code cn0 cn1 cn2 cn3 cn4 vss code=16
+X0 cn0 vss alrmix_level level={vdd*(code-2*floor(code/2))}
+X1 cn1 vss alrmix_level level={vdd*(floor(code/2)-2*floor(code/4))}
+X2 cn2 vss alrmix_level level={vdd*(floor(code/4)-2*floor(code/8))}
+X3 cn3 vss alrmix_level level={vdd*(floor(code/8)-2*floor(code/16))}
+X4 cn4 vss alrmix_level level={vdd*(floor(code/16)-2*floor(code/32))}
+.ends alrmix_bank_code

@@ -23,7 +23,8 @@ Rrst rst_source rstn 50
 
 * SEARCH
 Xsearch clk rstn cmp pre cal d0 d1 d2 d3 d4 d5 done alrmix_search
-Nmix vdd 0 rfp rfn lop lon ifp ifn d0 d1 d2 d3 d4 d5 clk cal pre cmp mixer
+Xcn cn0 cn1 cn2 cn3 cn4 0 alrmix_bank_code code={cn_code}
+Nmix vdd 0 rfp rfn lop lon ifp ifn d0 d1 d2 d3 d4 d5 clk cal pre cmp cn0 cn1 cn2 cn3 cn4 mixer
 Ccmp cmp 0 5f
 
 .save v(clk) v(rstn) v(done) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)

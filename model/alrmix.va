@@ -3,11 +3,14 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module alrmix(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, d0, d1, d2, d3, d4, d5, clk, cal, pre, cmp);
+module alrmix(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, d0, d1, d2, d3, d4, d5, clk, cal, pre, cmp,
+              cn0, cn1, cn2, cn3, cn4);
   inout vdd, vss, rfp, rfn, lop, lon, ifp, ifn;
   input d0, d1, d2, d3, d4, d5, clk, cal, pre;
+  input cn0, cn1, cn2, cn3, cn4;  // bank code: no drain-to-gate path is modelled, so it has no effect
   output cmp;
   electrical vdd, vss, rfp, rfn, lop, lon, ifp, ifn, d0, d1, d2, d3, d4, d5, clk, cal, pre, cmp;
+  electrical cn0, cn1, cn2, cn3, cn4;
   electrical rp, rn, gp, gn, lgp, lgn, xp, xn;
 
   // INPUT NETWORK (each side, pad to the gm gate)

@@ -1,4 +1,5 @@
 model core: gm pair, drain node and loads of the core on the bias voltages at rest, switches held
+.include benches/package.spice
 .include ip/alrmix_core.spice
 * vbg and vlo (the bias at rest in the whole circuit), vif (IF common mode), alo (LO peak at each switch
 * gate) and dvg (steering step), from the bench
@@ -24,7 +25,8 @@ Vgp1 gp1 gb dc 0 ac 0.5
 Vgn1 gn1 gb dc 0 ac 0.5 180
 Vifp1 ifp1 0 dc {vif}
 Vifn1 ifn1 0 dc {vif}
-X1 gp1 gn1 glp gln ifp1 ifn1 dp1 dn1 vdd 0 alrmix_core
+Xcn cn0 cn1 cn2 cn3 cn4 0 alrmix_bank_code code={cn_code}
+X1 gp1 gn1 glp gln ifp1 ifn1 dp1 dn1 vdd 0 cn0 cn1 cn2 cn3 cn4 alrmix_core
 
 * DRAIN NODE: differential AC current into the gm drains
 Vgp2 gp2 gb dc 0
@@ -33,7 +35,7 @@ Idp 0 dp2 dc 0 ac 0.5
 Idn 0 dn2 dc 0 ac 0.5 180
 Vifp2 ifp2 0 dc {vif}
 Vifn2 ifn2 0 dc {vif}
-X2 gp2 gn2 glp gln ifp2 ifn2 dp2 dn2 vdd 0 alrmix_core
+X2 gp2 gn2 glp gln ifp2 ifn2 dp2 dn2 vdd 0 cn0 cn1 cn2 cn3 cn4 alrmix_core
 
 * LOADS: differential AC on the held IF pins with the switches held. At rest both switches of a pair
 * conduct and their output resistance loads the IF, which it does not once a switch is off.
@@ -41,7 +43,7 @@ Vgp3 gp3 gb dc 0
 Vgn3 gn3 gb dc 0
 Vifp3 ifp3 0 dc {vif} ac 0.5
 Vifn3 ifn3 0 dc {vif} ac 0.5 180
-X3 gp3 gn3 glp gln ifp3 ifn3 dp3 dn3 vdd 0 alrmix_core
+X3 gp3 gn3 glp gln ifp3 ifn3 dp3 dn3 vdd 0 cn0 cn1 cn2 cn3 cn4 alrmix_core
 
 .control
 set num_threads=1

@@ -25,7 +25,8 @@ Xclk clk 0 alrmix_level level=0
 Xcal cal 0 alrmix_level level=0
 Xpre pre 0 alrmix_level level=0
 
-Ndut vdd 0 rfp rfn lop lon ifp ifn d0 d1 d2 d3 d4 d5 clk cal pre cmp alrmix_fit
+Xcn cn0 cn1 cn2 cn3 cn4 0 alrmix_bank_code code={cn_code}
+Ndut vdd 0 rfp rfn lop lon ifp ifn d0 d1 d2 d3 d4 d5 clk cal pre cmp cn0 cn1 cn2 cn3 cn4 alrmix_fit
 Ccmp cmp 0 5f
 
 * The transistor bench's two levels, settle, window and step.

@@ -27,7 +27,8 @@ Vrfp rfp1 0 dc 0 ac 0.5
 Vrfn rfn1 0 dc 0 ac 0.5 180
 Xlo1 lop1 lon1 0 alrmix_lo_port
 Xif1 ifp1 ifn1 0 alrmix_if_load
-Xrf vdd 0 rfp1 rfn1 lop1 lon1 ifp1 ifn1 d0 d1 d2 d3 d4 d5 clk cal pre cmp1 alrmix
+Xcn cn0 cn1 cn2 cn3 cn4 0 alrmix_bank_code code={cn_code}
+Xrf vdd 0 rfp1 rfn1 lop1 lon1 ifp1 ifn1 d0 d1 d2 d3 d4 d5 clk cal pre cmp1 cn0 cn1 cn2 cn3 cn4 alrmix
 Ccmp1 cmp1 0 5f
 
 * LO PADS DRIVEN
@@ -35,7 +36,7 @@ Xrf2 rfp2 rfn2 0 alrmix_rf_port emf=0
 Vlop lop2 0 dc 0 ac 0.5
 Vlon lon2 0 dc 0 ac 0.5 180
 Xif2 ifp2 ifn2 0 alrmix_if_load
-Xlo vdd 0 rfp2 rfn2 lop2 lon2 ifp2 ifn2 d0 d1 d2 d3 d4 d5 clk cal pre cmp2 alrmix
+Xlo vdd 0 rfp2 rfn2 lop2 lon2 ifp2 ifn2 d0 d1 d2 d3 d4 d5 clk cal pre cmp2 cn0 cn1 cn2 cn3 cn4 alrmix
 Ccmp2 cmp2 0 5f
 
 * IF PINS DRIVEN BY CURRENT, no external load
@@ -43,7 +44,7 @@ Xrf3 rfp3 rfn3 0 alrmix_rf_port emf=0
 Xlo3 lop3 lon3 0 alrmix_lo_port
 Iifp 0 ifp3 dc 0 ac 0.5
 Iifn 0 ifn3 dc 0 ac 0.5 180
-Xif vdd 0 rfp3 rfn3 lop3 lon3 ifp3 ifn3 d0 d1 d2 d3 d4 d5 clk cal pre cmp3 alrmix
+Xif vdd 0 rfp3 rfn3 lop3 lon3 ifp3 ifn3 d0 d1 d2 d3 d4 d5 clk cal pre cmp3 cn0 cn1 cn2 cn3 cn4 alrmix
 Ccmp3 cmp3 0 5f
 
 * The decision latches have no reset: start them in one state.

@@ -1,4 +1,5 @@
 model steering: the quad's steered current against the switch gates, core on the bias voltages at rest
+.include benches/package.spice
 .include ip/alrmix_core.spice
 * vbg and vlo (the bias at rest in the whole circuit), vif (IF common mode) and dvg (steering step),
 * from the bench
@@ -20,7 +21,8 @@ Bglp glp 0 v = v(vlo) + v(sx) / 2
 Bgln gln 0 v = v(vlo) - v(sx) / 2
 Vifp ifp 0 dc {vif}
 Vifn ifn 0 dc {vif}
-X1 gp gn glp gln ifp ifn dp dn vdd 0 alrmix_core
+Xcn cn0 cn1 cn2 cn3 cn4 0 alrmix_bank_code code={cn_code}
+X1 gp gn glp gln ifp ifn dp dn vdd 0 cn0 cn1 cn2 cn3 cn4 alrmix_core
 
 .control
 set num_threads=1

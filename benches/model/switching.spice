@@ -1,4 +1,5 @@
 model switching: the core's conversion with the LO running, gates and IF pins held by ideal sources
+.include benches/package.spice
 .include ip/alrmix_core.spice
 .include ip/alrmix_bias.spice
 * vif (IF common mode), alo (LO peak at each switch gate) and vrf (RF at the gates), from the bench
@@ -18,7 +19,8 @@ Bglp glp 0 v = v(vlo) + alo * sin(2 * pi * 2.44e9 * time)
 Bgln gln 0 v = v(vlo) - alo * sin(2 * pi * 2.44e9 * time)
 Vifp ifp 0 dc {vif}
 Vifn ifn 0 dc {vif}
-X1 gp gn glp gln ifp ifn dp dn vdd 0 alrmix_core
+Xcn cn0 cn1 cn2 cn3 cn4 0 alrmix_bank_code code={cn_code}
+X1 gp gn glp gln ifp ifn dp dn vdd 0 cn0 cn1 cn2 cn3 cn4 alrmix_core
 
 .save i(vifp) i(vifn)
 .control

@@ -31,7 +31,8 @@ Xclk clk 0 alrmix_level level=0
 Xcal cal 0 alrmix_level level=0
 Xpre pre 0 alrmix_level level=0
 
-Xdut vdd 0 rfp rfn lop lon ifp ifn d0 d1 d2 d3 d4 d5 clk cal pre cmp alrmix
+Xcn cn0 cn1 cn2 cn3 cn4 0 alrmix_bank_code code={cn_code}
+Xdut vdd 0 rfp rfn lop lon ifp ifn d0 d1 d2 d3 d4 d5 clk cal pre cmp cn0 cn1 cn2 cn3 cn4 alrmix
 Ccmp cmp 0 5f
 
 * The decision latch has no reset: start it in one state, not at its balanced midpoint.
