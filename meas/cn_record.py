@@ -1,0 +1,127 @@
+"""Records of the bank's runs: the design table at each corner, and each part's found code against its iso optimum."""
+
+import math
+import pathlib
+import re
+import sys
+
+from meas.tone import MeasurementError
+
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
+SAMPLE = re.compile(r"^(.+)_sample_(\d+)$")
+TABLE_FIGURES = ("best_code", "improvement_db", "spare_codes")
+FIND_FIGURES = ("found_code", "zero_code", "iso_best_code", "found_off_codes", "isolation_loss_db", "line_error_codes",
+                "stray_codes", "step_uv", "trim_null_code", "lo_calibrated_dbm")
+LEAK_FIGURES = ("lo_held_dbm", "lo_bare_dbm")
+
+
+def read_figures(path, names):
+    """The figures a command printed as 'name = value' in its log; every name asked for must be there."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error}") from error
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                value = float(match.group(2))
+            except ValueError as error:
+                raise MeasurementError(f"{path}: not a number in {line!r}") from error
+            if not math.isfinite(value):
+                raise MeasurementError(f"{path}: not a finite number in {line!r}")
+            figures[match.group(1)] = value
+    for name in names:
+        if name not in figures:
+            raise MeasurementError(f"{path}: {name} missing")
+    return figures
+
+
+# DESIGN TABLE
+
+def table_lines(runs, code):
+    """One line a corner, then what the code held from 27 C gives at each corner against its own best.
+
+    runs holds (corner, figures) pairs; figures carry improvement_codeNN_db for every code.
+    """
+    lines = ["corner best_code improvement_db spare_codes"]
+    for corner, figures in runs:
+        lines.append(f"{corner} {int(figures['best_code'])} {figures['improvement_db']:.2f} {int(figures['spare_codes'])}")
+    lines.append(f"code {code} held from 27 C: improvement, and the loss against the corner's own best")
+    for corner, figures in runs:
+        name = f"improvement_code{code:02d}_db"
+        if name not in figures:
+            raise MeasurementError(f"{corner}: {name} missing")
+        held = figures[name]
+        lines.append(f"{corner} code {code}: {held:.2f} dB, {figures['improvement_db'] - held:.2f} dB under "
+                     f"code {int(figures['best_code'])}")
+    return lines
+
+
+# FOUND CODES
+
+def find_lines(runs):
+    """One line a sample and a verdict on each; runs holds (corner, sample, figures).
+
+    Returns the lines and the samples whose found code lies more than one code from the iso optimum.
+    """
+    names = FIND_FIGURES + LEAK_FIGURES
+    lines = ["corner sample " + " ".join(names)]
+    missed = []
+    for corner, sample, figures in runs:
+        values = []
+        for name in names:
+            value = figures.get(name)
+            values.append("-" if value is None else f"{value:g}" if name.endswith("code") else f"{value:.4g}")
+        lines.append(f"{corner} {sample} " + " ".join(values))
+    for corner, sample, figures in runs:
+        off = abs(figures["found_code"] - figures["iso_best_code"])
+        if off != figures["found_off_codes"]:
+            raise MeasurementError(f"{corner} sample {sample}: found_off_codes disagrees with the codes")
+        verdict = "within one code" if off <= 1 else f"{off:g} codes off"
+        if off > 1:
+            missed.append((corner, sample))
+        lines.append(f"{corner} sample {sample}: found {figures['found_code']:g} (zero at {figures['zero_code']:.2f}), "
+                     f"iso optimum {figures['iso_best_code']:g}: {verdict}")
+    return lines, missed
+
+
+def sample_runs(folder, bench):
+    """(corner, sample, figures) for every sample folder of one bench under a signoff --out folder."""
+    runs = []
+    base = pathlib.Path(folder) / "spec" / bench
+    for path in sorted(base.glob("*_sample_*")):
+        match = SAMPLE.match(path.name)
+        if match:
+            runs.append((match.group(1), int(match.group(2)), read_figures(path / "command.log", FIND_FIGURES)))
+    if not runs:
+        raise MeasurementError(f"{base}: no sample folders")
+    return sorted(runs, key=lambda run: (run[0], run[1]))
+
+
+def main(argv):
+    """python3 -m meas.cn_record find OUT... | table CODE CORNER=OUT...: OUT is a signoff --out folder."""
+    try:
+        if len(argv) >= 3 and argv[1] == "find":
+            runs = [run for folder in argv[2:] for run in sample_runs(folder, "cn_find")]
+            lines, missed = find_lines(runs)
+            print("\n".join(lines))
+            return 1 if missed else 0
+        if len(argv) >= 4 and argv[1] == "table":
+            code = int(argv[2])
+            runs = []
+            for entry in argv[3:]:
+                corner, _, folder = entry.partition("=")
+                runs.append((corner, read_figures(pathlib.Path(folder) / "command.log", TABLE_FIGURES)))
+            print("\n".join(table_lines(runs, code)))
+            return 0
+    except (MeasurementError, ValueError) as error:
+        print(f"cn_record: {error}", file=sys.stderr)
+        return 1
+    print(main.__doc__, file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

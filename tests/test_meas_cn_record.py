@@ -1,0 +1,83 @@
+import pytest
+
+from meas.cn_record import find_lines, main, read_figures, sample_runs, table_lines
+from meas.tone import MeasurementError
+
+
+def cal_log(best, improvement, spare, held=None):
+    lines = [f"best_code = {best}", f"improvement_db = {improvement:.4f}", f"spare_codes = {spare}"]
+    lines += [f"improvement_code{code:02d}_db = {improvement - 2.0 * abs(code - best):.4f}" for code in range(32)]
+    return "\n".join(lines) + "\n"
+
+
+def find_figures(found, best, zero=None):
+    return {
+        "found_code": found, "zero_code": found if zero is None else zero, "iso_best_code": best,
+        "found_off_codes": abs(found - best), "isolation_loss_db": 3.0, "line_error_codes": 0.1,
+        "stray_codes": 0.4, "step_uv": 7.0, "trim_null_code": 32, "lo_calibrated_dbm": -140.3,
+        "lo_held_dbm": -142.8, "lo_bare_dbm": -104.6,
+    }
+
+
+def test_figures_are_read_from_a_log(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("cn_cal: some words\n" + cal_log(14, 47.5, 14))
+    figures = read_figures(log, ("best_code", "improvement_db"))
+    assert figures["best_code"] == 14
+    assert figures["improvement_code12_db"] == pytest.approx(43.5)
+
+
+def test_a_missing_or_garbled_log_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_figures(tmp_path / "command.log", ("best_code",))
+    log = tmp_path / "command.log"
+    log.write_text("improvement_db = 40.0\n")
+    with pytest.raises(MeasurementError):
+        read_figures(log, ("best_code",))
+    log.write_text("best_code = nan\n")
+    with pytest.raises(MeasurementError):
+        read_figures(log, ("best_code",))
+    log.write_text("best_code = 1x\n")
+    with pytest.raises(MeasurementError):
+        read_figures(log, ("best_code",))
+
+
+def test_the_held_code_against_each_corner(tmp_path):
+    runs = []
+    for corner, best in (("tt", 16), ("tt_cold", 18), ("tt_hot", 13)):
+        (tmp_path / corner).write_text(cal_log(best, 45.0, min(best, 31 - best)))
+        runs.append((corner, read_figures(tmp_path / corner, ())))
+    lines = table_lines(runs, 16)
+    assert lines[1] == "tt 16 45.00 15"
+    assert "tt_cold code 16: 41.00 dB, 4.00 dB under code 18" in lines
+    assert "tt_hot code 16: 39.00 dB, 6.00 dB under code 13" in lines
+
+
+@pytest.mark.parametrize("found, best, missed", [(15, 16, False), (17, 16, False), (16, 16, False),
+                                                (14, 16, True), (18, 16, True), (0, 31, True)])
+def test_found_codes_within_one_either_side(found, best, missed):
+    lines, misses = find_lines([("tt", 1, find_figures(found, best))])
+    assert bool(misses) == missed
+    assert lines[-1].endswith("within one code") != missed
+
+
+def test_a_disagreeing_offset_fails():
+    figures = find_figures(15, 16)
+    figures["found_off_codes"] = 0
+    with pytest.raises(MeasurementError):
+        find_lines([("tt", 1, figures)])
+
+
+def test_sample_folders_and_the_exit_status(tmp_path, capsys):
+    for sample, found in ((1, 15), (2, 19)):
+        folder = tmp_path / "spec" / "cn_find" / f"ss_cold_sample_{sample}"
+        folder.mkdir(parents=True)
+        text = "\n".join(f"{name} = {value}" for name, value in find_figures(found, 16).items())
+        (folder / "command.log").write_text(text + "\n")
+    runs = sample_runs(tmp_path, "cn_find")
+    assert [(corner, sample) for corner, sample, _ in runs] == [("ss_cold", 1), ("ss_cold", 2)]
+    assert main(["cn_record", "find", str(tmp_path)]) == 1
+    assert "ss_cold sample 2: found 19 (zero at 19.00), iso optimum 16: 3 codes off" in capsys.readouterr().out
+    (tmp_path / "spec" / "cn_find" / "ss_cold_sample_2" / "command.log").write_text("found_code = 19\n")
+    assert main(["cn_record", "find", str(tmp_path)]) == 1
+    assert main(["cn_record", "find", str(tmp_path / "absent")]) == 1
