@@ -13,6 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "benches" / "cn_cal.spice"
 PACKAGE = ROOT / "benches" / "package.spice"
 TOP = ROOT / "ip" / "alrmix.spice"
+REFERENCE = ROOT / "benches" / "cn_reference.spice"
 
 BITS = 5
 CODES = 2 ** BITS
@@ -123,7 +124,7 @@ def control(vdd):
 
 
 def deck_text(header, netlist, vdd, top=TOP):
-    includes = [header, netlist, PACKAGE, top]
+    includes = [header, netlist, PACKAGE, top, REFERENCE]
     lines = ["cn_cal: drain-to-gate isolation at every bank code"]
     lines += [f'.include "{path}"' for path in includes]
     return "\n".join(lines) + "\n\n" + TEMPLATE.read_text() + "\n" + control(vdd) + "\n.end\n"

@@ -7,14 +7,13 @@ import sys
 
 import numpy as np
 
-from meas.cn_cal import (CODES, PACKAGE, ROOT, TOP, best_code, code_levels, environment, number,
+from meas.cn_cal import (CODES, PACKAGE, REFERENCE, ROOT, TOP, best_code, code_levels, environment, number,
                          run_ngspice)
 from meas.leak import power_dbm
 from meas.tone import MeasurementError, check_coherent, mean_value, print_figures, read_columns, window
 
 BANKED = ROOT / "benches" / "cn_find.spice"
 BARE = ROOT / "benches" / "cn_find_bare.spice"
-REFERENCE = ROOT / "benches" / "cn_reference.spice"
 
 LO_HZ = 2.44e9
 TRIM_BITS = 6
