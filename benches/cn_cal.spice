@@ -16,13 +16,5 @@ Xdut vdd 0 rfp rfn lop lon ifp ifn low low low low low high low low low cmp cn0 
 Idp 0 xdut.dp dc 0 ac 0.5m
 Idn 0 xdut.dn dc 0 ac 0.5m 180
 
-* BARE, AT REST
-Xrf2 rfp2 rfn2 0 alrmix_rf_port emf=0
-Xlo2 lop2 lon2 0 alrmix_lo_port emf=0
-Xif2 ifp2 ifn2 0 alrmix_if_load
-Xref vdd 0 rfp2 rfn2 lop2 lon2 ifp2 ifn2 low low low low low high low low low cmp2 alrmix_reference
-Idp2 0 xref.dp dc 0 ac 0.5m
-Idn2 0 xref.dn dc 0 ac 0.5m 180
-
-* The decision latches have no reset: start them in one state, not at their balanced midpoint.
-.nodeset v(xdut.xcomp.state)=0 v(xref.xcomp.state)=0
+* The decision latch has no reset: start it in one state, not at its balanced midpoint.
+.nodeset v(xdut.xcomp.state)=0

@@ -10,7 +10,8 @@ import sys
 from meas.tone import MeasurementError, print_figures
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-TEMPLATE = ROOT / "benches" / "cn_cal.spice"
+BANKED = ROOT / "benches" / "cn_cal.spice"
+BARE = ROOT / "benches" / "cn_cal_bare.spice"
 PACKAGE = ROOT / "benches" / "package.spice"
 TOP = ROOT / "ip" / "alrmix.spice"
 REFERENCE = ROOT / "benches" / "cn_reference.spice"
@@ -117,17 +118,22 @@ def control(vdd):
             "let with_db = real(db((v(xdut.dp)-v(xdut.dn))/(v(xdut.gp)-v(xdut.gn))))",
             f'echo "cn_iso {code} $&with_db"',
         ]
-        if code == 0:
-            lines += ["let bare_db = real(db((v(xref.dp)-v(xref.dn))/(v(xref.gp)-v(xref.gn))))",
-                      'echo "cn_bare $&bare_db"']
     return "\n".join(lines + [".endc"])
 
 
-def deck_text(header, netlist, vdd, top=TOP):
+BARE_CONTROL = """.control
+set num_threads=1
+ac lin 1 2.45g 2.45g
+let bare_db = real(db((v(xref.dp)-v(xref.dn))/(v(xref.gp)-v(xref.gn))))
+echo "cn_bare $&bare_db"
+.endc"""
+
+
+def deck_text(header, netlist, template, control_lines, top=TOP):
     includes = [header, netlist, PACKAGE, top, REFERENCE]
     lines = ["cn_cal: drain-to-gate isolation at every bank code"]
     lines += [f'.include "{path}"' for path in includes]
-    return "\n".join(lines) + "\n\n" + TEMPLATE.read_text() + "\n" + control(vdd) + "\n.end\n"
+    return "\n".join(lines) + "\n\n" + template.read_text() + "\n" + control_lines + "\n.end\n"
 
 
 # RUNNING
@@ -158,12 +164,19 @@ def environment():
 
 
 def bench(setting, top=TOP):
+    """The bare core once, then the banked core at every code.
+
+    The two circuits run apart: in one deck, each code's operating point took four times as long.
+    """
     folder = setting["folder"]
     if (folder / ".spiceinit").exists():
         raise MeasurementError(f"{folder / '.spiceinit'} would replace the run's own ngspice settings")
-    deck = folder / "cn_cal.spice"
-    deck.write_text(deck_text(setting["header"], setting["netlist"], setting["vdd"], top))
-    return figures(*read_log(run_ngspice(deck, folder)))
+    log = ""
+    for name, template, control_lines in (("cn_cal_bare", BARE, BARE_CONTROL), ("cn_cal", BANKED, control(setting["vdd"]))):
+        deck = folder / f"{name}.spice"
+        deck.write_text(deck_text(setting["header"], setting["netlist"], template, control_lines, top))
+        log += run_ngspice(deck, folder)
+    return figures(*read_log(log))
 
 
 def main(argv):
