@@ -1,7 +1,7 @@
-.subckt alrmix vdd vss rfp rfn lop lon ifp ifn d0 d1 d2 d3 d4 d5 clk cal pre cmp
+.subckt alrmix vdd vss rfp rfn lop lon ifp ifn d0 d1 d2 d3 d4 d5 clk cal pre cmp cn0 cn1 cn2 cn3 cn4
 * SIGNAL PATH
 Xcouple rfp rfn lop lon vbg vlo pre gp gn glp gln vss alrmix_couple
-Xcore gp gn glp gln ifp ifn dp dn vdd vss alrmix_core
+Xcore gp gn glp gln ifp ifn dp dn vdd vss cn0 cn1 cn2 cn3 cn4 alrmix_core
 * BIAS
 Xbias vdd vss vbg vlo vbp alrmix_bias
 * OFFSET TRIM

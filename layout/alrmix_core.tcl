@@ -12,8 +12,14 @@ set sw_l 0.15           ;# quad finger length, um
 set sw_fingers 8        ;# fingers of each quad device, a multiple of eight
 set load_w 5.73         ;# res_high_po load, um
 set load_l 7.0          ;# total load length, um: any value from 5 to 10
-set cn_w 4.08           ;# neutralizing MIM capacitor, um
-set cn_l 4.08
+set cn_w 2.75           ;# fixed part of each Cn, MIM, um
+set cn_l 2.75
+set bank_caps {1.5 3.0 6.0 12.0 12.0}          ;# bank unit width of each bit, um; bit 4 is two units
+set bank_switches {1.6 3.2 6.4 12.8 12.8}      ;# lvt switch width of each bit, um; bit 4 is two units
+set bank_units {1 1 1 1 2}
+set bank_l 0.15
+set diode_w 0.42
+set diode_l 1.0
 
 set bare [expr {[lsearch -exact $argv bare] >= 0}]
 set top [expr {$bare ? "alrmix_core_bare" : "alrmix_core"}]
@@ -91,15 +97,19 @@ proc twist {xc y1 y2} {
 
 # UNIT CELLS
 # Each unit is one generator call with its own guard ring, centred on its origin.
-proc unit_cell {name parameters} {
+proc unit_cell {name parameters {device sky130_fd_pr__nfet_01v8}} {
     load $name -force
     box values 0 0 0 0
-    sky130::sky130_fd_pr__nfet_01v8_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_defaults] $parameters]
+    sky130::${device}_draw [dict merge [sky130::${device}_defaults] $parameters]
     save $name
 }
 
 # Cells left by an earlier run would be drawn over, not replaced.
-foreach cell [list gm_unit gm_dummy sw_unit load_unit cn_unit $top] {
+set bank_cells {}
+for {set bit 0} {$bit < 5} {incr bit} {
+    lappend bank_cells bank_cap$bit bank_switch$bit
+}
+foreach cell [concat [list gm_unit gm_dummy sw_unit load_unit cn_unit bank_diode $top] $bank_cells] {
     file delete -force $cell.mag
 }
 
@@ -107,6 +117,14 @@ drc off
 unit_cell gm_unit [list w $gm_w l $gm_l nf $gm_group guard 1 topc 1 botc 0]
 unit_cell gm_dummy [list w $gm_w l $gm_l nf 2 guard 1 topc 1 botc 0]
 unit_cell sw_unit [list w $sw_w l $sw_l nf 1 guard 1 topc 1 botc 0]
+if {!$bare} {
+    for {set bit 0} {$bit < 5} {incr bit} {
+        unit_cell bank_cap$bit [list w [lindex $bank_caps $bit] l $bank_l nf 1 guard 1 topc 1 botc 0]
+        unit_cell bank_switch$bit [list w [lindex $bank_switches $bit] l $bank_l nf 1 guard 1 topc 1 botc 0] \
+            sky130_fd_pr__nfet_01v8_lvt
+    }
+    unit_cell bank_diode [list w $diode_w l $diode_l nf 1 guard 1 topc 1 botc 0]
+}
 
 load load_unit -force
 box values 0 0 0 0
@@ -278,6 +296,53 @@ set strap_inner [expr {min($cn_bottom_drop, $sw_end) - 1.4}]
 set strap_outer [expr {$strap_inner - 1.2}]
 set vss_strap [expr {$strap_outer - 1.8}]
 
+# BANK GEOMETRY
+# One row under the gm row, single-finger units with their own rings, diffusion bottoms on one line.
+# From the axis outward each bit is its diode, its switches and its units. Over the diffusion run gp
+# (unit strips) and dn (switch drains); below, vss (ring corners, diode sources) and the bit's node
+# (switch sources, diode drain); above, the bit's node again (unit and diode gates) and the five code
+# tracks. An m3 link joins the node's two pieces.
+set y_bank -21.0
+set y_bank_gp [expr {$y_bank + 0.35}]
+set y_bank_dn [expr {$y_bank + 1.05}]
+set y_bank_vss [expr {$y_bank - 0.475}]
+set y_node_low [expr {$y_bank - 1.35}]
+set y_node_high [expr {$y_bank + 14.3}]
+set y_code {}
+for {set bit 0} {$bit < 5} {incr bit} {
+    lappend y_code [expr {$y_node_high + 0.7 * ($bit + 1)}]
+}
+set bank_pitch [expr {$bank_l + 0.29}]
+set bank_half [expr {$bank_pitch / 2.0 + 0.78}]
+set diode_half [expr {($diode_l + 0.29) / 2.0 + 0.78}]
+set bank_unit_x {}     ;# per bit: diode x, switch xs, unit xs, link x
+set edge -0.8
+for {set bit 0} {$bit < 5} {incr bit} {
+    set diode_x [expr {$edge - $diode_half}]
+    set edge [expr {$diode_x - $diode_half - $ring_gap}]
+    set switch_xs {}
+    set cap_xs {}
+    for {set k 0} {$k < [lindex $bank_units $bit]} {incr k} {
+        lappend switch_xs [expr {$edge - $bank_half}]
+        set edge [expr {$edge - 2 * $bank_half - $ring_gap}]
+    }
+    set link_x [expr {$edge + $ring_gap / 2.0}]
+    for {set k 0} {$k < [lindex $bank_units $bit]} {incr k} {
+        lappend cap_xs [expr {$edge - $bank_half}]
+        set edge [expr {$edge - 2 * $bank_half - $ring_gap}]
+    }
+    lappend bank_unit_x [list $diode_x $switch_xs $cap_xs $link_x]
+}
+set bank_end [expr {$edge + $ring_gap}]
+
+# the ring's two bottom corners onto the vss track
+proc ring_ties {x0 ring_half y_bottom y_track} {
+    foreach corner [list [expr {$x0 - $ring_half + 0.085}] [expr {$x0 + $ring_half - 0.085}]] {
+        rect mcon [expr {$corner - 0.085}] [expr {$y_bottom - 0.56}] [expr {$corner + 0.085}] [expr {$y_bottom - 0.39}]
+        via1 $corner $y_track
+    }
+}
+
 # HALVES
 foreach flip {1 -1} {
     # gm units
@@ -384,9 +449,85 @@ foreach flip {1 -1} {
             rect m3 [expr {$to - 0.3}] [expr {min($y_track, $cn_y)}] [expr {$to + 0.3}] [expr {max($y_track, $cn_y)}]
             via2 $to $y_track
         }
+
+        # bank: gp and dn come down on m3 from the Cn drops
+        rect m3 [expr {$cn_top_drop - 0.3}] $y_bank_gp [expr {$cn_top_drop + 0.3}] $cn_y
+        via2 $cn_top_drop $y_bank_gp
+        rect m3 [expr {$cn_bottom_drop - 0.3}] $y_bank_dn [expr {$cn_bottom_drop + 0.3}] [expr {min($cn_y, $cn_drain)}]
+        via2 $cn_bottom_drop $y_bank_dn
+        set track_end [expr {min($bank_end, $cn_bottom_drop) - 0.3}]
+        track $y_bank_gp $track_end -0.5
+        track $y_bank_dn $track_end -0.5
+        track $y_bank_vss [expr {$vss_strap - 0.3}] -0.5
+        rect m3 [expr {$vss_strap - 0.3}] $y_bank_vss [expr {$vss_strap + 0.3}] [expr {($y_gm_bar1 + $y_gm_bar2) / 2}]
+        via2 $vss_strap $y_bank_vss
+
+        for {set bit 0} {$bit < 5} {incr bit} {
+            lassign [lindex $bank_unit_x $bit] diode_x switch_xs cap_xs link_x
+            set strip [expr {$bank_pitch / 2.0}]
+            set ring_half [expr {$bank_pitch / 2.0 + 0.655}]
+
+            # diode: gate up to the node, drain down to the node, source down to vss
+            place bank_diode $diode_x [expr {$y_bank + $diode_w / 2.0 + 0.155}]
+            set top_edge [expr {$y_bank + $diode_w}]
+            gate_bar $diode_x [expr {$diode_l + 0.29}] 1 $top_edge
+            gate_riser $diode_x $top_edge $y_node_high
+            set diode_strip [expr {($diode_l + 0.29) / 2.0}]
+            set drain_x [expr {$diode_x - $diode_strip}]
+            set source_x [expr {$diode_x + $diode_strip}]
+            rect m1 [expr {$drain_x - 0.115}] $y_node_low [expr {$drain_x + 0.115}] $y_bank
+            via1 $drain_x $y_node_low
+            rect m1 [expr {$source_x - 0.115}] $y_bank_vss [expr {$source_x + 0.115}] $y_bank
+            via1 $source_x $y_bank_vss
+            ring_ties $diode_x [expr {$diode_strip + 0.655}] $y_bank $y_bank_vss
+
+            # switches: gate up to the code track, outer strip down to the node, inner strip to dn
+            set w [lindex $bank_switches $bit]
+            foreach x $switch_xs {
+                place bank_switch$bit $x [expr {$y_bank + $w / 2.0 + 0.155}]
+                set top_edge [expr {$y_bank + $w}]
+                gate_bar $x $bank_pitch 1 $top_edge
+                gate_riser $x $top_edge [lindex $y_code $bit]
+                set node_x [expr {$x - $strip}]
+                rect m1 [expr {$node_x - 0.115}] $y_node_low [expr {$node_x + 0.115}] $y_bank
+                via1 $node_x $y_node_low
+                via1 [expr {$x + $strip}] $y_bank_dn
+                ring_ties $x $ring_half $y_bank $y_bank_vss
+            }
+
+            # units: gate up to the node, both strips to gp
+            set w [lindex $bank_caps $bit]
+            foreach x $cap_xs {
+                place bank_cap$bit $x [expr {$y_bank + $w / 2.0 + 0.155}]
+                set top_edge [expr {$y_bank + $w}]
+                gate_bar $x $bank_pitch 1 $top_edge
+                gate_riser $x $top_edge $y_node_high
+                via1 [expr {$x - $strip}] $y_bank_gp
+                via1 [expr {$x + $strip}] $y_bank_gp
+                ring_ties $x $ring_half $y_bank $y_bank_vss
+            }
+
+            # the node's two pieces and the link between them
+            set inner_node [expr {[lindex $switch_xs 0] - $strip}]
+            track $y_node_low [expr {$link_x - 0.3}] [expr {max($drain_x, $inner_node) + 0.19}]
+            track $y_node_high [expr {[lindex $cap_xs end] - 0.19}] [expr {$diode_x + 0.19}]
+            via2 $link_x $y_node_low
+            via2 $link_x $y_node_high
+            rect m3 [expr {$link_x - 0.3}] $y_node_low [expr {$link_x + 0.3}] $y_node_high
+        }
     }
 }
 set flip 1
+
+# bank code tracks across the axis, labelled at the left end
+if {!$bare} {
+    set code_end [expr {[lindex [lindex [lindex $bank_unit_x 4] 1] end] - 0.5}]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set y [lindex $y_code $bit]
+        track $y $code_end [expr {-$code_end}]
+        label_on cn$bit m2 $code_end [expr {$y - 0.15}] [expr {$code_end + 0.6}] [expr {$y + 0.15}]
+    }
+}
 
 # SHARED SHAPES
 # vss bars and top tracks, the vdd track and the twists are drawn once across the axis.
