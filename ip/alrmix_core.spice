@@ -120,42 +120,52 @@ XRloadn_1 vdd ifn_mid vss sky130_fd_pr__res_high_po w=5.73 l=3.5 ; as XRloadp
 XRloadn_2 ifn_mid ifn vss sky130_fd_pr__res_high_po w=5.73 l=3.5
 * NEUTRALIZATION
 * Each Cn is a fixed MIM and a five-bit bank on the code cn4..cn0; both halves take the same code.
-XCfp gp dn sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75 ; fixed part, 17 fF: leaves the extracted null at code 16 at tt and codes 10 to 20 over the corners, with the cap corner moving only this part
-XCfn gn dp sky130_fd_pr__cap_mim_m3_1 w=2.75 l=2.75 ; as XCfp, mirrored about the axis
+XCfp gp dn sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95 ; fixed part, 17 fF: leaves the extracted null at code 16 at tt and codes 10 to 20 over the corners, with the cap corner moving only this part
+XCfn gn dp sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95 ; as XCfp, mirrored about the axis
 * bank from gp to dn
-XCup0_1 gp xp0 gp vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; unit: gate-source and gate-drain overlap of an off nfet, 0.49 fF/um and within 1.5 % over process and temperature where the MIM moves 18 %; 1.5 um is the 0.74 fF step (2 % of the null)
-XSwp0_1 xp0 cn0 dn vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; on the drain side: 1.6 um of lvt a step, 2 pi f Ron C = 0.015 at ss, -40 C, 1.62 V with the drain at its 0.55 V LO peak; its 0.8 fF to cn and 0.6 fF of junction load the drain and the off unit, not the gate
+XCup0_1 gp xp0 gp vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 ; unit: gate-source and gate-drain overlap of an off nfet, 0.49 fF/um and within 1.5 % over process and temperature where the MIM moves 18 %; 1.1 um is the 0.54 fF step (1.5 % of the null), so 31 steps span 47 % of it
+XSwp0_1 xp0 kp0 dn vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; on the drain side: 1.2 um of lvt a step, 2 pi f Ron C = 0.015 at ss, -40 C, 1.62 V with the drain at its 0.55 V LO peak; its junctions load the drain and the off unit, not the gate
+XRkp0 cn0 kp0 vss sky130_fd_pr__res_high_po w=0.35 l=9 ; gates fed through 9.4 kohm: the on channel rides on the drain, so its gate capacitance no longer loads dn at 2.45 GHz (omega R C = 2.6 for bit 4)
 XDcp0 xp0 xp0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC path of the node while its switch is off: a fraction of a microamp at 0.5 V even at ff, 105 C, so it steals no drain current when on
-XCup1_1 gp xp1 gp vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XSwp1_1 xp1 cn1 dn vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XCup1_1 gp xp1 gp vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XSwp1_1 xp1 kp1 dn vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XRkp1 cn1 kp1 vss sky130_fd_pr__res_high_po w=0.35 l=9
 XDcp1 xp1 xp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCup2_1 gp xp2 gp vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XSwp2_1 xp2 cn2 dn vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38
+XCup2_1 gp xp2 gp vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XSwp2_1 xp2 kp2 dn vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XRkp2 cn2 kp2 vss sky130_fd_pr__res_high_po w=0.35 l=9
 XDcp2 xp2 xp2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCup3_1 gp xp3 gp vss sky130_fd_pr__nfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XSwp3_1 xp3 cn3 dn vss sky130_fd_pr__nfet_01v8_lvt w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18
+XCup3_1 gp xp3 gp vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18
+XSwp3_1 xp3 kp3 dn vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
+XRkp3 cn3 kp3 vss sky130_fd_pr__res_high_po w=0.35 l=9
 XDcp3 xp3 xp3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCup4_1 gp xp4 gp vss sky130_fd_pr__nfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCup4_2 gp xp4 gp vss sky130_fd_pr__nfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XSwp4_1 xp4 cn4 dn vss sky130_fd_pr__nfet_01v8_lvt w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18
-XSwp4_2 xp4 cn4 dn vss sky130_fd_pr__nfet_01v8_lvt w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18
+XCup4_1 gp xp4 gp vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18
+XCup4_2 gp xp4 gp vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18
+XSwp4_1 xp4 kp4 dn vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
+XSwp4_2 xp4 kp4 dn vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
+XRkp4 cn4 kp4 vss sky130_fd_pr__res_high_po w=0.35 l=9
 XDcp4 xp4 xp4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bank from gn to dp
-XCun0_1 gn xn0 gn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; as XCup0_1
-XSwn0_1 xn0 cn0 dp vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; as XSwp0_1
+XCun0_1 gn xn0 gn vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 ; as XCup0_1
+XSwn0_1 xn0 kn0 dp vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; as XSwp0_1
+XRkn0 cn0 kn0 vss sky130_fd_pr__res_high_po w=0.35 l=9 ; as XRkp0
 XDcn0 xn0 xn0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as XDcp0
-XCun1_1 gn xn1 gn vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XSwn1_1 xn1 cn1 dp vss sky130_fd_pr__nfet_01v8_lvt w=3.2 l=0.15 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XCun1_1 gn xn1 gn vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XSwn1_1 xn1 kn1 dp vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XRkn1 cn1 kn1 vss sky130_fd_pr__res_high_po w=0.35 l=9
 XDcn1 xn1 xn1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCun2_1 gn xn2 gn vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XSwn2_1 xn2 cn2 dp vss sky130_fd_pr__nfet_01v8_lvt w=6.4 l=0.15 ad=1.856 as=1.856 pd=13.38 ps=13.38
+XCun2_1 gn xn2 gn vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XSwn2_1 xn2 kn2 dp vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XRkn2 cn2 kn2 vss sky130_fd_pr__res_high_po w=0.35 l=9
 XDcn2 xn2 xn2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCun3_1 gn xn3 gn vss sky130_fd_pr__nfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XSwn3_1 xn3 cn3 dp vss sky130_fd_pr__nfet_01v8_lvt w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18
+XCun3_1 gn xn3 gn vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18
+XSwn3_1 xn3 kn3 dp vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
+XRkn3 cn3 kn3 vss sky130_fd_pr__res_high_po w=0.35 l=9
 XDcn3 xn3 xn3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCun4_1 gn xn4 gn vss sky130_fd_pr__nfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XCun4_2 gn xn4 gn vss sky130_fd_pr__nfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XSwn4_1 xn4 cn4 dp vss sky130_fd_pr__nfet_01v8_lvt w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18
-XSwn4_2 xn4 cn4 dp vss sky130_fd_pr__nfet_01v8_lvt w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18
+XCun4_1 gn xn4 gn vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18
+XCun4_2 gn xn4 gn vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18
+XSwn4_1 xn4 kn4 dp vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
+XSwn4_2 xn4 kn4 dp vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
+XRkn4 cn4 kn4 vss sky130_fd_pr__res_high_po w=0.35 l=9
 XDcn4 xn4 xn4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends alrmix_core

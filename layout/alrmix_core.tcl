@@ -12,10 +12,11 @@ set sw_l 0.15           ;# quad finger length, um
 set sw_fingers 8        ;# fingers of each quad device, a multiple of eight
 set load_w 5.73         ;# res_high_po load, um
 set load_l 7.0          ;# total load length, um: any value from 5 to 10
-set cn_w 2.75           ;# fixed part of each Cn, MIM, um
-set cn_l 2.75
-set bank_caps {1.5 3.0 6.0 12.0 12.0}          ;# bank unit width of each bit, um; bit 4 is two units
-set bank_switches {1.6 3.2 6.4 12.8 12.8}      ;# lvt switch width of each bit, um; bit 4 is two units
+set cn_w 2.95           ;# fixed part of each Cn, MIM, um
+set cn_l 2.95
+set bank_caps {1.1 2.2 4.4 8.8 8.8}            ;# bank unit width of each bit, um; bit 4 is two units
+set bank_switches {1.2 2.4 4.8 9.6 9.6}        ;# lvt switch width of each bit, um; bit 4 is two units
+set gate_r_l 9.0                               ;# res_high_po 0.35 um feeding each bit's switch gates
 set bank_units {1 1 1 1 2}
 set bank_l 0.15
 set diode_w 0.42
@@ -109,7 +110,7 @@ set bank_cells {}
 for {set bit 0} {$bit < 5} {incr bit} {
     lappend bank_cells bank_cap$bit bank_switch$bit
 }
-foreach cell [concat [list gm_unit gm_dummy sw_unit load_unit cn_unit bank_diode $top] $bank_cells] {
+foreach cell [concat [list gm_unit gm_dummy sw_unit load_unit cn_unit bank_diode bank_gate_r $top] $bank_cells] {
     file delete -force $cell.mag
 }
 
@@ -124,6 +125,11 @@ if {!$bare} {
             sky130_fd_pr__nfet_01v8_lvt
     }
     unit_cell bank_diode [list w $diode_w l $diode_l nf 1 guard 1 topc 1 botc 0]
+    load bank_gate_r -force
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
+        [list l $gate_r_l guard 0]]
+    save bank_gate_r
 }
 
 load load_unit -force
@@ -298,28 +304,35 @@ set vss_strap [expr {$strap_outer - 1.8}]
 
 # BANK GEOMETRY
 # One row under the gm row, single-finger units with their own rings, diffusion bottoms on one line.
-# From the axis outward each bit is its diode, its switches and its units. Over the diffusion run gp
-# (unit strips) and dn (switch drains); below, vss (ring corners, diode sources) and the bit's node
-# (switch sources, diode drain); above, the bit's node again (unit and diode gates) and the five code
-# tracks. An m3 link joins the node's two pieces.
-set y_bank -21.0
-set y_bank_gp [expr {$y_bank + 0.35}]
-set y_bank_dn [expr {$y_bank + 1.05}]
+# From the axis outward each bit is its diode, its gate resistor, its switches and its units. Over the
+# diffusion run gp (unit strips) and dn (switch drains); below, vss (ring corners, diode sources) and the
+# bit's node (switch sources, diode drain); above, the bit's node again (unit and diode gates), the
+# switch gates and the five code tracks. m3 links join the node's two pieces and the resistor's lower
+# head to the switch gates.
+set y_bank -21.8
+set y_bank_gp [expr {$y_bank + 0.3}]
+set y_bank_dn [expr {$y_bank + 0.92}]
 set y_bank_vss [expr {$y_bank - 0.475}]
 set y_node_low [expr {$y_bank - 1.35}]
 set y_node_high [expr {$y_bank + 14.3}]
+set y_gate [expr {$y_node_high + 0.7}]
 set y_code {}
 for {set bit 0} {$bit < 5} {incr bit} {
-    lappend y_code [expr {$y_node_high + 0.7 * ($bit + 1)}]
+    lappend y_code [expr {$y_gate + 0.7 * ($bit + 1)}]
 }
+set gate_r_half [expr {0.635 + 0.3}]
+set gate_r_y [expr {$y_bank + 0.3 + ($gate_r_l + 4.16) / 2.0}]
 set bank_pitch [expr {$bank_l + 0.29}]
 set bank_half [expr {$bank_pitch / 2.0 + 0.78}]
 set diode_half [expr {($diode_l + 0.29) / 2.0 + 0.78}]
-set bank_unit_x {}     ;# per bit: diode x, switch xs, unit xs, link x
-set edge -0.8
+set bank_unit_x {}     ;# per bit: diode x, switch xs, unit xs, link x, resistor x
+# The start keeps every m3 link and resistor feed at least 0.3 um clear of the Cn drops.
+set edge -1.6
 for {set bit 0} {$bit < 5} {incr bit} {
     set diode_x [expr {$edge - $diode_half}]
     set edge [expr {$diode_x - $diode_half - $ring_gap}]
+    set resistor_x [expr {$edge - $gate_r_half}]
+    set edge [expr {$resistor_x - $gate_r_half - $ring_gap}]
     set switch_xs {}
     set cap_xs {}
     for {set k 0} {$k < [lindex $bank_units $bit]} {incr k} {
@@ -331,7 +344,7 @@ for {set bit 0} {$bit < 5} {incr bit} {
         lappend cap_xs [expr {$edge - $bank_half}]
         set edge [expr {$edge - 2 * $bank_half - $ring_gap}]
     }
-    lappend bank_unit_x [list $diode_x $switch_xs $cap_xs $link_x]
+    lappend bank_unit_x [list $diode_x $switch_xs $cap_xs $link_x $resistor_x]
 }
 set bank_end [expr {$edge + $ring_gap}]
 
@@ -458,12 +471,12 @@ foreach flip {1 -1} {
         set track_end [expr {min($bank_end, $cn_bottom_drop) - 0.3}]
         track $y_bank_gp $track_end -0.5
         track $y_bank_dn $track_end -0.5
-        track $y_bank_vss [expr {$vss_strap - 0.3}] -0.5
+        track $y_bank_vss [expr {min($vss_strap, $bank_end) - 0.3}] -0.5
         rect m3 [expr {$vss_strap - 0.3}] $y_bank_vss [expr {$vss_strap + 0.3}] [expr {($y_gm_bar1 + $y_gm_bar2) / 2}]
         via2 $vss_strap $y_bank_vss
 
         for {set bit 0} {$bit < 5} {incr bit} {
-            lassign [lindex $bank_unit_x $bit] diode_x switch_xs cap_xs link_x
+            lassign [lindex $bank_unit_x $bit] diode_x switch_xs cap_xs link_x resistor_x
             set strip [expr {$bank_pitch / 2.0}]
             set ring_half [expr {$bank_pitch / 2.0 + 0.655}]
 
@@ -481,13 +494,25 @@ foreach flip {1 -1} {
             via1 $source_x $y_bank_vss
             ring_ties $diode_x [expr {$diode_strip + 0.655}] $y_bank $y_bank_vss
 
-            # switches: gate up to the code track, outer strip down to the node, inner strip to dn
+            # gate resistor: upper head up to the code track, lower head on m3 to the switch gates
+            place bank_gate_r $resistor_x $gate_r_y
+            set upper_head [expr {$gate_r_y + $gate_r_l / 2.0 + 0.2}]
+            rect m1 [expr {$resistor_x - 0.15}] $upper_head [expr {$resistor_x + 0.15}] [lindex $y_code $bit]
+            via1 $resistor_x [lindex $y_code $bit]
+            set lower_head [expr {$y_bank + 2.0}]
+            via1 $resistor_x $lower_head
+            via2 $resistor_x $lower_head
+            rect m3 [expr {$resistor_x - 0.3}] $lower_head [expr {$resistor_x + 0.3}] $y_gate
+            via2 $resistor_x $y_gate
+            track $y_gate [expr {[lindex $switch_xs end] - 0.19}] [expr {$resistor_x + 0.3}]
+
+            # switches: gate up to the gate track, outer strip down to the node, inner strip to dn
             set w [lindex $bank_switches $bit]
             foreach x $switch_xs {
                 place bank_switch$bit $x [expr {$y_bank + $w / 2.0 + 0.155}]
                 set top_edge [expr {$y_bank + $w}]
                 gate_bar $x $bank_pitch 1 $top_edge
-                gate_riser $x $top_edge [lindex $y_code $bit]
+                gate_riser $x $top_edge $y_gate
                 set node_x [expr {$x - $strip}]
                 rect m1 [expr {$node_x - 0.115}] $y_node_low [expr {$node_x + 0.115}] $y_bank
                 via1 $node_x $y_node_low
