@@ -61,10 +61,10 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
-# orient is 0 or h (mirrored left to right); the right half takes the other one
+# orient is 0, h (mirrored left to right), v (upside down) or 180; the right half takes the mirror
 proc place {cell x y {orient 0}} {
     global flip
-    if {$flip < 0} { set orient [expr {$orient eq "h" ? 0 : "h"}] }
+    if {$flip < 0} { set orient [dict get {0 h h 0 v 180 180 v} $orient] }
     set x [grid [expr {$flip * $x}]]; set y [grid $y]
     box values ${x}um ${y}um ${x}um ${y}um
     getcell $cell $orient child 0 0
@@ -306,16 +306,14 @@ set vss_strap [expr {$strap_outer - 1.8}]
 # One row under the gm row, single-finger units with their own rings, diffusion bottoms on one line.
 # From the axis outward each bit is its diode, its gate resistor, its switches and its units. Over the
 # diffusion run gp (unit strips) and dn (switch drains); below, vss (ring corners, diode sources) and the
-# bit's node (switch sources, diode drain); above, the bit's node again (unit and diode gates), the
-# switch gates and the five code tracks. m3 links join the node's two pieces and the resistor's lower
-# head to the switch gates.
+# bit's node, which the units reach upside down with their gates at the bottom; above, the switch gates
+# and the five code tracks. An m3 link joins the resistor's lower head to the switch gates.
 set y_bank -21.8
 set y_bank_gp [expr {$y_bank + 0.3}]
 set y_bank_dn [expr {$y_bank + 0.92}]
 set y_bank_vss [expr {$y_bank - 0.475}]
 set y_node_low [expr {$y_bank - 1.35}]
-set y_node_high [expr {$y_bank + 14.3}]
-set y_gate [expr {$y_node_high + 0.7}]
+set y_gate [expr {$y_bank + 15.0}]
 set y_code {}
 for {set bit 0} {$bit < 5} {incr bit} {
     lappend y_code [expr {$y_gate + 0.7 * ($bit + 1)}]
@@ -325,8 +323,8 @@ set gate_r_y [expr {$y_bank + 0.3 + ($gate_r_l + 4.16) / 2.0}]
 set bank_pitch [expr {$bank_l + 0.29}]
 set bank_half [expr {$bank_pitch / 2.0 + 0.78}]
 set diode_half [expr {($diode_l + 0.29) / 2.0 + 0.78}]
-set bank_unit_x {}     ;# per bit: diode x, switch xs, unit xs, link x, resistor x
-# The start keeps every m3 link and resistor feed at least 0.3 um clear of the Cn drops.
+set bank_unit_x {}     ;# per bit: diode x, switch xs, unit xs, resistor x
+# The start keeps every resistor feed at least 0.3 um clear of the Cn drops.
 set edge -1.6
 for {set bit 0} {$bit < 5} {incr bit} {
     set diode_x [expr {$edge - $diode_half}]
@@ -339,12 +337,11 @@ for {set bit 0} {$bit < 5} {incr bit} {
         lappend switch_xs [expr {$edge - $bank_half}]
         set edge [expr {$edge - 2 * $bank_half - $ring_gap}]
     }
-    set link_x [expr {$edge + $ring_gap / 2.0}]
     for {set k 0} {$k < [lindex $bank_units $bit]} {incr k} {
         lappend cap_xs [expr {$edge - $bank_half}]
         set edge [expr {$edge - 2 * $bank_half - $ring_gap}]
     }
-    lappend bank_unit_x [list $diode_x $switch_xs $cap_xs $link_x $resistor_x]
+    lappend bank_unit_x [list $diode_x $switch_xs $cap_xs $resistor_x]
 }
 set bank_end [expr {$edge + $ring_gap}]
 
@@ -476,16 +473,22 @@ foreach flip {1 -1} {
         via2 $vss_strap $y_bank_vss
 
         for {set bit 0} {$bit < 5} {incr bit} {
-            lassign [lindex $bank_unit_x $bit] diode_x switch_xs cap_xs link_x resistor_x
+            lassign [lindex $bank_unit_x $bit] diode_x switch_xs cap_xs resistor_x
             set strip [expr {$bank_pitch / 2.0}]
             set ring_half [expr {$bank_pitch / 2.0 + 0.655}]
 
-            # diode: gate up to the node, drain down to the node, source down to vss
+            # diode: gate over the ring's outer side and down to the node, drain down to the node,
+            # source down to vss
             place bank_diode $diode_x [expr {$y_bank + $diode_w / 2.0 + 0.155}]
             set top_edge [expr {$y_bank + $diode_w}]
             gate_bar $diode_x [expr {$diode_l + 0.29}] 1 $top_edge
-            gate_riser $diode_x $top_edge $y_node_high
             set diode_strip [expr {($diode_l + 0.29) / 2.0}]
+            set jumper_x [expr {$diode_x - $diode_strip - 0.655 - 0.45}]
+            set jumper_y [expr {$top_edge + 0.9}]
+            rect m1 [expr {$diode_x - 0.15}] [expr {$top_edge + 0.16}] [expr {$diode_x + 0.15}] [expr {$jumper_y + 0.15}]
+            rect m1 [expr {$jumper_x - 0.15}] [expr {$jumper_y - 0.15}] [expr {$diode_x + 0.15}] [expr {$jumper_y + 0.15}]
+            rect m1 [expr {$jumper_x - 0.15}] $y_node_low [expr {$jumper_x + 0.15}] [expr {$jumper_y + 0.15}]
+            via1 $jumper_x $y_node_low
             set drain_x [expr {$diode_x - $diode_strip}]
             set source_x [expr {$diode_x + $diode_strip}]
             rect m1 [expr {$drain_x - 0.115}] $y_node_low [expr {$drain_x + 0.115}] $y_bank
@@ -520,25 +523,25 @@ foreach flip {1 -1} {
                 ring_ties $x $ring_half $y_bank $y_bank_vss
             }
 
-            # units: gate up to the node, both strips to gp
+            # units, upside down: gate down to the node, both strips to gp; the ring's lower side is
+            # 0.87 um below the diffusion, under the gate pad
             set w [lindex $bank_caps $bit]
             foreach x $cap_xs {
-                place bank_cap$bit $x [expr {$y_bank + $w / 2.0 + 0.155}]
-                set top_edge [expr {$y_bank + $w}]
-                gate_bar $x $bank_pitch 1 $top_edge
-                gate_riser $x $top_edge $y_node_high
+                place bank_cap$bit $x [expr {$y_bank + $w / 2.0 - 0.155}] v
+                rect m1 [expr {$x - 0.4}] [expr {$y_bank - 0.39}] [expr {$x + 0.4}] [expr {$y_bank - 0.16}]
+                rect m1 [expr {$x - 0.15}] $y_node_low [expr {$x + 0.15}] [expr {$y_bank - 0.16}]
+                via1 $x $y_node_low
                 via1 [expr {$x - $strip}] $y_bank_gp
                 via1 [expr {$x + $strip}] $y_bank_gp
-                ring_ties $x $ring_half $y_bank $y_bank_vss
+                foreach corner [list [expr {$x - $ring_half + 0.085}] [expr {$x + $ring_half - 0.085}]] {
+                    rect mcon [expr {$corner - 0.085}] [expr {$y_bank - 0.87}] [expr {$corner + 0.085}] [expr {$y_bank - 0.70}]
+                    rect m1 [expr {$corner - 0.145}] [expr {$y_bank - 0.90}] [expr {$corner + 0.145}] $y_bank_vss
+                    via1 $corner $y_bank_vss
+                }
             }
 
-            # the node's two pieces and the link between them
-            set inner_node [expr {[lindex $switch_xs 0] - $strip}]
-            track $y_node_low [expr {$link_x - 0.3}] [expr {max($drain_x, $inner_node) + 0.19}]
-            track $y_node_high [expr {[lindex $cap_xs end] - 0.19}] [expr {$diode_x + 0.19}]
-            via2 $link_x $y_node_low
-            via2 $link_x $y_node_high
-            rect m3 [expr {$link_x - 0.3}] $y_node_low [expr {$link_x + 0.3}] $y_node_high
+            # the node
+            track $y_node_low [expr {[lindex $cap_xs end] - 0.19}] [expr {max($drain_x, [lindex $switch_xs 0] - $strip) + 0.19}]
         }
     }
 }
