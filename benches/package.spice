@@ -41,7 +41,7 @@ Rl l out 50
 * BANK CODE
 * The neutralizing bank's five bits held at a code, each through alrmix_level; cn4 is the MSB.
 * cn_code is the tt best code of the extracted core, which every deck holds unless it sets its own.
-.param cn_code=14
+.param cn_code=15
 .subckt alrmix_bank_code cn0 cn1 cn2 cn3 cn4 vss code=16
 X0 cn0 vss alrmix_level level={vdd*(code-2*floor(code/2))}
 X1 cn1 vss alrmix_level level={vdd*(floor(code/2)-2*floor(code/4))}

@@ -120,8 +120,8 @@ XRloadn_1 vdd ifn_mid vss sky130_fd_pr__res_high_po w=5.73 l=3.5 ; as XRloadp
 XRloadn_2 ifn_mid ifn vss sky130_fd_pr__res_high_po w=5.73 l=3.5
 * NEUTRALIZATION
 * Each Cn is a fixed MIM and a five-bit bank on the code cn4..cn0; both halves take the same code.
-XCfp gp dn sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95 ; fixed part, 17 fF: leaves the extracted null at code 16 at tt and codes 10 to 20 over the corners, with the cap corner moving only this part
-XCfn gn dp sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95 ; as XCfp, mirrored about the axis
+XCfp gp dn sky130_fd_pr__cap_mim_m3_1 w=2.87 l=2.87 ; fixed part, 18.6 fF: the extracted null lies at code 15 at tt, so the bank reaches 22 % of the null either side, and at codes 8 to 21 over the corners
+XCfn gn dp sky130_fd_pr__cap_mim_m3_1 w=2.87 l=2.87 ; as XCfp, mirrored about the axis
 * bank from gp to dn
 XCup0_1 gp xp0 gp vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 ; unit: gate-source and gate-drain overlap of an off nfet, 0.49 fF/um and within 1.5 % over process and temperature where the MIM moves 18 %; 1.1 um is the 0.54 fF step (1.5 % of the null), so 31 steps span 47 % of it
 XSwp0_1 xp0 kp0 dn vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; on the drain side: 1.2 um of lvt a step, 2 pi f Ron C = 0.015 at ss, -40 C, 1.62 V with the drain at its 0.55 V LO peak; its junctions load the drain and the off unit, not the gate
@@ -139,10 +139,10 @@ XCup3_1 gp xp3 gp vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=
 XSwp3_1 xp3 kp3 dn vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
 XRkp3 cn3 kp3 vss sky130_fd_pr__res_high_po w=0.35 l=9
 XDcp3 xp3 xp3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCup4_1 gp xp4 gp vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18
-XCup4_2 gp xp4 gp vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18
-XSwp4_1 xp4 kp4 dn vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
-XSwp4_2 xp4 kp4 dn vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
+XCup4_1 gp xp4 gp vss sky130_fd_pr__nfet_01v8 w=10.8 l=0.15 ad=3.132 as=3.132 pd=22.18 ps=22.18 ; 4 um over 16 steps: each unit of the lower bits carries its own edge and node capacitance, which the extracted carry from code 15 to 16 showed as 3 steps
+XCup4_2 gp xp4 gp vss sky130_fd_pr__nfet_01v8 w=10.8 l=0.15 ad=3.132 as=3.132 pd=22.18 ps=22.18
+XSwp4_1 xp4 kp4 dn vss sky130_fd_pr__nfet_01v8_lvt w=11.7 l=0.15 ad=3.393 as=3.393 pd=23.98 ps=23.98
+XSwp4_2 xp4 kp4 dn vss sky130_fd_pr__nfet_01v8_lvt w=11.7 l=0.15 ad=3.393 as=3.393 pd=23.98 ps=23.98
 XRkp4 cn4 kp4 vss sky130_fd_pr__res_high_po w=0.35 l=9
 XDcp4 xp4 xp4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bank from gn to dp
@@ -162,10 +162,10 @@ XCun3_1 gn xn3 gn vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=
 XSwn3_1 xn3 kn3 dp vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
 XRkn3 cn3 kn3 vss sky130_fd_pr__res_high_po w=0.35 l=9
 XDcn3 xn3 xn3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCun4_1 gn xn4 gn vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18
-XCun4_2 gn xn4 gn vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18
-XSwn4_1 xn4 kn4 dp vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
-XSwn4_2 xn4 kn4 dp vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
+XCun4_1 gn xn4 gn vss sky130_fd_pr__nfet_01v8 w=10.8 l=0.15 ad=3.132 as=3.132 pd=22.18 ps=22.18
+XCun4_2 gn xn4 gn vss sky130_fd_pr__nfet_01v8 w=10.8 l=0.15 ad=3.132 as=3.132 pd=22.18 ps=22.18
+XSwn4_1 xn4 kn4 dp vss sky130_fd_pr__nfet_01v8_lvt w=11.7 l=0.15 ad=3.393 as=3.393 pd=23.98 ps=23.98
+XSwn4_2 xn4 kn4 dp vss sky130_fd_pr__nfet_01v8_lvt w=11.7 l=0.15 ad=3.393 as=3.393 pd=23.98 ps=23.98
 XRkn4 cn4 kn4 vss sky130_fd_pr__res_high_po w=0.35 l=9
 XDcn4 xn4 xn4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends alrmix_core

@@ -12,10 +12,10 @@ set sw_l 0.15           ;# quad finger length, um
 set sw_fingers 8        ;# fingers of each quad device, a multiple of eight
 set load_w 5.73         ;# res_high_po load, um
 set load_l 7.0          ;# total load length, um: any value from 5 to 10
-set cn_w 2.95           ;# fixed part of each Cn, MIM, um
-set cn_l 2.95
-set bank_caps {1.1 2.2 4.4 8.8 8.8}            ;# bank unit width of each bit, um; bit 4 is two units
-set bank_switches {1.2 2.4 4.8 9.6 9.6}        ;# lvt switch width of each bit, um; bit 4 is two units
+set cn_w 2.87           ;# fixed part of each Cn, MIM, um
+set cn_l 2.87
+set bank_caps {1.1 2.2 4.4 8.8 10.8}           ;# bank unit width of each bit, um; bit 4 is two units
+set bank_switches {1.2 2.4 4.8 9.6 11.7}       ;# lvt switch width of each bit, um; bit 4 is two units
 set gate_r_l 9.0                               ;# res_high_po 0.35 um feeding each bit's switch gates
 set bank_units {1 1 1 1 2}
 set bank_l 0.15
