@@ -13,6 +13,9 @@ TABLE_FIGURES = ("best_code", "improvement_db", "spare_codes")
 FIND_FIGURES = ("found_code", "zero_code", "iso_best_code", "found_off_codes", "isolation_loss_db", "line_error_codes",
                 "stray_codes", "step_uv", "trim_null_code", "lo_calibrated_dbm")
 LEAK_FIGURES = ("lo_held_dbm", "lo_bare_dbm")
+TEMPERATURE_FIGURES = ("best_code", "improvement_db", "isolation_db")
+# cn_find and cn_cal print the isolation at the best code to four decimals
+SAME_PART_DB = 2e-4
 
 
 def read_figures(path, names):
@@ -48,7 +51,7 @@ def table_lines(runs, code):
     lines = ["corner best_code improvement_db spare_codes"]
     for corner, figures in runs:
         lines.append(f"{corner} {int(figures['best_code'])} {figures['improvement_db']:.2f} {int(figures['spare_codes'])}")
-    lines.append(f"code {code} held from 27 C: improvement, and the loss against the corner's own best")
+    lines.append(f"code {code}, the tt best code at 27 C, at each corner: improvement, and the loss against the corner's own best")
     for corner, figures in runs:
         name = f"improvement_code{code:02d}_db"
         if name not in figures:
@@ -87,21 +90,62 @@ def find_lines(runs):
     return lines, missed
 
 
-def sample_runs(folder, bench):
+# TEMPERATURE
+
+def temperature_lines(found_runs, cal_runs, reference):
+    """What each part's code, found at the reference corner, gives at every corner of cn_cal against that corner's best.
+
+    found_runs holds (corner, sample, figures) of cn_find, cal_runs those of cn_cal. One sample number is one
+    part only if the deck draws the same mismatch, so cn_cal at the reference corner must repeat cn_find's
+    iso optimum and its isolation.
+    """
+    found = {sample: figures for corner, sample, figures in found_runs if corner == reference}
+    if not found:
+        raise MeasurementError(f"cn_find has no sample at {reference}")
+    table = {(corner, sample): figures for corner, sample, figures in cal_runs}
+    for sample, figures in found.items():
+        own = table.get((reference, sample))
+        if own is None:
+            raise MeasurementError(f"cn_cal has no {reference} sample {sample}")
+        if (own["best_code"] != figures["iso_best_code"]
+                or abs(own["isolation_db"] - figures["isolation_best_db"]) > SAME_PART_DB):
+            raise MeasurementError(f"{reference} sample {sample}: cn_cal gives code {own['best_code']:g} at "
+                                   f"{own['isolation_db']:.4f} dB, cn_find code {figures['iso_best_code']:g} at "
+                                   f"{figures['isolation_best_db']:.4f} dB, so they are not the same part")
+    corners = [reference] + sorted({corner for corner, _ in table} - {reference})
+    lines = ["corner sample found_code best_code improvement_best_db improvement_found_db loss_db"]
+    for corner in corners:
+        for sample in sorted(found):
+            figures = table.get((corner, sample))
+            if figures is None:
+                raise MeasurementError(f"cn_cal has no {corner} sample {sample}")
+            code = int(found[sample]["found_code"])
+            name = f"improvement_code{code:02d}_db"
+            if name not in figures:
+                raise MeasurementError(f"{corner} sample {sample}: {name} missing")
+            lines.append(f"{corner} {sample} {code} {int(figures['best_code'])} {figures['improvement_db']:.2f} "
+                         f"{figures[name]:.2f} {figures['improvement_db'] - figures[name]:.2f}")
+    return lines
+
+
+def sample_runs(folder, bench, names=FIND_FIGURES):
     """(corner, sample, figures) for every sample folder of one bench under a signoff --out folder."""
     runs = []
     base = pathlib.Path(folder) / "spec" / bench
     for path in sorted(base.glob("*_sample_*")):
         match = SAMPLE.match(path.name)
         if match:
-            runs.append((match.group(1), int(match.group(2)), read_figures(path / "command.log", FIND_FIGURES)))
+            runs.append((match.group(1), int(match.group(2)), read_figures(path / "command.log", names)))
     if not runs:
         raise MeasurementError(f"{base}: no sample folders")
     return sorted(runs, key=lambda run: (run[0], run[1]))
 
 
 def main(argv):
-    """python3 -m meas.cn_record find OUT... | table CODE CORNER=OUT...: OUT is a signoff --out folder."""
+    """python3 -m meas.cn_record find OUT... | table CODE CORNER=OUT... | temperature CORNER FIND_OUT CAL_OUT
+
+    OUT is a signoff --out folder.
+    """
     try:
         if len(argv) >= 3 and argv[1] == "find":
             runs = [run for folder in argv[2:] for run in sample_runs(folder, "cn_find")]
@@ -115,6 +159,11 @@ def main(argv):
                 corner, _, folder = entry.partition("=")
                 runs.append((corner, read_figures(pathlib.Path(folder) / "command.log", TABLE_FIGURES)))
             print("\n".join(table_lines(runs, code)))
+            return 0
+        if len(argv) == 5 and argv[1] == "temperature":
+            found = sample_runs(argv[3], "cn_find", FIND_FIGURES + ("isolation_best_db",))
+            calibrated = sample_runs(argv[4], "cn_cal", TEMPERATURE_FIGURES)
+            print("\n".join(temperature_lines(found, calibrated, argv[2])))
             return 0
     except (MeasurementError, ValueError) as error:
         print(f"cn_record: {error}", file=sys.stderr)

@@ -1,11 +1,12 @@
 import pytest
 
-from meas.cn_record import find_lines, main, read_figures, sample_runs, table_lines
+from meas.cn_record import find_lines, main, read_figures, sample_runs, table_lines, temperature_lines
 from meas.tone import MeasurementError
 
 
-def cal_log(best, improvement, spare, held=None):
-    lines = [f"best_code = {best}", f"improvement_db = {improvement:.4f}", f"spare_codes = {spare}"]
+def cal_log(best, improvement, spare, isolation=65.0):
+    lines = [f"best_code = {best}", f"improvement_db = {improvement:.4f}", f"spare_codes = {spare}",
+             f"isolation_db = {isolation:.4f}"]
     lines += [f"improvement_code{code:02d}_db = {improvement - 2.0 * abs(code - best):.4f}" for code in range(32)]
     return "\n".join(lines) + "\n"
 
@@ -15,7 +16,7 @@ def find_figures(found, best, zero=None):
         "found_code": found, "zero_code": found if zero is None else zero, "iso_best_code": best,
         "found_off_codes": abs(found - best), "isolation_loss_db": 3.0, "line_error_codes": 0.1,
         "stray_codes": 0.4, "step_uv": 7.0, "trim_null_code": 32, "lo_calibrated_dbm": -140.3,
-        "lo_held_dbm": -142.8, "lo_bare_dbm": -104.6,
+        "lo_held_dbm": -142.8, "lo_bare_dbm": -104.6, "isolation_best_db": 65.2903,
     }
 
 
@@ -49,6 +50,7 @@ def test_the_held_code_against_each_corner(tmp_path):
         runs.append((corner, read_figures(tmp_path / corner, ())))
     lines = table_lines(runs, 16)
     assert lines[1] == "tt 16 45.00 15"
+    assert lines[4] == "code 16, the tt best code at 27 C, at each corner: improvement, and the loss against the corner's own best"
     assert "tt_cold code 16: 41.00 dB, 4.00 dB under code 18" in lines
     assert "tt_hot code 16: 39.00 dB, 6.00 dB under code 13" in lines
 
@@ -81,3 +83,63 @@ def test_sample_folders_and_the_exit_status(tmp_path, capsys):
     (tmp_path / "spec" / "cn_find" / "ss_cold_sample_2" / "command.log").write_text("found_code = 19\n")
     assert main(["cn_record", "find", str(tmp_path)]) == 1
     assert main(["cn_record", "find", str(tmp_path / "absent")]) == 1
+
+
+def write_samples(base, bench, corner, logs):
+    for sample, text in enumerate(logs, start=1):
+        folder = base / "spec" / bench / f"{corner}_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+
+
+def find_log(found, best, isolation):
+    figures = find_figures(found, best)
+    figures["isolation_best_db"] = isolation
+    return "\n".join(f"{name} = {value}" for name, value in figures.items()) + "\n"
+
+
+def test_the_found_code_at_other_temperatures(tmp_path, capsys):
+    write_samples(tmp_path / "find", "cn_find", "tt", [find_log(15, 16, 65.2903), find_log(17, 16, 64.7436)])
+    cal = tmp_path / "cal"
+    write_samples(cal, "cn_cal", "tt", [cal_log(16, 36.86, 15, 65.2903), cal_log(16, 36.29, 15, 64.7436)])
+    write_samples(cal, "cn_cal", "tt_hot", [cal_log(13, 34.0, 13), cal_log(19, 33.0, 12)])
+    write_samples(cal, "cn_cal", "tt_cold", [cal_log(16, 39.5, 15), cal_log(16, 39.0, 15)])
+    assert main(["cn_record", "temperature", "tt", str(tmp_path / "find"), str(cal)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    # the reference corner first, then each part's code 15 or 17 at the other corners
+    assert lines[1:] == [
+        "tt 1 15 16 36.86 34.86 2.00", "tt 2 17 16 36.29 34.29 2.00",
+        "tt_cold 1 15 16 39.50 37.50 2.00", "tt_cold 2 17 16 39.00 37.00 2.00",
+        "tt_hot 1 15 13 34.00 30.00 4.00", "tt_hot 2 17 19 33.00 29.00 4.00",
+    ]
+
+
+@pytest.mark.parametrize("best, isolation", [(16, 65.3003), (17, 65.2903)])
+def test_another_part_at_the_reference_corner_fails(best, isolation):
+    found = [("tt", 1, {**find_figures(15, 16), "isolation_best_db": 65.2903})]
+    cal = [("tt", 1, {"best_code": best, "improvement_db": 36.0, "isolation_db": isolation,
+                      "improvement_code15_db": 34.0}),
+           ("tt_cold", 1, {"best_code": 16, "improvement_db": 39.0, "isolation_db": 68.0,
+                           "improvement_code15_db": 37.0})]
+    with pytest.raises(MeasurementError):
+        temperature_lines(found, cal, "tt")
+    cal[0] = ("tt", 1, {**cal[0][2], "best_code": 16, "isolation_db": 65.2903})
+    assert temperature_lines(found, cal, "tt")[-1] == "tt_cold 1 15 16 39.00 37.00 2.00"
+
+
+def test_a_missing_sample_or_code_at_another_temperature_fails():
+    found = [("tt", 1, {**find_figures(15, 16), "isolation_best_db": 65.0}),
+             ("tt", 2, {**find_figures(15, 16), "isolation_best_db": 65.0})]
+    own = {"best_code": 16, "improvement_db": 36.0, "isolation_db": 65.0, "improvement_code15_db": 34.0}
+    cal = [("tt", 1, own), ("tt", 2, own), ("tt_hot", 1, own)]
+    with pytest.raises(MeasurementError):
+        temperature_lines(found, cal, "tt")
+    cal.append(("tt_hot", 2, {key: value for key, value in own.items() if key != "improvement_code15_db"}))
+    with pytest.raises(MeasurementError):
+        temperature_lines(found, cal, "tt")
+    with pytest.raises(MeasurementError):
+        temperature_lines(found, cal, "ss_cold")
+
+
+def test_a_missing_folder_fails_the_temperature_record(tmp_path):
+    assert main(["cn_record", "temperature", "tt", str(tmp_path / "find"), str(tmp_path / "cal")]) == 1
