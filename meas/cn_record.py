@@ -62,6 +62,15 @@ def table_lines(runs, code):
     return lines
 
 
+def sample_lines(runs):
+    """One line a sample; runs holds (corner, sample, figures)."""
+    lines = ["corner sample best_code improvement_db spare_codes"]
+    for corner, sample, figures in runs:
+        lines.append(f"{corner} {sample} {int(figures['best_code'])} {figures['improvement_db']:.2f} "
+                     f"{int(figures['spare_codes'])}")
+    return lines
+
+
 # FOUND CODES
 
 def find_lines(runs):
@@ -128,23 +137,27 @@ def temperature_lines(found_runs, cal_runs, reference):
     return lines
 
 
-def sample_runs(folder, bench, names=FIND_FIGURES):
-    """(corner, sample, figures) for every sample folder of one bench under a signoff --out folder."""
+def samples_in(base, names, corner=None):
+    """(corner, sample, figures) for every sample folder in one bench's folder, or for one corner's."""
     runs = []
-    base = pathlib.Path(folder) / "spec" / bench
-    for path in sorted(base.glob("*_sample_*")):
+    for path in sorted(pathlib.Path(base).glob("*_sample_*")):
         match = SAMPLE.match(path.name)
-        if match:
+        if match and corner in (None, match.group(1)):
             runs.append((match.group(1), int(match.group(2)), read_figures(path / "command.log", names)))
     if not runs:
-        raise MeasurementError(f"{base}: no sample folders")
+        raise MeasurementError(f"{base}: no sample folders" + (f" of {corner}" if corner else ""))
     return sorted(runs, key=lambda run: (run[0], run[1]))
 
 
-def main(argv):
-    """python3 -m meas.cn_record find OUT... | table CODE CORNER=OUT... | temperature CORNER FIND_OUT CAL_OUT
+def sample_runs(folder, bench, names=FIND_FIGURES):
+    """(corner, sample, figures) for every sample folder of one bench under a signoff --out folder."""
+    return samples_in(pathlib.Path(folder) / "spec" / bench, names)
 
-    OUT is a signoff --out folder.
+
+def main(argv):
+    """python3 -m meas.cn_record find OUT... | table CODE CORNER=RUN,SAMPLES... | temperature CORNER FIND_OUT CAL_OUT
+
+    OUT is a signoff --out folder, RUN a corner's nominal run folder and SAMPLES the folder of its sample folders.
     """
     try:
         if len(argv) >= 3 and argv[1] == "find":
@@ -154,11 +167,17 @@ def main(argv):
             return 1 if missed else 0
         if len(argv) >= 4 and argv[1] == "table":
             code = int(argv[2])
-            runs = []
+            runs, samples = [], []
             for entry in argv[3:]:
-                corner, _, folder = entry.partition("=")
-                runs.append((corner, read_figures(pathlib.Path(folder) / "command.log", TABLE_FIGURES)))
+                corner, _, folders = entry.partition("=")
+                nominal, _, sampled = folders.partition(",")
+                if not sampled:
+                    raise MeasurementError(f"{entry}: CORNER=RUN,SAMPLES is needed")
+                runs.append((corner, read_figures(pathlib.Path(nominal) / "command.log", TABLE_FIGURES)))
+                samples += samples_in(sampled, TABLE_FIGURES, corner)
             print("\n".join(table_lines(runs, code)))
+            print("mismatch samples (fixed seeds):")
+            print("\n".join(sample_lines(samples)))
             return 0
         if len(argv) == 5 and argv[1] == "temperature":
             found = sample_runs(argv[3], "cn_find", FIND_FIGURES + ("isolation_best_db",))

@@ -143,3 +143,29 @@ def test_a_missing_sample_or_code_at_another_temperature_fails():
 
 def test_a_missing_folder_fails_the_temperature_record(tmp_path):
     assert main(["cn_record", "temperature", "tt", str(tmp_path / "find"), str(tmp_path / "cal")]) == 1
+
+
+def test_the_table_with_its_samples(tmp_path, capsys):
+    entries = []
+    for corner, best, improvement, samples in (("tt", 16, 36.82, (16, 15, 16)), ("ss_cold_low", 18, 32.57, (18, 19, 17))):
+        base = tmp_path / corner / "spec" / "cn_cal"
+        (base / corner).mkdir(parents=True)
+        (base / corner / "command.log").write_text(cal_log(best, improvement, min(best, 31 - best)))
+        write_samples(tmp_path / f"{corner}-samples", "cn_cal", corner,
+                      [cal_log(code, improvement - code / 10, min(code, 31 - code)) for code in samples])
+        entries.append(f"{corner}={base / corner},{tmp_path / f'{corner}-samples' / 'spec' / 'cn_cal'}")
+    assert main(["cn_record", "table", "16"] + entries) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[1:3] == ["tt 16 36.82 15", "ss_cold_low 18 32.57 13"]
+    assert "ss_cold_low code 16: 28.57 dB, 4.00 dB under code 18" in lines
+    samples = lines[lines.index("mismatch samples (fixed seeds):") + 2:]
+    assert samples == ["tt 1 16 35.22 15", "tt 2 15 35.32 15", "tt 3 16 35.22 15",
+                       "ss_cold_low 1 18 30.77 13", "ss_cold_low 2 19 30.67 12", "ss_cold_low 3 17 30.87 14"]
+
+    # a corner without its samples, or without its nominal run, fails
+    assert main(["cn_record", "table", "16", entries[0].split(",")[0]]) == 1
+    assert main(["cn_record", "table", "16", f"tt={tmp_path / 'absent'},{tmp_path / 'tt-samples' / 'spec' / 'cn_cal'}"]) == 1
+    for folder in (tmp_path / "tt-samples" / "spec" / "cn_cal").glob("tt_sample_*"):
+        (folder / "command.log").unlink()
+        folder.rmdir()
+    assert main(["cn_record", "table", "16"] + entries) == 1
