@@ -20,7 +20,7 @@ TRIM_BITS = 6
 TRIM_TOP = 2 ** TRIM_BITS - 1
 ISO_TRIM = 32                   # the iso bench's trim code
 STOP = 20e-9
-# From 10 to 50 ns the phasor moved by 0.03 uV (tt), against about 8 uV a bank code.
+# Read from 39.7 ns in place of 10 ns, the difference moved by 0.012 uV against a 6 uV step (tt, seed 1).
 WINDOW = (10e-9, 10e-9 + 24 / LO_HZ)
 SAME_SAMPLE_V = 1e-9
 
