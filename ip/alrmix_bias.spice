@@ -14,7 +14,7 @@ XMP2d ng vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps
 XMP2e ng vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP2f ng vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP2g ng vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMN1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; gm finger's L at its current density (29 uA/um)
+XMN1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; W/L and Rs set the core current: 14.2 uA at tt, 28 uA/um at gm/ID 6.7 and gm·Rs 0.79 (op at tt); it copies no gm finger, which runs near 6.4 uA/um
 XMN2a vbp ng ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; K = 4: gm(MN1) = 1/Rs in square law
 XMN2b vbp ng ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMN2c vbp ng ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -70,15 +70,12 @@ XMRe nrd vbg vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.35 ad=1.015 as=1.015 pd=7
 XMRf nrd vbg vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * SWITCH REPLICA
-XMP4_1 vlo vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 2 x unit: with XMP6 the switch replica is fed in about the gm replica's proportions, so vlo follows the quad's current
-XMP4_2 vlo vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP6_1 vlo vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 4 x the threshold loop's unit
+XMP6_1 vlo vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 2 x the threshold loop's unit, about half of the replica's 41 uA at tt
 XMP6_2 vlo vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP6_3 vlo vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMP6_4 vlo vbt vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMWa vlo vlo nsw vss sky130_fd_pr__nfet_01v8 w=1.37 l=0.15 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; two of them at 15 uA/um, 1.2 x the quad's density at rest: vlo = Vgs(switch) + ~0.47 V
+XRv vlo vdd vss sky130_fd_pr__res_high_po w=0.35 l=22 ; 22 kohm from vdd for the other half: vlo follows vdd and the switch's Vgs each about half-way, so vdd - vlo >= 0.32 V at 1.62 V; the loop's feed alone left 0.225 V at ss, -40 C, res low
+XMWa vlo vlo nsw vss sky130_fd_pr__nfet_01v8 w=1.37 l=0.15 ad=0.3973 as=0.3973 pd=3.32 ps=3.32 ; two of them at 15 uA/um, 1.2 x the quad's density at rest: vlo = Vgs(switch) + ~0.43 V
 XMWb vlo vlo nsw vss sky130_fd_pr__nfet_01v8 w=1.37 l=0.15 ad=0.3973 as=0.3973 pd=3.32 ps=3.32
-XRd nsw vss vss sky130_fd_pr__res_high_po w=1.41 l=45.6 ; 11 kohm: the replica current, mostly the threshold loop's, holds the gm drains at 0.45 to 0.51 V over the corners; the lvt diode it replaces sat at 0.58 V at ss_cold and took the quad's headroom there
+XRd nsw vss vss sky130_fd_pr__res_high_po w=1.41 l=45.6 ; 11 kohm: the gm drains sit at 0.47 V at tt, 0.38 V at ss, -40 C (the least) and 0.56 V at ff, 105 C; the lvt diode it replaces sat at 0.58 V at ss_cold and took the quad's headroom there
 
 * DECOUPLING
 XCbg vbg vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF

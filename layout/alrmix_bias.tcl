@@ -119,6 +119,7 @@ array set resistor {
     bias_rs {sky130_fd_pr__res_high_po_1p41 1.41 35}
     bias_rd {sky130_fd_pr__res_high_po_1p41 1.41 45.6}
     bias_rt {sky130_fd_pr__res_high_po_0p35 0.35 60}
+    bias_rv {sky130_fd_pr__res_high_po_0p35 0.35 22}
 }
 array set capacitor {
     bias_cbp {32 32}
@@ -224,17 +225,18 @@ proc mos_row {x y units below above shared} {
 }
 
 # RESISTORS AND CAPACITORS
-# Rs between its two dummies, then Rd and Rt, each one straight segment. Every foot and every
-# bottom plate is on vss.
+# Rs between its two dummies, then Rd, Rt and Rv, each one straight segment: head net, then foot
+# net. Every foot but Rv's (vdd) and every bottom plate is on vss.
 set resistor_row {
-    bias_rs vss
-    bias_rs ns
-    bias_rs vss
-    bias_rd nsw
-    bias_rt vtx
+    bias_rs vss vss
+    bias_rs ns vss
+    bias_rs vss vss
+    bias_rd nsw vss
+    bias_rt vtx vss
+    bias_rv vlo vdd
 }
 set band_top 0
-foreach {cell net} $resistor_row {
+foreach {cell net foot} $resistor_row {
     set band_top [expr {max($band_top, [lindex $resistor($cell) 2] + 4.16)}]
 }
 
@@ -275,18 +277,18 @@ lappend replica_row {bias_nmw {vlo vlo nsw vss}} {bias_nmw {vlo vlo nsw vss}}
 
 # PMOS ROWS
 # Interdigitated mirror units, a dummy at each end: A the core diode (vbp), B the core mirror (ng),
-# C the gm replica feed (vbg), D the switch replica feed (vlo); in the lvt row E the gm replica feed
+# C the gm replica feed (vbg); in the lvt row E the gm replica feed
 # (vbg), F the switch replica feed (vlo), T1 the loop's diode (vbt) and T2 its mirror (vty).
-set mirror_nets {A {vbp vbp vdd vdd} B {ng vbp vdd vdd} C {vbg vbp vdd vdd} D {vlo vbp vdd vdd}}
+set mirror_nets {A {vbp vbp vdd vdd} B {ng vbp vdd vdd} C {vbg vbp vdd vdd}}
 set mirror_row [list {bias_p8 {vdd vdd vdd vdd}}]
-foreach letter {C A B C A B D C A B C A B C B A C D B A C B A C} {
+foreach letter {C A B C A B C A B C A B C B A C B A C B A C} {
     lappend mirror_row [list bias_p8 [dict get $mirror_nets $letter]]
 }
 lappend mirror_row {bias_p8 {vdd vdd vdd vdd}}
 
 set loop_nets {E {vbg vbt vdd vdd} F {vlo vbt vdd vdd} T1 {vbt vbt vdd vdd} T2 {vty vbt vdd vdd}}
 set loop_row [list {bias_p16 {vdd vdd vdd vdd}}]
-foreach letter {E E F E E E F E T2 T1 E E F E E E F E E} {
+foreach letter {E E E E E F E T2 T1 E E F E E E E E} {
     lappend loop_row [list bias_p16 [dict get $loop_nets $letter]]
 }
 lappend loop_row {bias_p16 {vdd vdd vdd vdd}}
@@ -300,7 +302,7 @@ set res_base 0
 set res_top 0
 set right_edge 0
 foreach {name units below above} [list \
-    core $core_row {vss ng vbp ns sx sy vbt} {ng sx vty sy vss vbp vbg vlo} \
+    core $core_row {vss vdd ng vbp ns sx sy vbt} {ng sx vty sy vss vbp vbg vlo} \
     replica $replica_row {vss vty vbt vtx vbg nrd vlo nsw} {vtx vty vlo vbg} \
     loop [concat $loop_row $weak_row] {vdd vbt vty vbg vlo sx sy} {vbt vdd vss} \
     mirror $mirror_row {vdd vbp ng vbg vlo vss ns nsw vtx} {vbp vdd}] {
@@ -328,12 +330,12 @@ foreach {name units below above} [list \
 }
 
 set x [expr {$right_edge + 2.0}]
-foreach {cell net} $resistor_row {
+foreach {cell net foot} $resistor_row {
     lassign $resistor($cell) device w l
     set half [expr {$w / 2.0 + 0.2}]
     set x [expr {$x + $half}]
     place $cell $x [expr {$res_base + $l / 2.0 + 2.08}]
-    drop core_below vss $x [expr {$res_base + 1.0}]
+    drop core_below $foot $x [expr {$res_base + 1.0}]
     drop mirror_below $net $x [expr {$res_base + $l + 3.16}]
     set x [expr {$x + $half + 2.0}]
 }
