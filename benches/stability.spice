@@ -14,9 +14,10 @@ xrlp vlo glp 0 sky130_fd_pr__res_high_po w=0.35 l=19.5
 xrln vlo gln 0 sky130_fd_pr__res_high_po w=0.35 l=19.5
 xclp glp 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcln gln 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xmdac ddac vbp vdd vdd sky130_fd_pr__pfet_01v8 w=678.4 l=2 ad=196.7 as=196.7 pd=1357.4 ps=1357.4
-edac ddac 0 vdd 0 0.74
-xcdacw vbp 0 sky130_fd_pr__cap_mim_m3_1 w=10.3 l=10.3
+xmdac ddac vbp vdac vdac sky130_fd_pr__pfet_01v8 w=678.4 l=2 ad=196.7 as=196.7 pd=1357.4 ps=1357.4
+edac vdac 0 vdd 0 1
+edrain ddac 0 vdd 0 0.74
+xcdac vbp 0 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 
 * REFERENCE CURRENT
 vrcopy rcopy 0 0.12

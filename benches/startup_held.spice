@@ -16,7 +16,10 @@ xrlp vlo glp 0 sky130_fd_pr__res_high_po w=0.35 l=19.5
 xrln vlo gln 0 sky130_fd_pr__res_high_po w=0.35 l=19.5
 xclp glp 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcln gln 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcdac vbp 0 sky130_fd_pr__cap_mim_m3_1 w=66 l=66
+xmdac ddac vbp vdac vdac sky130_fd_pr__pfet_01v8 w=678.4 l=2 ad=196.7 as=196.7 pd=1357.4 ps=1357.4
+edac vdac 0 vdd 0 1
+edrain ddac 0 vdd 0 0.74
+xcdac vbp 0 sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 
 * REFERENCE CURRENT
 vrcopy rcopy 0 0.12
@@ -36,7 +39,7 @@ xrtcopy rtcopy 0 0 sky130_fd_pr__res_high_po w=0.35 l=60
 * Gear integration: the trapezoidal rule rang here with a 200 ns period, twice the largest step
 .options method=gear
 .tran 10n {tsettle} 0 100n
-.save v(xbias.ns) v(xbias.vtx) i(vrtcopy) i(vrcopy) v(vbg) v(vlo) v(vbp)
+.save v(xbias.ns) v(xbias.vtx) v(xbias.sx) v(xbias.sy) i(vrtcopy) i(vrcopy) v(vbg) v(vlo) v(vbp)
 
 .control
 set num_threads=1
@@ -51,6 +54,8 @@ let rt_ohm = 0.5/(-i(vrtcopy))
 let loop_op = v(xbias.vtx)/rt_ohm
 let op_loop_on = loop_op*1e6 gt 1
 echo "op_loop_on = $&op_loop_on"
+echo "op_sx_v = $&v(xbias.sx)"
+echo "op_sy_v = $&v(xbias.sy)"
 set loop_op_value = $&loop_op
 set rt_value = $&rt_ohm
 run
@@ -69,7 +74,13 @@ let loop_ratio = loop[nend]/$loop_op_value
 let loop_ua = loop[nend]*1e6
 echo "loop_ratio = $&loop_ratio"
 echo "loop_ua = $&loop_ua"
-echo "vbg_end = $&v(vbg)[nend]"
-echo "vbp_end = $&v(vbp)[nend]"
+let vbg_end = v(vbg)[nend]
+let vbp_end = v(vbp)[nend]
+let sx_end_v = v(xbias.sx)[nend]
+let sy_end_v = v(xbias.sy)[nend]
+echo "vbg_end = $&vbg_end"
+echo "vbp_end = $&vbp_end"
+echo "sx_end_v = $&sx_end_v"
+echo "sy_end_v = $&sy_end_v"
 .endc
 .end
