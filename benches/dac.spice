@@ -1,18 +1,16 @@
 dac: static transfer of the trim DAC over every code, cal high, into the core's loads
 .include ip/alrmix_dac.spice
 
-* SUPPLY AND REFERENCE
-* vbp comes from a copy of the bias's diode (7 x 8/2 um) fed the constant-gm core's current at tt
-* (14.6 uA, measured on ip/alrmix_bias.spice), so the units see a real mirror and its mismatch.
+* SUPPLY AND BIAS
+* vbp comes from the bias generator itself, so the units mirror its diode at each corner's own core current.
 Vdd vdd 0 {vdd}
-Iref vbp 0 14.6u
-XMP1a vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP1b vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP1c vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP1d vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP1e vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP1f vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP1g vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xbias vdd 0 vbg vlo vbp alrmix_bias
+.include ip/alrmix_bias.spice
+.nodeset v(vbp)={vdd-1.15} v(xbias.ng)=0.9 v(vbg)=0.78 v(vlo)=1.4 v(xbias.vbt)={vdd-0.7} v(xbias.vtx)=0.55 v(xbias.vty)=1.1
+
+* REFERENCE CURRENT
+vrcopy rcopy 0 0.12
+xrcopy rcopy 0 0 sky130_fd_pr__res_high_po w=1.41 l=35
 
 * LOADS
 * as in ip/alrmix_core.spice: two series res_high_po halves a side
@@ -38,12 +36,16 @@ Vcal cal 0 {vdd}
 
 Xdut vdd 0 vbp d0 d1 d2 d3 d4 d5 cal ifp ifn alrmix_dac
 
-.save v(ifp) v(ifn) v(vdd)
+.save v(ifp) v(ifn) v(vdd) v(xbias.ns) i(vrcopy)
 .control
 set num_threads=1
 let supply = 0
 op
 let const.supply = v(vdd)
+
+* the core's current through its Rs (res_high_po 1.41/35 um), from a copy at the same voltage
+let iref_ua = v(xbias.ns)/(0.12/(-i(vrcopy)))*1e6
+echo "iref_ua = $&iref_ua"
 setplot const
 
 * SWEEP
