@@ -192,7 +192,7 @@ powerup-corners: deps build
 # The figures go to runs/crossings.txt (generated here; commit it with the change).
 CROSSINGS        := benches/crossings.toml
 CROSSING_CORNERS := ss_cold_low ss_hot_low ff_hot_low ff_cold_high sf_hot fs_hot
-CROSSING_BENCHES := conv comp startup startup_held trim
+CROSSING_BENCHES := conv comp startup startup_held stability trim
 # the two-tone runs only where IIP3 is tightest: ss, -40 C, 1.62 V, res low
 CROSSING_EXTRA   := ss_cold_low:iip3
 CROSSING_JOBS    ?= 2
