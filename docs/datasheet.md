@@ -138,10 +138,14 @@ The project adds rows of its own, all met in run K:
 | gm gates' error when pre falls after the 1 us reset | <= 5 mV | 0.23 mV (ss_hot, run B2) | 0.04 mV | extracted |
 | IF offset after power-up and the search | <= 15 mV | 1.79 mV (ff_hot, run B2) | 1.29 mV | extracted |
 
-Each drawn leaf's own configuration holds one row at tt on that leaf alone, extracted, all met in run K:
-the comparator's decision time (comp_decide, 4.92 to 6.84 ns), the DAC's worst step nonlinearity over
-every code, worst of 20 mismatch samples (dac_dnl, 0.27 LSB against 0.5 LSB) and the bias current after release from
-zero current (bias_alive_held, 14.19 uA). The drawn comparator decides later than its schematic did
+The comparator's and the DAC's own configurations hold one row at tt on that leaf alone, extracted, both
+met in run K: the comparator's decision time (comp_decide, 4.92 to 6.84 ns) and the DAC's worst step
+nonlinearity over every code, worst of 20 mismatch samples (dac_dnl, 0.27 LSB against 0.5 LSB). The bias's
+own configuration holds its start-up rows and the phase margin of its loops at every corner, on the bias
+alone, extracted. With the switch replica fed through Rv, `signoff run signoff/alrmix_bias.toml` gives
+a least phase margin of 78.2 degrees (threshold loop, ff_hot; limit 45), vdd - vlo of 0.337 V or more
+(ss_cold; limit 0.3 V), start-up sense nodes at 0.029 V or less (limit 0.1 V) and held ratios of 1.0000
+(notes/bias-repairs.md). The drawn comparator decides later than its schematic did
 (7.26 ns worst in run G), because p, q, x and y carry more wiring than their old estimates
 (notes/comp-layout.md). The transistors' two-tone below (run I3) was made with the bias, DAC and
 comparator drawn; the other records outside CI (run B2, the curves and the comparisons) were made before
