@@ -97,6 +97,10 @@ resistor row in layout/alrmix_bias.tcl.
 The four corners are from `signoff run signoff/alrmix_bias.toml -j 2`, the crossings from the
 crossings command above. Row vlo_headroom holds 0.3 V at the corners and at the crossings.
 
+Power-up at tt is unchanged by the new feed: the gm gates are 0.042 mV from their operating point when
+pre falls and the residual after the search is 1.29 mV, as in run K (`signoff sim signoff/alrmix.toml
+powerup --corner tt -j 1`, after `make sar-cosim`). The other corners were not run again.
+
 ## Conversion at ss_cold with the gm drains at 0.38 V
 
 The switch replica's source resistor Rd sets the gm drains, and at ss_cold they now sit at 0.385 V in the
