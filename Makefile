@@ -194,8 +194,9 @@ powerup-corners: deps build
 CROSSINGS        := benches/crossings.toml
 CROSSING_CORNERS := ss_cold_low ss_hot_low ff_hot_low ff_cold_high sf_hot fs_hot
 CROSSING_BENCHES := conv comp startup startup_held stability trim
-# the two-tone runs only where IIP3 is tightest: ss, -40 C, 1.62 V, res low
-CROSSING_EXTRA   := ss_cold_low:iip3
+# the two-tone runs only where IIP3 is tightest (ss, -40 C, 1.62 V, res low), the bank's design table where
+# most of the bank is in (the same corner, cap low)
+CROSSING_EXTRA   := ss_cold_low:iip3 ss_cold_low:cn_cal
 CROSSING_JOBS    ?= 2
 CROSSING_RUNS = $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),$(corner):$(bench))) $(CROSSING_EXTRA)
 crossings: deps build
@@ -270,14 +271,14 @@ op-record: deps build
 # THE NEUTRALIZING BANK
 # cn_cal at the four corners, at ss, -40 C, 1.62 V with res and cap low (benches/crossings.toml), and at tt
 # process and 1.8 V at -40 and 105 C, one core each, CN_JOBS at a time. Each corner runs nominal, then
-# with three mismatch samples in a second folder, because a configuration without rows (the crossing's)
-# runs only the samples. The 27 C code is the tt best code, held at every other corner. The crossing and
-# the two temperatures need configurations outside signoff/, generated here. CN_VIEW=--schematic
+# with three mismatch samples in a second folder, because a configuration without rows at the corner
+# runs only the samples. The 27 C code is the tt best code, held at every other corner. The two
+# temperatures need a configuration outside signoff/, generated here. CN_VIEW=--schematic
 # simulates the schematic core.
 CN_VIEW  ?=
 CN_JOBS  ?= 2
 CN_CELLS := cell = ["alrmix_core", "alrmix_core_bare", "alrmix_couple", "alrmix_bias", "alrmix_dac", "alrmix_comp"]
-CN_TABLE_RUNS := $(CONFIG):tt $(CONFIG):ss_cold $(CONFIG):ss_hot $(CONFIG):ff_hot build/cn-crossing.toml:ss_cold_low \
+CN_TABLE_RUNS := $(CONFIG):tt $(CONFIG):ss_cold $(CONFIG):ss_hot $(CONFIG):ff_hot $(CROSSINGS):ss_cold_low \
                  build/cn-temperature.toml:tt_cold build/cn-temperature.toml:tt_hot
 CN_TABLE_CORNERS := $(foreach run,$(CN_TABLE_RUNS),$(word 2,$(subst :, ,$(run))))
 # tt process at -40 and 105 C, beside the configuration's own corners
@@ -290,7 +291,6 @@ build/cn-temperature.toml: $(CONFIG) Makefile
 
 cn-table: deps build build/cn-temperature.toml
 	@mkdir -p runs build/cn-table
-	@printf 'include = "$(CROSSINGS)"\n\n[[bench]]\nname = "cn_cal"\ncommand = "python3 -m meas.cn_cal"\n%s\n' '$(CN_CELLS)' > build/cn-crossing.toml
 	@for run in $(CN_TABLE_RUNS); do echo "$${run%%:*} $${run#*:}"; done \
 	    | xargs -P $(CN_JOBS) -n 2 sh -c 'start=$$(date +%s); \
 	    signoff sim $$0 cn_cal --corner $$1 $(CN_VIEW) --out build/cn-table/$$1 > build/cn-table/$$1.log 2>&1; \

@@ -4,7 +4,8 @@ Design review
 The plan and the first cut were reviewed three times, and the drawn core with the model once more. The
 plan's review found DR1 to DR8 before any circuit was drawn. A second review worked power-up through the
 plan and the first cut (PU1). The review of the first cut at four corners found R1 to R9, with probes run
-outside the project's benches, and the review of the drawn core and the model found R10 to R12. Each case
+outside the project's benches, and the review of the drawn core and the model found R10 to R12. The
+review of the plan beyond the specification found R13 to R17, and that of the drawn leaves R18 to R22. Each case
 below names the test or run that covers it and that run's result.
 
 Runs named here:
@@ -39,6 +40,18 @@ Runs named here:
 - run Q: the attempts at the CI time on the circuits of run J (notes/ci-run-time.md);
 - run K: ``.ci/run`` on a clean clone with KLU kept in the long decks, and run L, its repeat on the next
   commit (the README names both commits).
+- run BK: the bank's design runs, ``signoff sim signoff/alrmix.toml cn_cal``, ``conv`` and ``noise`` on
+  the extracted core at each step (notes/cn-bank.md);
+- run T: ``make cn-table`` (runs/cn-table.txt) and run F: ``make cn-find`` (runs/cn-find.txt,
+  runs/cn-temperature.txt), both on the circuits of run U;
+- run S: ``signoff run`` on the bias's and the DAC's configurations, and ``signoff sim`` of the stability
+  and start-up benches of signoff/alrmix.toml and benches/crossings.toml, while the bias was repaired
+  (notes/bias-repairs.md);
+- run O: ``make op-record`` (runs/op.txt) on the circuits of run U;
+- run X3: ``make crossings`` (CROSSING_JOBS=4, runs/crossings.txt) on the circuits of run U;
+- run I4: ``signoff sim`` of make iip3's configuration at tt with the bank in the core and the bias of
+  run L, the bank's IIP3 cost (notes/cn-bank.md);
+- run U: ``.ci/run`` on a clean clone with the bank and the bias repairs (the README names the commit).
 
 Review of the plan
 ------------------
@@ -238,3 +251,87 @@ Review of the drawn core and the model
        offset_untrimmed (0.0002 mV). Run L, its repeat: 2044 s, the same figures. The spec part's 13,900 core-seconds take 1740 s even if perfectly
        packed, so the aim is out of reach on 8 cores and stays listed as missed (ci_time).
 
+Review of the plan beyond the specification and of the drawn leaves
+--------------------------------------------------------------------
+
+R14, R16, R17 and R21 concern parts that are not built yet (the drawn coupling networks and the macro,
+power-down and the LO buffer). They stay open until those parts are built, and no run covers them here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 27 35
+
+   * - Case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - R13. The least total LO at the RF pins cannot choose the bank code: one step moves the
+       drain-to-gate path far less than the strays the code does not control.
+     - High
+     - make cn-find reads the LO at the RF source as a vector with the trim code forced to 0 and to 63,
+       at two bank codes, and takes the code where the difference crosses zero (meas/cn_find.py,
+       notes/cn-calibration.md).
+     - Run F, whole circuit with the leaves extracted, three seeds: at tt the zero lies at 14.45 to
+       14.51 and the found codes are 14, 14 and 15 against an iso optimum of 15 for each seed; at ss_cold
+       7.92 to 8.01, found 8 against 9. Every part lands within one code. The LO at the RF source with the
+       found code is -122.4 to -138.6 dBm at tt, against -125.7 to -134.0 dBm with the tt code held and
+       -73.2 to -95.4 dBm with the bare core; at ss_cold the found code gives -127.1 to -136.3 dBm
+       against -103.5 to -112.7 dBm held.
+   * - R14. Mirror-routed RF and LO pairs couple differentially at the macro's top level.
+     - High
+     - Part of the macro, not built yet.
+     - None yet.
+   * - R15. The bank's switches on the gate side lack drive at ss, -40 C, 1.62 V, and a loose
+       2 pi f R C leaves a quadrature residual that no code cancels.
+     - High
+     - Switches on the drain side, lvt, 1.2 um a step for 2 pi f Ron Cu = 0.015 at that corner with the
+       drain at its 0.55 V LO peak; five bits cn0 to cn4 on alrmix_core, alrmix and the model; rows
+       cn_improvement and cn_spare at every corner and at ss, -40 C, 1.62 V, cap low (notes/cn-bank.md).
+     - Run T: best code 15 at tt (51.1 dB over the bare core), 9 at ss_cold (41.9 dB), 9 at ss_hot
+       (45.4 dB), 21 at ff_hot (39.0 dB) and 20 at ss_cold_low (46.5 dB), at least 9 codes to spare; the
+       rows in run U and run X3. The planted fault cn_bank_own_side (one half's bank on its own side's
+       drain) is caught by cn_improvement (5.9 dB at tt in run BK). The cost against the fixed Cn misses
+       its budget: gain 9.73 against 10.44 dB and noise-figure estimate 17.95 against 17.14 dB at tt
+       after three attempts (run BK), listed in signoff/pending.
+   * - R16. Waking with a held code leaves the gates on Rb and Cc.
+     - Medium
+     - Part of power-down, not built yet.
+     - None yet.
+   * - R17. No ordinary LO buffer fits the 5 mW row.
+     - Medium
+     - Part of the LO buffer, not built yet.
+     - None yet.
+   * - R18. The start-up rows compared the end state with an operating point that carries the same
+       fault, the held ratios had no row, and vbp was loaded lighter than the drawn DAC.
+     - High
+     - The start-up benches print the sense nodes sx and sy in the operating point and at the end,
+       with rows below 0.1 V; the held ratios are rows (0.95 to 1.05); the bias's own configuration
+       runs them at every corner; vbp loaded as the drawn DAC; Gear in the ramp deck
+       (notes/bias-repairs.md).
+     - Run S: sx at most 0.029 V and sy at most 0.022 V (ff_hot), held ratios 1.0000 at every corner;
+       at the crossings sx at most 0.041 V (ff_cold_high). The rows in run U and run X3.
+   * - R19. The bias's feedback loops had no stability row.
+     - High
+     - benches/stability.spice with meas/stability.py cuts each loop inside the extracted bias (Tian's
+       method) and prints the smallest margin; the locked row bias_stability.
+     - Run S: least margin 79.0, 79.9, 81.3 and 78.2 degrees at tt, ss_cold, ss_hot and ff_hot (the
+       threshold loop each time), 78.3 degrees at the crossings. No compensation changed. The row in run
+       U and run X3.
+   * - R20. vdd - vlo was 0.225 V at ss, -40 C, 1.62 V, res low, against a 0.3 V budget.
+     - Medium
+     - The switch replica is fed half from the threshold loop and half through 22 kohm from vdd, so vlo
+       follows vdd; row vlo_headroom at every corner and crossing.
+     - Run S: at least 0.337 V at the four corners and 0.320 V at ss_cold_low. The rows in run U and
+       run X3.
+   * - R21. The coupling capacitors' bottom plates sit on the gates.
+     - Medium
+     - Part of the drawn coupling networks, not built yet.
+     - None yet.
+   * - R22. Reasons and figures that the files contradicted: XMN1's density, XMU0a's 640 ohm loads, the
+       DAC bench's tt reference at every corner, the datasheet's Cn, gm/ID and pair current.
+     - Low
+     - XMN1's comment gives the core's own operating point; XMU0a cites the 542 ohm loads; the DAC
+       bench takes its reference from the bias at each corner; the core's comment and the datasheet
+       take the pair's current and gm/ID from runs/op.txt and Cn from the bank's design.
+     - Run S: DAC LSB 2.81, 1.89, 3.31 and 3.97 mV at tt, ss_cold, ss_hot and ff_hot. Run O: 0.98 mA a
+       side at gm/ID 12.5 at tt (0.81 to 1.10 mA over the corners).

@@ -1,6 +1,6 @@
 .subckt alrmix_core gp gn glp gln ifp ifn dp dn vdd vss cn0 cn1 cn2 cn3 cn4
 * TRANSCONDUCTOR
-XM1_1 dp gp vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; 40 x 3.5/0.35 um (49 um2): 0.7 mA at gm/ID ~14; area for gm flicker (nf at ss_hot), gm/ID kept low for IIP3
+XM1_1 dp gp vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; 40 x 3.5/0.35 um (49 um2): 0.98 mA a side at gm/ID 12.5 at tt (runs/op.txt); area for gm flicker (nf at ss_hot), gm/ID kept low for IIP3
 XM1_2 dp gp vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XM1_3 dp gp vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XM1_4 dp gp vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58
@@ -40,7 +40,7 @@ XM1_37 dp gp vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.35 ad=1.015 as=1.015 pd=7
 XM1_38 dp gp vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XM1_39 dp gp vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XM1_40 dp gp vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XM2_1 dn gn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; 40 x 3.5/0.35 um (49 um2): 0.7 mA at gm/ID ~14; area for gm flicker (nf at ss_hot), gm/ID kept low for IIP3
+XM2_1 dn gn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; 40 x 3.5/0.35 um (49 um2): 0.98 mA a side at gm/ID 12.5 at tt (runs/op.txt); area for gm flicker (nf at ss_hot), gm/ID kept low for IIP3
 XM2_2 dn gn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XM2_3 dn gn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XM2_4 dn gn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.35 ad=1.015 as=1.015 pd=7.58 ps=7.58

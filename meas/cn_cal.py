@@ -1,13 +1,12 @@
 """Drain-to-gate isolation of the whole circuit at every bank code, and the best code, at one corner."""
 
 import math
-import os
 import pathlib
 import re
 import subprocess
 import sys
 
-from meas.tone import MeasurementError, print_figures
+from meas.tone import MeasurementError, environment, print_figures
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BANKED = ROOT / "benches" / "cn_cal.spice"
@@ -149,18 +148,6 @@ def run_ngspice(deck, folder):
         if TROUBLE.search(line):
             raise MeasurementError(f"{deck.name}: {line.strip()}")
     return log
-
-
-def environment():
-    try:
-        return {
-            "folder": pathlib.Path(os.environ["SIGNOFF_DIR"]),
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-        }
-    except (KeyError, ValueError) as error:
-        raise MeasurementError(f"signoff environment incomplete: {error}") from error
 
 
 def bench(setting, top=TOP):

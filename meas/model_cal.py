@@ -7,7 +7,7 @@ import subprocess
 import sys
 import time
 
-from meas.tone import MeasurementError, mean_value, print_figures, read_columns
+from meas.tone import MeasurementError, environment, mean_value, print_figures, read_columns
 from meas.trim import LO_HZ, AVERAGE_PERIODS, NAMES, measure
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -231,18 +231,6 @@ def trouble(log):
 def deck_text(title, includes, *bodies):
     lines = [title] + [f".include {path}" for path in includes]
     return "\n".join(lines) + "\n\n" + "\n".join(bodies) + "\n.end\n"
-
-
-def environment():
-    try:
-        return {
-            "folder": pathlib.Path(os.environ["SIGNOFF_DIR"]),
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-        }
-    except (KeyError, ValueError) as error:
-        raise MeasurementError(f"signoff environment incomplete: {error}") from error
 
 
 def block_runs(setting, check=False):

@@ -1,12 +1,27 @@
 """Coherent tone amplitude, supply power and file reading for the transient benches."""
 
 import math
+import os
+import pathlib
 
 import numpy as np
 
 
 class MeasurementError(ValueError):
     """An input the measurement cannot use."""
+
+
+def environment():
+    """What signoff gives a command bench: its run folder, header, netlist and supply."""
+    try:
+        return {
+            "folder": pathlib.Path(os.environ["SIGNOFF_DIR"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+        }
+    except (KeyError, ValueError) as error:
+        raise MeasurementError(f"signoff environment incomplete: {error}") from error
 
 
 # READING

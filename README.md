@@ -4,9 +4,10 @@ Alrmix is a 2.45 GHz double-balanced active down-conversion mixer IP on SKY130 (
 for the receiver of an industrial sensor node. It runs from one 1.62 to 1.98 V supply over -40 to 105 C,
 converts a 2.45 GHz RF input with a 2.44 GHz LO to a 10 MHz IF, and trims its own IF offset at start-up.
 
-The transconductor is a grounded-source nfet_01v8 pair with cross-coupled neutralizing capacitors: a
-cap_mim_m3_1 from each gm gate to the opposite drain cancels the differential gate-drain feedthrough, so
-little LO leaks back towards the antenna. A switching quad with res_high_po loads follows. A replica
+The transconductor is a grounded-source nfet_01v8 pair with cross-coupled neutralizing capacitors. From
+each gm gate to the opposite drain a fixed cap_mim_m3_1 and a five-bit bank of switched MOS-overlap units
+cancel the differential gate-drain feedthrough, so little LO leaks back towards the antenna. The bank
+code (cn4 to cn0) is found once for each part, because the MIM's own corner moves the null. A switching quad with res_high_po loads follows. A replica
 bias feeds the pair mostly from a threshold-referenced loop, whose current changes little from -40 to
 105 C, and partly from a constant-gm core. A 6-bit PMOS current-steering DAC, a StrongARM comparator and a
 SystemVerilog successive-approximation search null the IF offset after reset.
@@ -20,21 +21,22 @@ SystemVerilog successive-approximation search null the IF offset after reset.
   lop --Cl--+      +--+--+--+                       d[5:0] <--------------------+ cal, pre, done
   lon --Cl--+--Rl--+  quad  |  sources on the gm drains dp, dn
             |      +--+--+--+
-  rfp --Cc--+-gp--+  dp|  |dn          Cn: gp -> dn and gn -> dp
+  rfp --Cc--+-gp--+  dp|  |dn          Cn: gp -> dn and gn -> dp, MIM and bank (cn4..cn0)
   rfn --Cc--+-gn--+- M1 (gp, dp)  M2 (gn, dn), sources at vss
             Rb    | (a switch across each Rb closes while pre is high)
   bias: threshold loop (Vgs/Rt) and constant-gm core (Rs), each with a start-up -> vbg (Rb), vlo (Rl),
         vbp (DAC)
 
-  drawn leaves: alrmix_core (RL, the quad, M1 and M2, Cn), alrmix_bias, alrmix_dac, alrmix_comp
+  drawn leaves: alrmix_core (RL, the quad, M1 and M2, Cn and its bank), alrmix_bias, alrmix_dac,
+  alrmix_comp
   alrmix_couple (schematic): Cc, Rb and its bypass switch, Cl, Rl
 ```
 
 | cell | file | ports | view |
 |---|---|---|---|
-| alrmix | ip/alrmix.spice | vdd vss rfp rfn lop lon ifp ifn d0 d1 d2 d3 d4 d5 clk cal pre cmp | top level, schematic |
-| alrmix_core | ip/alrmix_core.spice | gp gn glp gln ifp ifn dp dn vdd vss (gm pair, Cn, quad and loads) | drawn (layout/alrmix_core.tcl), extracted |
-| alrmix_core_bare | ip/alrmix_core_bare.spice | as alrmix_core (no Cn: the isolation reference) | drawn by the core's script, extracted |
+| alrmix | ip/alrmix.spice | vdd vss rfp rfn lop lon ifp ifn d0 d1 d2 d3 d4 d5 clk cal pre cmp cn0 cn1 cn2 cn3 cn4 | top level, schematic |
+| alrmix_core | ip/alrmix_core.spice | gp gn glp gln ifp ifn dp dn vdd vss cn0 cn1 cn2 cn3 cn4 (gm pair, Cn and its bank, quad and loads) | drawn (layout/alrmix_core.tcl), extracted |
+| alrmix_core_bare | ip/alrmix_core_bare.spice | gp gn glp gln ifp ifn dp dn vdd vss (no Cn and no bank: the isolation reference) | drawn by the core's script, extracted |
 | alrmix_couple | ip/alrmix_couple.spice | rfp rfn lop lon vbg vlo pre gp gn glp gln vss (Cc, Rb and its bypass, Cl, Rl) | schematic |
 | alrmix_bias | ip/alrmix_bias.spice | vdd vss vbg vlo vbp | drawn (layout/alrmix_bias.tcl), extracted |
 | alrmix_dac | ip/alrmix_dac.spice | vdd vss vbp d0 d1 d2 d3 d4 d5 cal ifp ifn | drawn (layout/alrmix_dac.tcl), extracted |
@@ -47,6 +49,10 @@ The search updates d on the rising clock edge, the comparator decides while clk 
 samples it at the next rising edge. rst_n is asserted asynchronously and released through two flops.
 pre is high during reset and closes the Rb bypass switches. cal is high from the release until the last
 decision, and turns on a half-LSB cell into ifn. After reset the search ends within 8 clock cycles.
+
+cn0 to cn4 set the neutralizing bank (cn4 the MSB) and are held static. A part takes the code that `make
+cn-find`'s procedure gives, or the design table's code for its MIM capacitance; 15 is the tt code, and
+the model takes the ports without using them.
 
 The minimum reset time after vdd is valid is 1 us. A shorter reset lets the search run before the gm
 gates and the quad bias have settled, and the code it finds is then wrong.
@@ -103,15 +109,17 @@ Earlier clean-clone CI runs, with their wall times, are listed in doc/ci_runs.md
 installs what the project uses (apt packages as root, a Python venv under build/), builds the search for
 d_cosim, compiles the model with OpenVAF, draws the core with its bare twin, the bias, the DAC and the
 comparator into build/layout (each only when its script or netlist is newer than its GDS; `make layout`
-or `make layout-CELL` always redraws), runs `signoff run` on signoff/alrmix.toml with the four drawn
-leaves' own configurations and pytest beside it, prints each configuration's wall time and the short
+or `make layout-CELL` always redraws), runs `signoff run` on signoff/alrmix.toml with the power-up rows'
+configuration (signoff/alrmix_powerup.toml), the four drawn leaves' own configurations and pytest beside
+it, prints each configuration's wall time and the short
 runs' logs after it, and prints signoff/pending. The
 model, model_cal, sar_tb, sar_reset and flow benches are command benches inside `signoff run`; the flow
 places and routes the search through the stock OpenROAD flow in its own run folder.
 
 The recorded runs outside CI are `make iip3`, `make powerup-corners`, `make crossings`, `make dr2`, `make
-model-cal-check`, `make compression`, `make nf-spectrum` and `make offsets-record`, each writing its file
-in runs/. `make plots` draws the datasheet's curves from those files (it installs matplotlib into the
+model-cal-check`, `make compression`, `make nf-spectrum`, `make offsets-record`, `make op-record`, `make
+cn-table` (the bank's best code at each corner) and `make cn-find` (a part's bank code found from the LO
+at the RF source, over mismatch seeds), each writing its file in runs/. `make plots` draws the datasheet's curves from those files (it installs matplotlib into the
 venv), and `make layout-png` renders docs/alrmix_core.png.
 
 The sign-off tool `signoff` is installed on the machine and is needed by the project. Its last line is

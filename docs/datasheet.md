@@ -5,8 +5,10 @@ for the receiver of an industrial sensor node. It converts a 2.45 GHz RF input w
 IF (1 to 15 MHz, 10 MHz nominal) and trims its own IF offset at start-up. It runs from one supply of 1.62
 to 1.98 V over -40 to 105 C and draws 4.07 mW at 1.8 V and 27 C (run K below, extracted).
 
-The transconductor is a grounded-source nfet_01v8 pair with cross-coupled neutralizing capacitors: a
-cap_mim_m3_1 from each gm gate to the opposite drain cancels the differential gate-drain feedthrough. A
+The transconductor is a grounded-source nfet_01v8 pair with cross-coupled neutralizing capacitors. From
+each gm gate to the opposite drain, a fixed cap_mim_m3_1 and a five-bit bank of switched MOS-overlap
+units cancel the differential gate-drain feedthrough. The bank code (cn4 to cn0) is set once for each part,
+because the MIM's own corner moves the null. A
 switching quad with res_high_po loads follows. A replica bias feeds the pair mostly from a
 threshold-referenced loop, whose current changes little from -40 to 105 C, and partly from a constant-gm
 core. A 6-bit PMOS current-steering DAC, a StrongARM comparator and a successive-approximation search in
@@ -21,7 +23,7 @@ SystemVerilog null the IF offset after reset.
   lop --Cl--+      +--+--+--+                       d[5:0] <--------------------+ cal, pre, done
   lon --Cl--+--Rl--+  quad  |  sources on the gm drains dp, dn
             |      +--+--+--+
-  rfp --Cc--+-gp--+  dp|  |dn          Cn: gp -> dn and gn -> dp
+  rfp --Cc--+-gp--+  dp|  |dn          Cn: gp -> dn and gn -> dp, MIM and bank (cn4..cn0)
   rfn --Cc--+-gn--+- M1 (gp, dp)  M2 (gn, dn), sources at vss
             Rb    | (a switch across each Rb closes while pre is high)
   bias: threshold loop (Vgs/Rt) and constant-gm core (Rs), each with a start-up -> vbg (Rb), vlo (Rl),
@@ -30,7 +32,7 @@ SystemVerilog null the IF offset after reset.
 
 | block | cell | file | view |
 |---|---|---|---|
-| gm pair with Cn, quad, loads | alrmix_core | ip/alrmix_core.spice, layout/alrmix_core.tcl | drawn (Magic), extracted |
+| gm pair with Cn and its bank, quad, loads | alrmix_core | ip/alrmix_core.spice, layout/alrmix_core.tcl | drawn (Magic), extracted |
 | input and LO coupling, gate bias | alrmix_couple | ip/alrmix_couple.spice | schematic |
 | replica bias, threshold loop and constant-gm core with their start-ups | alrmix_bias | ip/alrmix_bias.spice, layout/alrmix_bias.tcl | drawn (Magic), extracted |
 | trim DAC | alrmix_dac | ip/alrmix_dac.spice, layout/alrmix_dac.tcl | drawn (Magic), extracted |
@@ -59,6 +61,7 @@ SystemVerilog null the IF offset after reset.
 | pre | input | from alrmix_sar: high during reset; closes the switches across the gate bias resistors |
 | clk | input | 20 MHz; the comparator decides while clk is low |
 | cmp | output | comparator decision to alrmix_sar: 1 when ifp was above ifn |
+| cn0 to cn4 | input | neutralizing bank code, rail to rail, cn4 the MSB; a high bit switches its units in on both halves; held static, set once for each part (see "Neutralizing-capacitor bank") |
 
 The search's own pins are clk, rst_n (asynchronous assertion, released through two flops), cmp, and the
 outputs d[5:0], cal, pre and done (high once the search has finished).
@@ -199,14 +202,80 @@ capacitors buy is reverse isolation, which keeps the LO off the antenna:
 | figure (tt) | with Cn | without Cn | core | run |
 |---|---|---|---|---|
 | differential drain-to-gate isolation at 2.45 GHz, improvement | 53.0 dB better | reference | extracted core and its extracted bare twin | G |
-| LO reaching the RF source | -149.3 dBm | -104.5 dBm | extracted core and its extracted bare twin | lo_leak bench (`signoff sim signoff/alrmix.toml lo_leak --corner tt`) on the circuits of run G |
+| LO reaching the RF source | -144.3 dBm (bank at code 15) | -104.7 dBm | extracted core and its extracted bare twin | lo_leak bench (`signoff sim signoff/alrmix.toml lo_leak --corner tt`) on the circuits of run U |
+| LO reaching the RF source, fixed 4.08 um Cn before the bank | -149.3 dBm | -104.5 dBm | extracted core and its extracted bare twin | lo_leak bench on the circuits of run G |
 | LO reaching the RF source | -151.0 dBm | -103.5 dBm | schematic core, where Cn equals Cgd by construction | lo_leak bench on the schematic core before the layout (R4 of doc/design_review.rst) |
 
 The isolation row asks for 10 dB. On the drawn core the capacitors' null depends on the drawn gate-drain
-coupling, so Cn was re-centred on the extraction (notes/cn-recentre.md). The LO at the RF source improves
-by 44.8 dB. Before the core was drawn as two mirror-image halves it improved by only 16.4 dB (-117.7
+coupling, so Cn was re-centred on the extraction (notes/cn-recentre.md, notes/cn-bank.md). With the bank
+at the tt code the LO at the RF source improves by 39.6 dB, against 44.8 dB with the fixed Cn, which was
+centred on tt alone; at the other corners the bank keeps the null that the fixed Cn lost (see
+"Neutralizing-capacitor bank"). Before the core was drawn as two mirror-image halves it improved by only 16.4 dB (-117.7
 against -101.3 dBm): the unequal loads of the two halves turned the differential LO into common mode,
 which Cn does not cancel (R11 of doc/design_review.rst).
+
+## Neutralizing-capacitor bank
+
+A fixed Cn can be centred on one corner only: the MIM moves by about +18 % and -17 % with its own corner
+while the gate-drain capacitance does not follow, and with the fixed 4.08 um plate the improvement fell
+from 53.0 dB at tt to about 15 dB at ss_cold, ss_hot and ff_hot. Each Cn is now an 18.6 fF MIM in
+parallel with five binary bits of off-nfet overlap units (0.54 fF a step, 1.5 % of the null), switched on
+the drain side by lvt switches whose gates are fed through 9.4 kohm. Both halves take the same code.
+
+Best code and improvement over the bare core, extracted core, from `make cn-table` (runs/cn-table.txt,
+run T of doc/design_review.rst):
+
+| corner | best code | improvement | codes to spare | tt code 15 held |
+|---|---|---|---|---|
+| tt | 15 | 51.1 dB | 15 | 51.1 dB |
+| ss_cold (cap high) | 9 | 41.9 dB | 9 | 19.8 dB |
+| ss_hot (cap high) | 9 | 45.4 dB | 9 | 21.0 dB |
+| ff_hot (cap low) | 21 | 39.0 dB | 10 | 21.2 dB |
+| ss, -40 C, 1.62 V, cap low | 20 | 46.5 dB | 11 | 22.7 dB |
+| tt, -40 C | 15 | 44.0 dB | 15 | 44.0 dB |
+| tt, 105 C | 15 | 50.2 dB | 15 | 50.2 dB |
+
+The rows cn_improvement (at least 30 dB) and cn_spare (at least 1 code) hold at every corner. With three
+mismatch seeds a corner the best code moves by one code at most (ff_hot and the cap-low crossing).
+
+### Finding a part's code
+
+The least total LO at the RF pins cannot select the code, because strays that the code does not move are
+larger than one step. The procedure instead reads the LO at the RF source as a vector twice, with the
+trim code forced to 0 and to 63, at two bank codes. The IF offset reverses the differential LO that the
+quad leaves on the gm drains, so the difference of the two readings holds only the drain-to-gate path
+that the bank controls. The difference is linear in the bank code, and its zero gives the part's code.
+A part may instead take its code from the MIM capacitance of the wafer's test structure through the
+design table above.
+
+`make cn-find` simulates the procedure on the whole circuit with the leaves extracted, three mismatch
+seeds at tt and at ss_cold (runs/cn-find.txt, run F):
+
+| corner, seed | zero of the difference | code found | iso optimum | LO at the RF source, code found | tt code 15 held | bare core |
+|---|---|---|---|---|---|---|
+| tt, 1 | 14.50 | 14 | 15 | -122.4 dBm | -125.7 dBm | -73.2 dBm |
+| tt, 2 | 14.45 | 14 | 15 | -138.6 dBm | -134.0 dBm | -77.2 dBm |
+| tt, 3 | 14.51 | 15 | 15 | -132.2 dBm | -132.2 dBm | -95.4 dBm |
+| ss_cold, 1 | 7.99 | 8 | 9 | -127.1 dBm | -103.5 dBm | -73.4 dBm |
+| ss_cold, 2 | 7.92 | 8 | 9 | -136.3 dBm | -112.7 dBm | -77.3 dBm |
+| ss_cold, 3 | 8.01 | 8 | 9 | -133.0 dBm | -109.2 dBm | -94.7 dBm |
+
+Every part lands within one code of its iso optimum. The zero sits about half a code below the optimum,
+so two of three parts at tt take the code below it. At ss_cold the found code keeps the LO at the RF source
+about 24 dB lower than the tt code held for every part would. The LO column is read at the trim code that
+nulls each part's IF offset.
+
+A part is calibrated once, at one temperature. The code found at 27 C, used at -40 C and 105 C on the
+same part (runs/cn-temperature.txt, run F), gives an improvement of 36.0 to 43.9 dB at -40 C (best code
+there: 42.4 to 43.9 dB) and 33.8 to 50.1 dB at 105 C (best code there: 49.7 to 50.4 dB).
+
+### Cost
+
+The bank loads the gm drains with its switches and wiring. Against the fixed Cn at tt, on the extracted
+core and the bias of run L, the gain is 9.73 dB against 10.44 dB, the noise-figure estimate 17.95 dB
+against 17.14 dB, and the transistors' IIP3 -3.55 dBm against -3.15 dBm. Each misses its budget (0.3 dB,
+0.2 dB and 0.3 dB), after three attempts recorded in notes/cn-bank.md, and stays listed in signoff/pending
+(cn_bank_cost).
 
 ## Comparison with a published neutralized mixer
 
@@ -228,9 +297,10 @@ results (section 4) against Alrmix at tt:
 
 Note the difference in what the capacitors do. In the published mixer they are 1 pF, far above the
 gate-drain capacitance, and raise the conversion gain by 4.5 dB (simulated) at a cost of 0.7 dB of IIP3.
-In Alrmix they match the gate-drain capacitance (about 21 fF), leave the gain unchanged, and null the
-reverse path instead. The Alrmix pair runs at a gm/ID of about 12.5 at tt, chosen with the gate length
-for the noise figure (notes/gm-length.md), and its IIP3 is the lower for it.
+In Alrmix they match the gate-drain capacitance (the 18.6 fF fixed MIM and about 8 fF of the bank at the
+tt code, notes/cn-bank.md), leave the gain nearly unchanged, and null the reverse path instead. The Alrmix
+pair carries 0.98 mA a side at a gm/ID of 12.5 at tt (runs/op.txt, run O of doc/design_review.rst), chosen
+with the gate length for the noise figure (notes/gm-length.md), and its IIP3 is the lower for it.
 
 "Design of Variable Gain Receiver Front-end with Wide Gain Variable Range and Low Power Consumption for
 5.25 GHz" (Y. Ahn, J. Jeong, 2011; Table 1) gives a second point: a whole front end at 5.25 GHz (an LNA

@@ -190,3 +190,12 @@ with the best clean-clone figure since the leaves were drawn.
 Run L is the same on 752d25a, which changes only text after run K. It exited 0 in 2044 s (34.1 minutes):
 spec 1748 s (power-up run 619 s), faults 275 s, every figure equal to run K's. The 212 s between runs K
 and L, with the same circuits, is the spread of this machine's load. Run L's 2044 s is the best figure.
+
+## Power-up rows in their own configuration
+
+In run L the power-up run started 1212 s into the spec part, because signoff starts the runs in the
+order of the rows with the locked rows first, and it ran alone for much of its 619 s. Its two rows
+(powerup_residual and powerup_gates, tt) now sit in signoff/alrmix_powerup.toml, with the same cells,
+corners and bench, and `make test` runs that configuration beside signoff/alrmix.toml, so the power-up
+run starts at once. The bank adds its cn_cal runs (the bare core once and the banked core at every code,
+about 15 s a corner) and one planted fault. Run U of doc/design_review.rst gives the wall time.

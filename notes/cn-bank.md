@@ -64,10 +64,15 @@ best code):
 | 3 | units upside down, each node one track (step 6) | 9.81 dB | 17.86 dB |
 | as built | bit 4 widened, 18.6 fF MIM (step 8) | 9.73 dB | 17.95 dB |
 
+The two-tone IIP3 of the transistors at tt, as built, is -3.55 dBm against -3.15 dBm for the fixed Cn
+(make iip3's configuration, `signoff sim build/iip3.toml iip3 --corner tt`, run I4 of
+doc/design_review.rst, against run I3), 0.40 dB lower. It was not measured for the three attempts. All
+of these runs used the bias of run L, the one the fixed-Cn figures were made with.
+
 Schematic variants at tt placed the loss on the drains, not the gates: removing the bank's switch
 junctions gained 0.1 dB, a bank that loads only the gates (drains disconnected) cost 0.03 dB, and the
 gate feed gained 0.2 dB. The extracted drains carry 23 fF more wiring than the fixed-Cn core (106
 against 83 fF), from the row's dn track and drop, and each on bit hangs its node (8 to 15 fF of wiring
 before step 6) on the drain through its switch. The switches cannot shrink below the 2 pi f Ron Cu
-bound, and the range cannot shrink below +-22 % of the null. The miss stays in signoff/pending with the
-built figures.
+bound, and the range cannot shrink below +-22 % of the null. The miss stays in signoff/pending
+(cn_bank_cost) with the built figures.
