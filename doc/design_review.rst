@@ -249,7 +249,10 @@ Review of the drawn core and the model
        nothing; KLU alone in the long decks moves no figure beyond 0.004 dB and is kept. Run K: 2256 s in
        all (spec 1939 s, faults 284 s), every figure equal to run J's but iip3_model (0.0038 dB) and
        offset_untrimmed (0.0002 mV). Run L, its repeat: 2044 s, the same figures. The spec part's 13,900 core-seconds take 1740 s even if perfectly
-       packed, so the aim is out of reach on 8 cores and stays listed as missed (ci_time).
+       packed, so the aim is out of reach on 8 cores and stays listed as missed (ci_time). The power-up rows
+       then moved to a configuration of their own that runs beside the whole circuit's. Run U, with the
+       bank and the bias repairs: 2573 s (spec 1958 s, faults 593 s), 529 s over run L; listed
+       (notes/ci-run-time.md).
 
 Review of the plan beyond the specification and of the drawn leaves
 --------------------------------------------------------------------

@@ -60,43 +60,55 @@ gates and the quad bias have settled, and the code it finds is then wrong.
 ## Results
 
 The datasheet (docs/datasheet.md) gives every figure with its limit, worst corner, typical value and
-source. Run K is `.ci/run` on a clean clone of commit d51c537 with an empty HOME (2026-12-24): `signoff
-run` on signoff/alrmix.toml and the four drawn leaves' configurations at tt, ss_cold, ss_hot and ff_hot.
-"extracted" is the whole circuit with the capacitance-only extractions of the drawn core, bias, DAC and
-comparator and the coupling networks as schematics, and "model" the Verilog-A model fitted at that
-corner. The noise figure is an estimate from .noise with the quad held in each state.
+source. Run U is `.ci/run` on a clean clone of commit a553cdb with an empty HOME (2026-12-25): `signoff
+run` on signoff/alrmix.toml, the power-up rows' configuration and the four drawn leaves' configurations at
+tt, ss_cold, ss_hot and ff_hot, with the bank at the tt code 15. "extracted" is the whole circuit with the
+capacitance-only extractions of the drawn core, bias, DAC and comparator and the coupling networks as
+schematics, and "model" the Verilog-A model fitted at that corner. The noise figure is an estimate from
+.noise with the quad held in each state.
 
 | row | limit | result | worst at | source |
 |---|---|---|---|---|
-| gain_tt, gain: conversion gain | >= 5 dB | 10.44 dB at tt; 8.84 to 11.94 dB | ff_hot | extracted |
-| gain_tt_stretch (stretch) | >= 8 dB | 10.44 dB | tt | extracted |
+| gain_tt, gain: conversion gain | >= 5 dB | 9.74 dB at tt; 8.03 to 11.27 dB | ff_hot | extracted |
+| gain_tt_stretch (stretch) | >= 8 dB | 9.74 dB | tt | extracted |
 | power_tt | <= 5 mW | 4.07 mW | tt | extracted |
-| isolation, core_isolation (alrmix_core.toml) | >= 10 dB | 53.0 dB | tt | extracted |
-| nf: SSB noise-figure estimate | <= 20 dB | 16.59 to 18.36 dB | ss_hot | extracted |
-| nf_tt_stretch (stretch) | <= 16 dB | 17.14 dB, missed | tt | extracted |
-| offset_trimmed: after the search, 40 seeds | <= 15 mV | 3.93 mV | ff_hot sample 1 | extracted |
+| isolation, core_isolation (alrmix_core.toml) | >= 10 dB | 51.1 dB | tt | extracted |
+| nf: SSB noise-figure estimate | <= 20 dB | 17.39 to 19.21 dB | ss_hot | extracted |
+| nf_tt_stretch (stretch) | <= 16 dB | 17.94 dB, missed | tt | extracted |
+| offset_trimmed: after the search, 40 seeds | <= 15 mV | 2.52 mV | ss_hot sample 6 | extracted |
 | trim_cycles | <= 16 cycles | 8 cycles, every seed | all | extracted |
-| trim_range: codes to spare | >= 1 code | 28 codes | ss_cold sample 1 | extracted |
-| offset_untrimmed (reported) | none | 0.05 to 8.27 mV | | extracted |
-| bias_startup, bias_alive, bias_alive_held | 0.95 to 1.05; >= 1 uA | 0.99948 to 1.0002; 8.68 uA; 8.68 uA | ss_cold | extracted |
-| iip3_model: two-tone IIP3 | >= -6 dBm | -3.06 to -4.42 dBm | ss_cold | model |
-| offset_trimmed_model: after the search, 80 seeds | <= 15 mV | 3.90 mV | ff_hot sample 10 | model |
-| model_agreement: conversion gain, model against transistors | <= 1 dB | 0.09 to 0.12 dB | tt | model and extracted |
+| trim_range: codes to spare | >= 1 code | 25 codes | ss_cold sample 9 | extracted |
+| offset_untrimmed (reported) | none | 0.03 to 9.60 mV | | extracted |
+| bias_startup, bias_alive, bias_alive_held | 0.95 to 1.05; >= 1 uA | 1.0000; 8.68 uA; 8.68 uA | ss_cold | extracted |
+| bias_stability: least phase margin of the bias's loops | >= 45 degrees | 78.2 to 81.3 degrees | ff_hot | extracted |
+| iip3_model: two-tone IIP3 | >= -6 dBm | -3.04 to -4.98 dBm | ss_cold | model |
+| offset_trimmed_model: after the search, 80 seeds | <= 15 mV | 3.37 mV | ff_hot sample 6 | model |
+| model_agreement: conversion gain, model against transistors | <= 1 dB | 0.14 to 0.33 dB | ss_hot | model and extracted |
 | logic_bench, logic_reset | 0 | 0 failures in 12 cases; 0 unknown outputs in 40 cases | | d_cosim with the model; Icarus |
 | flow_violations, flow_setup, flow_hold | 0; >= 0 ns | 0; 13.51 ns; 0.16 ns | | sky130hd, stock OpenROAD flow |
-| project rows: IF window, comparator, power-up, threshold loop start-up | see the datasheet | all met | | extracted |
-| drawn leaves' rows: comp_decide, dac_dnl, bias_alive_held (own configurations) | <= 10 ns; <= 0.5 LSB; >= 1 uA | 6.84 ns; 0.27 LSB; 14.19 uA | tt | extracted leaf |
+| cn_improvement, cn_spare: the bank at its best code | >= 30 dB; >= 1 code | 38.9 to 51.1 dB; 9 codes | ff_hot; ss_cold | extracted |
+| project rows: IF window, comparator, power-up, start-up sense nodes and held ratios, vlo headroom | see the datasheet | all met | | extracted |
+| drawn leaves' rows: comp_decide, dac_dnl, the bias's rows (own configurations) | <= 10 ns; <= 0.5 LSB; see the datasheet | 6.84 ns; 0.38 LSB; all met | tt; tt; every corner | extracted leaf |
 
-Figures outside CI, each from its own recorded run. The two-tone IIP3 (run I3, 2026-12-24) was made with
-the core, bias, DAC and comparator extracted; the others are from the circuits of run G, before the
-bias, DAC and comparator were drawn, and have not been made again since.
+Run U exited 0 in 2573 s (42.9 minutes). signoff/alrmix.toml ended SIGNOFF PASS in 2551 s (spec 1958 s,
+faults 593 s, all five planted faults caught), and the power-up rows' configuration (942 s beside it) and
+the four leaves' configurations ended SIGNOFF PASS; pytest passed 229 tests. That is 529 s over run L,
+against an aim of at most 180 s more (ci_time in signoff/pending, notes/ci-run-time.md).
+
+Figures outside CI, each from its own recorded run. The bank's records, the operating point and the
+crossings (runs T, F, O and X3 of doc/design_review.rst) were made on the circuits of run U. The two-tone
+IIP3 (run I3) was made with the core, bias, DAC and comparator extracted, before the bank and the bias
+repairs; the others are from the circuits of run G and have not been made again since.
 
 | figure | result | source | run |
 |---|---|---|---|
 | two-tone IIP3 of the transistors, -30 and -25 dBm a tone (aim -3 dBm, listed in signoff/pending) | -3.15 dBm (tt), -4.39 dBm (ss_cold), -2.99 dBm (ss_hot), -3.07 dBm (ff_hot); model within 0.33 dB of each | extracted; model | `make iip3`, runs/iip3.txt |
 | power-up at ss_cold, ss_hot and ff_hot | gate error 0.20, 0.23, 0.06 mV; residual 0.87, 1.53, 1.79 mV | extracted | `make powerup-corners`, runs/powerup-corners.txt |
-| LO reaching the RF source, with and without Cn | -149.3 and -104.5 dBm (tt) | extracted core and its extracted bare twin | `signoff sim signoff/alrmix.toml lo_leak --corner tt` |
-| each block's shortest bench at six crossings, and the two-tone at ss, -40 C, 1.62 V, res low | every row met; gain at least 8.02 dB; IF common mode 1.08 to 1.46 V; IIP3 -4.07 dBm (transistors) | extracted | `make crossings`, runs/crossings.txt |
+| LO reaching the RF source, with the bank at code 15 and without Cn | -144.3 and -104.7 dBm (tt) | extracted core and its extracted bare twin | `signoff sim signoff/alrmix.toml lo_leak --corner tt` |
+| each block's shortest bench at six crossings, the two-tone and the bank's design table at ss, -40 C, 1.62 V, res and cap low | every row met; gain at least 7.23 dB; IF common mode 1.08 to 1.46 V; vdd - vlo at least 0.320 V; IIP3 -4.00 dBm (transistors); bank 46.5 dB at code 20 | extracted | `make crossings`, runs/crossings.txt |
+| the bank's best code at each corner, and the tt code held | codes 9 to 21, 38.9 to 51.1 dB; the tt code gives 19.8 to 22.7 dB elsewhere | extracted | `make cn-table`, runs/cn-table.txt |
+| a part's bank code from the LO at the RF source, 3 seeds at tt and ss_cold | every part within one code of its iso optimum | extracted | `make cn-find`, runs/cn-find.txt |
+| the gm pair's operating point | 0.98 mA a side at gm/ID 12.5 (tt); 0.81 to 1.10 mA | schematic core | `make op-record`, runs/op.txt |
 | gain against RF power; input 1 dB compression | about -12.1 dBm at tt | extracted | `make compression`, runs/compression.txt |
 | model offsets checked against a 100 ns run with the LO on, 3 seeds | vos within 3.7 uV, step0 within 1.3 uV | extracted | `make model-cal-check`, runs/model-cal-check.txt |
 | noise-figure estimate against IF frequency, tt | see docs/nf_spectrum.png | extracted | `make nf-spectrum`, runs/nf-spectrum.txt |

@@ -3,7 +3,7 @@
 Alrmix is a 2.45 GHz double-balanced active down-conversion mixer IP on SKY130 (sky130A, 1.8 V devices)
 for the receiver of an industrial sensor node. It converts a 2.45 GHz RF input with a 2.44 GHz LO to a low
 IF (1 to 15 MHz, 10 MHz nominal) and trims its own IF offset at start-up. It runs from one supply of 1.62
-to 1.98 V over -40 to 105 C and draws 4.07 mW at 1.8 V and 27 C (run K below, extracted).
+to 1.98 V over -40 to 105 C and draws 4.07 mW at 1.8 V and 27 C (run U below, extracted).
 
 The transconductor is a grounded-source nfet_01v8 pair with cross-coupled neutralizing capacitors. From
 each gm gate to the opposite drain, a fixed cap_mim_m3_1 and a five-bit bank of switched MOS-overlap
@@ -55,7 +55,7 @@ SystemVerilog null the IF offset after reset.
 | vdd, vss | supply | 1.62 to 1.98 V |
 | rfp, rfn | input | RF, 2.45 GHz, differential, AC coupled (20 pF a side) |
 | lop, lon | input | LO, 2.44 GHz sine, 0 dBm available from 100 ohm differential, AC coupled (1 pF a side) |
-| ifp, ifn | output | IF, differential, DC coupled, common mode 1.10 V (ss_cold) to 1.50 V (ff_hot) while converting (run K, extracted); load 1 pF a side |
+| ifp, ifn | output | IF, differential, DC coupled, common mode 1.10 V (ss_cold) to 1.50 V (ff_hot) while converting (run U, extracted); load 1 pF a side |
 | d0 to d5 | input | trim code from alrmix_sar (d5 the MSB); code k steers k·Iu into ifp and (63 - k)·Iu into ifn |
 | cal | input | from alrmix_sar: high during the search; turns on the comparator and a half-LSB cell into ifn |
 | pre | input | from alrmix_sar: high during reset; closes the switches across the gate bias resistors |
@@ -94,56 +94,67 @@ finds is then wrong (notes/powerup-gate-settling.md).
 
 ## Performance
 
-Run K is `.ci/run` on a clean clone of commit d51c537 with an empty HOME (2026-12-24): `signoff run` on
-signoff/alrmix.toml and the drawn leaves' own configurations at tt, ss_cold, ss_hot and ff_hot, with 10
-fixed mismatch seeds a corner on the transistor trim rows, 20 on the model's and 30 on the comparator's
-offset. In the source column, "extracted" means the whole circuit with the capacitance-only extractions
-of the drawn core, bias, DAC and comparator, and the coupling networks as schematics; "model" is the
-Verilog-A model with its parameters fitted at that corner. Typical is tt. Run L, its repeat on commit 752d25a, gave
-the same figures; the other runs named here are listed in doc/design_review.rst.
+Run U is `.ci/run` on a clean clone of commit a553cdb with an empty HOME (2026-12-25): `signoff run` on
+signoff/alrmix.toml, the power-up rows' configuration and the drawn leaves' own configurations at tt,
+ss_cold, ss_hot and ff_hot, with 10 fixed mismatch seeds a corner on the transistor trim rows, 20 on the
+model's and 30 on the comparator's offset, and the bank at the tt code 15. In the source column,
+"extracted" means the whole circuit with the capacitance-only extractions of the drawn core, bias, DAC
+and comparator, and the coupling networks as schematics; "model" is the Verilog-A model with its
+parameters fitted at that corner. Typical is tt. The other runs named here are listed in
+doc/design_review.rst. Against run K, before the bank and the bias repairs, the gain at tt fell from
+10.44 to 9.74 dB and the noise-figure estimate rose from 17.14 to 17.94 dB, mostly from the bank (see
+"Neutralizing-capacitor bank"), and the model's IIP3 at ss_cold fell from -4.42 to -4.98 dBm with the gm
+drains 0.06 V lower there.
 
 | figure | limit | worst (corner) | typical | source | run |
 |---|---|---|---|---|---|
-| voltage conversion gain, 10 MHz IF over RF at the pads | >= 5 dB | 8.84 dB (ff_hot) | 10.44 dB | extracted | K |
-| conversion gain, stretch | >= 8 dB at tt | | 10.44 dB | extracted | K |
-| supply power while converting, LO source excluded | <= 5 mW at tt | | 4.07 mW | extracted | K |
-| isolation improvement with Cn, 2.45 GHz | >= 10 dB at tt | | 53.0 dB | extracted core and extracted bare twin | K |
-| SSB noise figure, estimate, 1 to 15 MHz | <= 20 dB | 18.36 dB (ss_hot) | 17.14 dB | extracted | K |
-| SSB noise figure, estimate, stretch | <= 16 dB at tt | | 17.14 dB, missed | extracted | K |
-| IF offset after the search, worst of 10 seeds | <= 15 mV | 3.93 mV (ff_hot) | 2.33 mV | extracted | K |
-| search time from reset release | <= 16 cycles | 8 cycles | 8 cycles | extracted, search in d_cosim | K |
-| trim codes to spare | >= 1 code | 28 codes (ss_cold) | 29 codes | extracted | K |
-| IF offset before the search (reported) | none | 8.27 mV | 7.60 mV | extracted | K |
-| bias current after a ramp over its operating point, 100 ns and 1 ms ramps | 0.95 to 1.05 | 0.99948 to 1.0002 (ss_cold) | 1.0000 | extracted | K |
-| bias reference current after a ramp | >= 1 uA | 8.68 uA (ss_cold, 100 ns) | 14.19 uA | extracted | K |
-| two-tone IIP3, 2.450 and 2.451 GHz, available source power | >= -6 dBm | -4.42 dBm (ss_cold) | -3.35 dBm | model | K |
-| IF offset after the search, worst of 20 seeds | <= 15 mV | 3.90 mV (ff_hot) | 3.14 mV | model | K |
-| model against transistors on conversion gain | <= 1 dB | 0.12 dB (tt) | 0.12 dB | model and extracted | K |
-| logic bench failures (12 cases) | 0 | 0 | | search in d_cosim against the model | K |
-| unknown outputs after reset release (40 cases) | 0 | 0 | | RTL in Icarus | K |
-| routing, antenna and DRC violations of the search | 0 | 0 | | sky130hd, stock OpenROAD flow | K |
-| setup slack, slow and fast corners, 5 % derate, 20 MHz | >= 0 ns | 13.51 ns | | sky130hd, stock OpenROAD flow | K |
-| hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.16 ns | | sky130hd, stock OpenROAD flow | K |
+| voltage conversion gain, 10 MHz IF over RF at the pads | >= 5 dB | 8.03 dB (ff_hot) | 9.74 dB | extracted | U |
+| conversion gain, stretch | >= 8 dB at tt | | 9.74 dB | extracted | U |
+| supply power while converting, LO source excluded | <= 5 mW at tt | | 4.07 mW | extracted | U |
+| isolation improvement with Cn, 2.45 GHz, bank at the tt code | >= 10 dB at tt | | 51.1 dB | extracted core and extracted bare twin | U |
+| SSB noise figure, estimate, 1 to 15 MHz | <= 20 dB | 19.21 dB (ss_hot) | 17.94 dB | extracted | U |
+| SSB noise figure, estimate, stretch | <= 16 dB at tt | | 17.94 dB, missed | extracted | U |
+| IF offset after the search, worst of 10 seeds | <= 15 mV | 2.52 mV (ss_hot) | 1.91 mV | extracted | U |
+| search time from reset release | <= 16 cycles | 8 cycles | 8 cycles | extracted, search in d_cosim | U |
+| trim codes to spare | >= 1 code | 25 codes (ss_cold) | 28 codes | extracted | U |
+| IF offset before the search (reported) | none | 9.60 mV | 8.66 mV | extracted | U |
+| bias current after a ramp over its operating point, 100 ns and 1 ms ramps | 0.95 to 1.05 | 0.999999 to 1.00002 | 1.0000 | extracted | U |
+| bias reference current after a ramp | >= 1 uA | 8.68 uA (ss_cold, 100 ns) | 14.19 uA | extracted | U |
+| least phase margin of the bias's feedback loops | >= 45 degrees | 78.2 degrees (ff_hot) | 79.0 degrees | extracted | U |
+| two-tone IIP3, 2.450 and 2.451 GHz, available source power | >= -6 dBm | -4.98 dBm (ss_cold) | -3.34 dBm | model | U |
+| IF offset after the search, worst of 20 seeds | <= 15 mV | 3.37 mV (ff_hot) | 1.93 mV | model | U |
+| model against transistors on conversion gain | <= 1 dB | 0.33 dB (ss_hot) | 0.14 dB | model and extracted | U |
+| logic bench failures (12 cases) | 0 | 0 | | search in d_cosim against the model | U |
+| unknown outputs after reset release (40 cases) | 0 | 0 | | RTL in Icarus | U |
+| routing, antenna and DRC violations of the search | 0 | 0 | | sky130hd, stock OpenROAD flow | U |
+| setup slack, slow and fast corners, 5 % derate, 20 MHz | >= 0 ns | 13.51 ns | | sky130hd, stock OpenROAD flow | U |
+| hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.16 ns | | sky130hd, stock OpenROAD flow | U |
 
-The project adds rows of its own, all met in run K:
+The project adds rows of its own, all met in run U:
 
 | figure | limit | worst (corner) | typical | source |
 |---|---|---|---|---|
 | IF common mode while converting | >= 0.75 V | 1.10 V (ss_cold) | 1.30 V | extracted |
-| supply less the IF common mode | >= 0.25 V | 0.482 V (ff_hot) | 0.504 V | extracted |
+| supply less the IF common mode | >= 0.25 V | 0.483 V (ss_hot) | 0.504 V | extracted |
 | comparator decision for 1 mV at 0.75 V and vdd - 0.25 V | <= 10 ns | 9.47 ns (ss_cold, 0.75 V) | 4.92 to 6.84 ns | extracted |
 | comparator decisions wrong for +-1 mV | 0 | 0 | 0 | extracted |
 | comparator current with cal low | <= 1 uA | 1.3 nA (ff_hot) | 0.2 nA | extracted |
 | comparator offset, sigma of 30 samples, tt and ss_cold | <= 1.5 mV | 1.46 mV (tt, vdd - 0.25 V) | 0.92 to 1.46 mV | extracted |
 | bias current 30 us after release from zero current | >= 1 uA | 8.68 uA (ss_cold) | 14.19 uA | extracted |
-| threshold loop current after a ramp over its operating point | 0.95 to 1.05 | 0.99992 to 1.0000 | 1.0000 | extracted |
+| threshold loop current after a ramp over its operating point | 0.95 to 1.05 | 0.99999 to 1.0000 | 1.0000 | extracted |
 | threshold loop current 30 us after release from zero current | >= 1 uA | 7.80 uA (ss_hot) | 9.39 uA | extracted |
 | gm gates' error when pre falls after the 1 us reset | <= 5 mV | 0.23 mV (ss_hot, run B2) | 0.04 mV | extracted |
-| IF offset after power-up and the search | <= 15 mV | 1.79 mV (ff_hot, run B2) | 1.29 mV | extracted |
+| IF offset after power-up and the search | <= 15 mV | 1.79 mV (ff_hot, run B2) | 1.27 mV | extracted |
+| bias and loop currents 30 us after the held start over their operating points | 0.95 to 1.05 | 0.99999 to 1.0000 | 1.0000 | extracted |
+| start-up sense nodes sx and sy, in the operating point, after a ramp and after the held start | <= 0.1 V | 0.029 V (sx, ff_hot) | 0.021 V | extracted |
+| supply less vlo, the quad's gate common mode | >= 0.3 V | 0.337 V (ss_cold) | 0.498 V | extracted |
+| bank isolation improvement at the corner's best code | >= 30 dB | 38.9 dB (ff_hot) | 51.1 dB | extracted |
+| bank codes to spare at either end | >= 1 code | 9 codes (ss_cold) | 15 codes | extracted |
 
 The comparator's and the DAC's own configurations hold one row at tt on that leaf alone, extracted, both
-met in run K: the comparator's decision time (comp_decide, 4.92 to 6.84 ns) and the DAC's worst step
-nonlinearity over every code, worst of 20 mismatch samples (dac_dnl, 0.27 LSB against 0.5 LSB). The bias's
+met in run U: the comparator's decision time (comp_decide, 4.92 to 6.84 ns) and the DAC's worst step
+nonlinearity over every code, worst of 20 mismatch samples (dac_dnl, 0.38 LSB against 0.5 LSB, with the
+bias's reference at tt). The bias's
 own configuration holds its start-up rows and the phase margin of its loops at every corner, on the bias
 alone, extracted. With the switch replica fed through Rv, `signoff run signoff/alrmix_bias.toml` gives
 a least phase margin of 78.2 degrees (threshold loop, ff_hot; limit 45), vdd - vlo of 0.337 V or more
@@ -151,8 +162,10 @@ a least phase margin of 78.2 degrees (threshold loop, ff_hot; limit 45), vdd - v
 (notes/bias-repairs.md). The drawn comparator decides later than its schematic did
 (7.26 ns worst in run G), because p, q, x and y carry more wiring than their old estimates
 (notes/comp-layout.md). The transistors' two-tone below (run I3) was made with the bias, DAC and
-comparator drawn; the other records outside CI (run B2, the curves and the comparisons) were made before
-they were drawn, on the circuits of run G.
+comparator drawn, before the bank and the bias repairs; with the bank in the core the transistors give
+-3.55 dBm at tt (run I4, on the same bias). The other records outside CI (run B2, the curves and the
+comparisons) were made before the leaves were drawn, on the circuits of run G. The bank's records, the
+operating point and the crossings are on the circuits of run U.
 
 The power-up rows run at tt in CI. Run B2 (`make powerup-corners`, runs/powerup-corners.txt) gives the
 other corners. The transistors' own two-tone is recorded outside CI by `make iip3` with the core, bias,
@@ -165,8 +178,8 @@ DAC and comparator extracted (runs/iip3.txt, run I3), with the model beside it:
 | ss_hot | -2.99 dBm | -3.06 dBm | 0.07 dB |
 | ff_hot | -3.07 dBm | -3.40 dBm | 0.33 dB |
 
-At the ss, -40 C, 1.62 V, res-low crossing the transistors give -4.07 dBm (`make crossings`,
-runs/crossings.txt). The threshold-referenced bias holds the pair's current at cold, where a constant-gm
+At the ss, -40 C, 1.62 V, res-low crossing the transistors give -4.00 dBm on the circuits of run U
+(`make crossings`, runs/crossings.txt, run X3). The threshold-referenced bias holds the pair's current at cold, where a constant-gm
 bias left it near weak inversion (notes/bias-threshold-loop.md).
 
 ## Curves

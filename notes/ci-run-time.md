@@ -198,4 +198,13 @@ order of the rows with the locked rows first, and it ran alone for much of its 6
 (powerup_residual and powerup_gates, tt) now sit in signoff/alrmix_powerup.toml, with the same cells,
 corners and bench, and `make test` runs that configuration beside signoff/alrmix.toml, so the power-up
 run starts at once. The bank adds its cn_cal runs (the bare core once and the banked core at every code,
-about 15 s a corner) and one planted fault. Run U of doc/design_review.rst gives the wall time.
+about 15 s a corner) and one planted fault.
+
+Run U, on a553cdb with the bank and the bias repairs, exited 0 in 2573 s: signoff/alrmix.toml 2551 s
+(spec 1958 s, faults 593 s) and the power-up configuration 942 s beside it. Against run L the spec part
+took 210 s more and the faults 318 s more. The bank puts 34 transistors and 10 resistors into the core,
+and every whole-circuit transient carries them: trim took 1111 s of the spec part. In the faults, the
+gm_feed_half fault's model bench took 591 s. Its four corners ran at most two at a time (tt alone for
+its first 138 s, then two at a time, 150 to 290 s each), where every fault together took 275 s in run L.
+The other four faults took 5 to 39 s. The run is 529 s over run L against the 180 s the bank was allowed,
+and ci_time stays listed as missed.
