@@ -29,6 +29,10 @@ units are drawn upside down so that their gates reach the node track below. The 
 axis and carry the cn0..cn4 labels at the left end. DRC and LVS are clean
 (`signoff run signoff/alrmix_core.toml`).
 
+When the gate resistors went in, LVS found one switch-gate net of each half merged with gp: bit 3's m3
+feed from the resistor's lower head fell on the gp drop from the fixed MIM. The row now starts 1.6 um from
+the axis, which leaves every m3 feed at least 0.3 um clear of both drops.
+
 ## Centring and the carry into bit 4
 
 | step | change | tt | ss_cold | ss_hot | ff_hot |
