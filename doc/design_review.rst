@@ -287,13 +287,13 @@ power-down and the LO buffer). They stay open until those parts are built, and n
    * - R15. The bank's switches on the gate side lack drive at ss, -40 C, 1.62 V, and a loose
        2 pi f R C leaves a quadrature residual that no code cancels.
      - High
-     - Switches on the drain side, lvt, 1.2 um a step for 2 pi f Ron Cu = 0.015 at that corner with the
-       drain at its 0.55 V LO peak; five bits cn0 to cn4 on alrmix_core, alrmix and the model; rows
+     - Switches on the drain side, lvt, 1.2 um a step for 2 pi f Ron Cu = 0.014 at that corner with the
+       drain at its 0.56 V LO peak while converting; five bits cn0 to cn4 on alrmix_core, alrmix and the model; rows
        cn_improvement and cn_spare at every corner and at ss, -40 C, 1.62 V, cap low (notes/cn-bank.md).
      - Run T: best code 15 at tt (51.1 dB over the bare core), 9 at ss_cold (41.9 dB), 9 at ss_hot
        (45.4 dB), 21 at ff_hot (39.0 dB) and 20 at ss_cold_low (46.5 dB), at least 9 codes to spare; the
        rows in run U and run X3. The planted fault cn_bank_own_side (one half's bank on its own side's
-       drain) is caught by cn_improvement (5.9 dB at tt in run BK). The cost against the fixed Cn misses
+       drain) is caught by cn_improvement (4.96 to 8.64 dB over the four corners in run U). The cost against the fixed Cn misses
        its budget: gain 9.73 against 10.44 dB and noise-figure estimate 17.95 against 17.14 dB at tt
        after three attempts (run BK), listed in signoff/pending.
    * - R16. Waking with a held code leaves the gates on Rb and Cc.
@@ -336,5 +336,5 @@ power-down and the LO buffer). They stay open until those parts are built, and n
      - XMN1's comment gives the core's own operating point; XMU0a cites the 542 ohm loads; the DAC
        bench takes its reference from the bias at each corner; the core's comment and the datasheet
        take the pair's current and gm/ID from runs/op.txt and Cn from the bank's design.
-     - Run S: DAC LSB 2.81, 1.89, 3.31 and 3.97 mV at tt, ss_cold, ss_hot and ff_hot. Run O: 0.98 mA a
-       side at gm/ID 12.5 at tt (0.81 to 1.10 mA over the corners).
+     - Run S: DAC LSB 2.81, 1.89, 3.31 and 3.97 mV at tt, ss_cold, ss_hot and ff_hot. Run O, schematic
+       core: 0.98 mA a side at gm/ID 12.5 at tt (0.81 to 1.10 mA over the corners).

@@ -120,28 +120,28 @@ XRloadn_1 vdd ifn_mid vss sky130_fd_pr__res_high_po w=5.73 l=3.5 ; as XRloadp
 XRloadn_2 ifn_mid ifn vss sky130_fd_pr__res_high_po w=5.73 l=3.5
 * NEUTRALIZATION
 * Each Cn is a fixed MIM and a five-bit bank on the code cn4..cn0; both halves take the same code.
-XCfp gp dn sky130_fd_pr__cap_mim_m3_1 w=2.87 l=2.87 ; fixed part, 18.6 fF: the extracted null lies at code 15 at tt, so the bank reaches 22 % of the null either side, and at codes 8 to 21 over the corners
+XCfp gp dn sky130_fd_pr__cap_mim_m3_1 w=2.87 l=2.87 ; fixed part, 18.6 fF: the extracted null lies at code 15 at tt, so the bank reaches 22 % of the null either side, and at codes 9 to 21 over the corners (runs/cn-table.txt)
 XCfn gn dp sky130_fd_pr__cap_mim_m3_1 w=2.87 l=2.87 ; as XCfp, mirrored about the axis
 * bank from gp to dn
 XCup0_1 gp xp0 gp vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 ; unit: gate-source and gate-drain overlap of an off nfet, 0.49 fF/um and within 1.5 % over process and temperature where the MIM moves 18 %; 1.1 um is the 0.54 fF step (1.5 % of the null), so 31 steps span 47 % of it
-XSwp0_1 xp0 kp0 dn vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; on the drain side: 1.2 um of lvt a step, 2 pi f Ron C = 0.015 at ss, -40 C, 1.62 V with the drain at its 0.55 V LO peak; its junctions load the drain and the off unit, not the gate
-XRkp0 cn0 kp0 vss sky130_fd_pr__res_high_po w=0.35 l=9 ; gates fed through 9.4 kohm: the on channel rides on the drain, so its gate capacitance no longer loads dn at 2.45 GHz (omega R C = 2.6 for bit 4)
-XDcp0 xp0 xp0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC path of the node while its switch is off: a fraction of a microamp at 0.5 V even at ff, 105 C, so it steals no drain current when on
-XCup1_1 gp xp1 gp vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XSwp1_1 xp1 kp1 dn vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XSwp0_1 xp0 kp0 dn vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; on the drain side: 1.2 um of lvt a step; at ss, -40 C, 1.62 V with the drain at its LO peak (0.56 V while converting) an lvt switch has 2.1 kohm um, so 2 pi f Ron C = 0.014; its junctions load the drain and the off unit, not the gate
+XRkp0 cn0 kp0 vss sky130_fd_pr__res_high_po w=0.35 l=9 ; gates fed through 9.7 kohm (tt): the on channel rides on the drain, so its gate capacitance no longer loads dn at 2.45 GHz (omega R C = 5.2 for the 35 fF of bit 4)
+XDcp0 xp0 xp0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; DC path of the node while its switch is off: 0.16 uA at 0.5 V at ff, 105 C, so an on bit steals no drain current
+XCup1_1 gp xp1 gp vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; 2 steps
+XSwp1_1 xp1 kp1 dn vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 ; 2 steps
 XRkp1 cn1 kp1 vss sky130_fd_pr__res_high_po w=0.35 l=9
 XDcp1 xp1 xp1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCup2_1 gp xp2 gp vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38
-XSwp2_1 xp2 kp2 dn vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18
+XCup2_1 gp xp2 gp vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.15 ad=1.276 as=1.276 pd=9.38 ps=9.38 ; 4 steps
+XSwp2_1 xp2 kp2 dn vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.18 ps=10.18 ; 4 steps
 XRkp2 cn2 kp2 vss sky130_fd_pr__res_high_po w=0.35 l=9
 XDcp2 xp2 xp2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCup3_1 gp xp3 gp vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18
-XSwp3_1 xp3 kp3 dn vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78
+XCup3_1 gp xp3 gp vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 ad=2.552 as=2.552 pd=18.18 ps=18.18 ; 8 steps
+XSwp3_1 xp3 kp3 dn vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 ; 8 steps
 XRkp3 cn3 kp3 vss sky130_fd_pr__res_high_po w=0.35 l=9
 XDcp3 xp3 xp3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCup4_1 gp xp4 gp vss sky130_fd_pr__nfet_01v8 w=10.8 l=0.15 ad=3.132 as=3.132 pd=22.18 ps=22.18 ; 4 um over 16 steps: each unit of the lower bits carries its own edge and node capacitance, which the extracted carry from code 15 to 16 showed as 3 steps
 XCup4_2 gp xp4 gp vss sky130_fd_pr__nfet_01v8 w=10.8 l=0.15 ad=3.132 as=3.132 pd=22.18 ps=22.18
-XSwp4_1 xp4 kp4 dn vss sky130_fd_pr__nfet_01v8_lvt w=11.7 l=0.15 ad=3.393 as=3.393 pd=23.98 ps=23.98
+XSwp4_1 xp4 kp4 dn vss sky130_fd_pr__nfet_01v8_lvt w=11.7 l=0.15 ad=3.393 as=3.393 pd=23.98 ps=23.98 ; widened with bit 4's units, so Ron C stays that of one step
 XSwp4_2 xp4 kp4 dn vss sky130_fd_pr__nfet_01v8_lvt w=11.7 l=0.15 ad=3.393 as=3.393 pd=23.98 ps=23.98
 XRkp4 cn4 kp4 vss sky130_fd_pr__res_high_po w=0.35 l=9
 XDcp4 xp4 xp4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

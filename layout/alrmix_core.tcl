@@ -324,7 +324,7 @@ set bank_pitch [expr {$bank_l + 0.29}]
 set bank_half [expr {$bank_pitch / 2.0 + 0.78}]
 set diode_half [expr {($diode_l + 0.29) / 2.0 + 0.78}]
 set bank_unit_x {}     ;# per bit: diode x, switch xs, unit xs, resistor x
-# The start keeps every resistor feed at least 0.3 um clear of the Cn drops.
+# The start keeps every resistor feed clear of the m3 drops (checked below).
 set edge -1.6
 for {set bit 0} {$bit < 5} {incr bit} {
     set diode_x [expr {$edge - $diode_half}]
@@ -344,6 +344,17 @@ for {set bit 0} {$bit < 5} {incr bit} {
     lappend bank_unit_x [list $diode_x $switch_xs $cap_xs $resistor_x]
 }
 set bank_end [expr {$edge + $ring_gap}]
+
+# Each resistor's m3 feed runs up through the row beside the m3 drops of Cn and vss; a start that puts
+# one within a track of a drop would short them, so the drawing stops there.
+foreach unit $bank_unit_x {
+    set feed [lindex $unit 3]
+    foreach drop [list $cn_top_drop $cn_bottom_drop $vss_strap] {
+        if {abs($feed - $drop) < 0.9} {
+            error "bank: the resistor feed at x = $feed meets the m3 drop at x = $drop; move the row's start"
+        }
+    }
+}
 
 # the ring's two bottom corners onto the vss track
 proc ring_ties {x0 ring_half y_bottom y_track} {

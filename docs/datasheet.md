@@ -233,7 +233,7 @@ A fixed Cn can be centred on one corner only: the MIM moves by about +18 % and -
 while the gate-drain capacitance does not follow, and with the fixed 4.08 um plate the improvement fell
 from 53.0 dB at tt to about 15 dB at ss_cold, ss_hot and ff_hot. Each Cn is now an 18.6 fF MIM in
 parallel with five binary bits of off-nfet overlap units (0.54 fF a step, 1.5 % of the null), switched on
-the drain side by lvt switches whose gates are fed through 9.4 kohm. Both halves take the same code.
+the drain side by lvt switches whose gates are fed through 9.7 kohm. Both halves take the same code.
 
 Best code and improvement over the bare core, extracted core, from `make cn-table` (runs/cn-table.txt,
 run T of doc/design_review.rst):
@@ -279,13 +279,13 @@ about 24 dB lower than the tt code held for every part would. The LO column is r
 nulls each part's IF offset.
 
 A part is calibrated once, at one temperature. The code found at 27 C, used at -40 C and 105 C on the
-same part (runs/cn-temperature.txt, run F), gives an improvement of 36.0 to 43.9 dB at -40 C (best code
+same part (extracted core, runs/cn-temperature.txt, run F), gives an improvement of 36.0 to 43.9 dB at -40 C (best code
 there: 42.4 to 43.9 dB) and 33.8 to 50.1 dB at 105 C (best code there: 49.7 to 50.4 dB).
 
 ### Cost
 
 The bank loads the gm drains with its switches and wiring. Against the fixed Cn at tt, on the extracted
-core and the bias of run L, the gain is 9.73 dB against 10.44 dB, the noise-figure estimate 17.95 dB
+core and the bias of run L (run BK and run I4 of doc/design_review.rst, against run L and run I3), the gain is 9.73 dB against 10.44 dB, the noise-figure estimate 17.95 dB
 against 17.14 dB, and the transistors' IIP3 -3.55 dBm against -3.15 dBm. Each misses its budget (0.3 dB,
 0.2 dB and 0.3 dB), after three attempts recorded in notes/cn-bank.md, and stays listed in signoff/pending
 (cn_bank_cost).
@@ -312,7 +312,8 @@ Note the difference in what the capacitors do. In the published mixer they are 1
 gate-drain capacitance, and raise the conversion gain by 4.5 dB (simulated) at a cost of 0.7 dB of IIP3.
 In Alrmix they match the gate-drain capacitance (the 18.6 fF fixed MIM and about 8 fF of the bank at the
 tt code, notes/cn-bank.md), leave the gain nearly unchanged, and null the reverse path instead. The Alrmix
-pair carries 0.98 mA a side at a gm/ID of 12.5 at tt (runs/op.txt, run O of doc/design_review.rst), chosen
+pair carries 0.98 mA a side at a gm/ID of 12.5 at tt (schematic core, runs/op.txt, run O of
+doc/design_review.rst), chosen
 with the gate length for the noise figure (notes/gm-length.md), and its IIP3 is the lower for it.
 
 "Design of Variable Gain Receiver Front-end with Wide Gain Variable Range and Low Power Consumption for

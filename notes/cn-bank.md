@@ -13,11 +13,13 @@ image. The figures below are `signoff sim signoff/alrmix.toml cn_cal --corner C`
 - Step: 1.1 um, 0.54 fF, 1.5 % of the null. The extracted bank moves the null by 0.54 fF a code (codes
   8 to 21 for the MIM's +-18 %), so 31 codes cover 46 % of the null and the tt code (15) leaves 22 % on
   either side.
-- Switch: nfet_01v8_lvt on the drain side, 1.2 um a step. At ss, -40 C, 1.62 V with the drain at 0.55 V
-  an lvt switch has about 2 kohm um, so 2 pi f Ron Cu = 0.015.
-- Node DC path: a diode-connected nfet (0.42/1 um) to vss. It carries a fraction of a microamp at 0.5 V
+- Switch: nfet_01v8_lvt on the drain side, 1.2 um a step. At ss, -40 C, 1.62 V the drain peaks at
+  0.56 V while converting (v(dn) saved in a copy of the conv deck, `signoff sim signoff/alrmix.toml conv
+  --corner ss_cold` on the circuits of run U; 0.72 V at ff_hot). There an lvt switch has 2.1 kohm um,
+  so 2 pi f Ron Cu = 0.014.
+- Node DC path: a diode-connected nfet (0.42/1 um) to vss. It carries 0.16 uA at 0.5 V
   even at ff, 105 C, so an on bit steals no drain current.
-- Switch gates are fed through 9.4 kohm (res_high_po, 0.35 x 9 um). The on channel then rides on the
+- Switch gates are fed through 9.7 kohm at tt (res_high_po, 0.35 x 9 um). The on channel then rides on the
   drain instead of loading it at 2.45 GHz.
 
 ## Layout
@@ -64,7 +66,7 @@ best code):
 | attempt | bank | gain | nf |
 |---|---|---|---|
 | 1 | 0.74 fF step, switch gates on the code lines (step 3) | 9.60 dB | 18.12 dB |
-| 2 | 0.54 fF step, 9.4 kohm gate feed (step 5) | 9.76 dB | 17.92 dB |
+| 2 | 0.54 fF step, 9.7 kohm gate feed (step 5) | 9.76 dB | 17.92 dB |
 | 3 | units upside down, each node one track (step 6) | 9.81 dB | 17.86 dB |
 | as built | bit 4 widened, 18.6 fF MIM (step 8) | 9.73 dB | 17.95 dB |
 
