@@ -51,7 +51,8 @@ Runs named here:
 - run X3: ``make crossings`` (CROSSING_JOBS=4, runs/crossings.txt) on the circuits of run U;
 - run I4: ``signoff sim`` of make iip3's configuration at tt with the bank in the core and the bias of
   run L, the bank's IIP3 cost (notes/cn-bank.md);
-- run U: ``.ci/run`` on a clean clone with the bank and the bias repairs (the README names the commit).
+- run U: ``.ci/run`` on a clean clone with the bank and the bias repairs, and run V, its repeat after
+  the bank's review (the README names both commits).
 
 Review of the plan
 ------------------
@@ -251,7 +252,8 @@ Review of the drawn core and the model
        offset_untrimmed (0.0002 mV). Run L, its repeat: 2044 s, the same figures. The spec part's 13,900 core-seconds take 1740 s even if perfectly
        packed, so the aim is out of reach on 8 cores and stays listed as missed (ci_time). The power-up rows
        then moved to a configuration of their own that runs beside the whole circuit's. Run U, with the
-       bank and the bias repairs: 2573 s (spec 1958 s, faults 593 s), 529 s over run L; listed
+       bank and the bias repairs: 2573 s (spec 1958 s, faults 593 s), 529 s over run L; run V, its
+       repeat with the same figures: 2398 s (spec 1811 s, faults 564 s), 354 s over; listed
        (notes/ci-run-time.md).
 
 Review of the plan beyond the specification and of the drawn leaves

@@ -92,8 +92,10 @@ schematics, and "model" the Verilog-A model fitted at that corner. The noise fig
 
 Run U exited 0 in 2573 s (42.9 minutes). signoff/alrmix.toml ended SIGNOFF PASS in 2551 s (spec 1958 s,
 faults 593 s, all five planted faults caught), and the power-up rows' configuration (942 s beside it) and
-the four leaves' configurations ended SIGNOFF PASS; pytest passed 229 tests. That is 529 s over run L,
-against an aim of at most 180 s more (ci_time in signoff/pending, notes/ci-run-time.md).
+the four leaves' configurations ended SIGNOFF PASS; pytest passed 229 tests. Run V, the same on commit
+9811d3b (device comments, a drawing check and remade fault patches after run U), exited 0 in 2398 s
+(spec 1811 s, faults 564 s) with every figure equal to run U's. That is 354 s over run L, against an aim
+of at most 180 s more (ci_time in signoff/pending, notes/ci-run-time.md).
 
 Figures outside CI, each from its own recorded run. The bank's records, the operating point and the
 crossings (runs T, F, O and X3 of doc/design_review.rst) were made on the circuits of run U. The two-tone

@@ -4,6 +4,11 @@ Each run below is `.ci/run` on a clean clone with an empty HOME. The README give
 figures; these are the runs before it, newest first, kept for their wall times and for what each one
 changed.
 
+Run U, on a553cdb, the first with the neutralizing bank and the bias repairs, exited 0 in 2573 s (42.9
+minutes): signoff/alrmix.toml SIGNOFF PASS (spec 1958 s, faults 593 s, five planted faults caught), the
+power-up rows' configuration in 942 s beside it, the leaves' configurations SIGNOFF PASS, pytest 229
+passed. Its figures are the README's.
+
 Run K exited 0 in 2256 s (37.6 minutes). signoff/alrmix.toml ended SIGNOFF PASS (spec 1939 s, faults
 284 s), with every row met and all four planted faults caught; the core's, comparator's, DAC's and bias's
 configurations each ended SIGNOFF PASS beside it, and pytest passed 150 tests. The run is 7.6 minutes over

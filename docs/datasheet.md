@@ -100,8 +100,8 @@ ss_cold, ss_hot and ff_hot, with 10 fixed mismatch seeds a corner on the transis
 model's and 30 on the comparator's offset, and the bank at the tt code 15. In the source column,
 "extracted" means the whole circuit with the capacitance-only extractions of the drawn core, bias, DAC
 and comparator, and the coupling networks as schematics; "model" is the Verilog-A model with its
-parameters fitted at that corner. Typical is tt. The other runs named here are listed in
-doc/design_review.rst. Against run K, before the bank and the bias repairs, the gain at tt fell from
+parameters fitted at that corner. Typical is tt. Run V, the same on commit 9811d3b, gave the same
+figures. The other runs named here are listed in doc/design_review.rst. Against run K, before the bank and the bias repairs, the gain at tt fell from
 10.44 to 9.74 dB and the noise-figure estimate rose from 17.14 to 17.94 dB, mostly from the bank (see
 "Neutralizing-capacitor bank"), and the model's IIP3 at ss_cold fell from -4.42 to -4.98 dBm with the gm
 drains 0.06 V lower there.

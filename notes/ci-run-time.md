@@ -206,5 +206,7 @@ took 210 s more and the faults 318 s more. The bank puts 34 transistors and 10 r
 and every whole-circuit transient carries them: trim took 1111 s of the spec part. In the faults, the
 gm_feed_half fault's model bench took 591 s. Its four corners ran at most two at a time (tt alone for
 its first 138 s, then two at a time, 150 to 290 s each), where every fault together took 275 s in run L.
-The other four faults took 5 to 39 s. The run is 529 s over run L against the 180 s the bank was allowed,
-and ci_time stays listed as missed.
+The other four faults took 5 to 39 s. The run is 529 s over run L against the 180 s the bank was allowed.
+Run V, on 9811d3b with the same circuits (comments, a drawing check and remade fault patches), took
+2398 s (spec 1811 s, faults 564 s) with every figure equal to run U's, 354 s over run L; the 175 s
+between runs U and V is again the machine's spread. ci_time stays listed as missed.
