@@ -75,7 +75,7 @@ def main():
         (OUT / f"{tag}.toml").write_text(f'''include = "signoff/alrmix.limits.toml"
 name = "dr2_{tag}"
 [library]
-cells = ["alrmix_core", "alrmix_couple", "alrmix_bias", "alrmix_dac", "alrmix_comp"]
+cells = ["alrmix_core", "alrmix_rfcouple", "alrmix_locouple", "alrmix_bias", "alrmix_dac", "alrmix_comp"]
 schematic = "ip/{{cell}}.spice"
 bench = "noise"
 reason = "a gm-length variant for the DR2 comparison"

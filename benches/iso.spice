@@ -1,6 +1,7 @@
 iso: drain-to-gate isolation with and without the neutralizing capacitors
 .include benches/package.spice
-.include ip/alrmix_couple.spice
+.include ip/alrmix_rfcouple.spice
+.include ip/alrmix_locouple.spice
 .include ip/alrmix_core.spice
 .include ip/alrmix_core_bare.spice
 .include ip/alrmix_bias.spice
@@ -11,14 +12,12 @@ iso: drain-to-gate isolation with and without the neutralizing capacitors
 * REFERENCE CIRCUIT
 * The top cell with the bare core in place of the neutralized one; everything else as ip/alrmix.spice.
 .subckt alrmix_reference vdd vss rfp rfn lop lon ifp ifn d0 d1 d2 d3 d4 d5 clk cal pre cmp cn0 cn1 cn2 cn3 cn4
-Xcouple rfp rfn lop lon vbg vlo pre gp gn glp gln vss alrmix_couple
+Xrfc rfp rfn vbg pre gp gn vss alrmix_rfcouple
+Xloc lop lon vlo glp gln vss alrmix_locouple
 Xcore gp gn glp gln ifp ifn dp dn vdd vss alrmix_core_bare
 Xbias vdd vss vbg vlo vbp alrmix_bias
 Xdac vdd vss vbp d0 d1 d2 d3 d4 d5 cal ifp ifn alrmix_dac
 Xcomp vdd vss ifp ifn clk cal cmp alrmix_comp
-Cwvbg vbg vss 30f
-Cwvlo vlo vss 30f
-Cwvbp vbp vss 60f
 .ends alrmix_reference
 
 * Bank code: cn_code from benches/package.spice unless set (--at iso_code=N).

@@ -1,7 +1,8 @@
 noise: SSB noise-figure estimate, quad held in each switched state
 * An estimate: ngspice has no periodic noise analysis and its devices are silent in transient.
 .include benches/package.spice
-.include ip/alrmix_couple.spice
+.include ip/alrmix_rfcouple.spice
+.include ip/alrmix_locouple.spice
 .include ip/alrmix_core.spice
 .include ip/alrmix_bias.spice
 .include ip/alrmix_dac.spice

@@ -1,6 +1,7 @@
 op: the gm pair's operating point in the whole circuit at rest
 .include benches/package.spice
-.include ip/alrmix_couple.spice
+.include ip/alrmix_rfcouple.spice
+.include ip/alrmix_locouple.spice
 .include ip/alrmix_core.spice
 .include ip/alrmix_bias.spice
 .include ip/alrmix_dac.spice

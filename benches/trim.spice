@@ -1,6 +1,7 @@
 trim: start-up search of the IF offset, whole circuit with the search in d_cosim
 .include benches/package.spice
-.include ip/alrmix_couple.spice
+.include ip/alrmix_rfcouple.spice
+.include ip/alrmix_locouple.spice
 .include ip/alrmix_core.spice
 .include ip/alrmix_bias.spice
 .include ip/alrmix_dac.spice

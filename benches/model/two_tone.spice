@@ -1,6 +1,7 @@
 model two-tone: third-order term of the whole circuit with the LO running
 .include benches/package.spice
-.include ip/alrmix_couple.spice
+.include ip/alrmix_rfcouple.spice
+.include ip/alrmix_locouple.spice
 .include ip/alrmix_core.spice
 .include ip/alrmix_bias.spice
 .include ip/alrmix_dac.spice
