@@ -30,8 +30,9 @@ Xcn cn0 cn1 cn2 cn3 cn4 0 alrmix_bank_code code={cn_code}
 Xdut vdd 0 rfp rfn lop lon ifp ifn d0 d1 d2 d3 d4 d5 clk cal pre cmp cn0 cn1 cn2 cn3 cn4 alrmix
 Ccmp cmp 0 5f
 
-* The decision latch has no reset: start it in one state, not at its balanced midpoint.
-.nodeset v(xdut.xcomp.state)=0
+* The decision latch has no reset: start it in one state, not at its balanced midpoint. The first name
+* is the schematic top's, the second the extracted macro's; ngspice passes over the one that is absent.
+.nodeset v(xdut.xcomp.state)=0 v(xdut.xcomp_state)=0
 
 * QUAD HOLD
 * Open (1 Tohm) for the transient; closed (1 mohm) for .noise, holding each switch gate at

@@ -14,6 +14,7 @@ from meas.tone import MeasurementError, check_coherent, mean_value, print_figure
 
 BANKED = ROOT / "benches" / "cn_find.spice"
 BARE = ROOT / "benches" / "cn_find_bare.spice"
+MACRO_REFERENCE = ROOT / "benches" / "macro_reference.spice"
 
 LO_HZ = 2.44e9
 TRIM_BITS = 6
@@ -132,7 +133,11 @@ def control(vdd, runs, check, sweep=(), banked=True):
 
 
 def deck_text(setting, template, body, top=TOP):
-    includes = [setting["header"], setting["netlist"], PACKAGE, top, REFERENCE]
+    """A deck over the schematic top (top), or over the extracted macro, which the netlist holds (top None)."""
+    if top is None:
+        includes = [setting["header"], setting["netlist"], PACKAGE, MACRO_REFERENCE]
+    else:
+        includes = [setting["header"], setting["netlist"], PACKAGE, top, REFERENCE]
     lines = ["cn_find: the LO at the RF source at two trim codes, for the bank code"]
     lines += [f'.include "{path}"' for path in includes]
     return "\n".join(lines) + "\n\n" + template.read_text() + "\n" + body + "\n.end\n"
@@ -245,6 +250,8 @@ def arguments(argv):
     parser.add_argument("--codes", default="8,23", help="the two bank codes of the readings")
     parser.add_argument("--held", type=int, help="a code held for every part, read at the trim null")
     parser.add_argument("--bare", action="store_true", help="also the bare core at its own trim null")
+    parser.add_argument("--macro", action="store_true",
+                        help="the extracted macro and its bare twin (alrmix_bare) in place of the schematic top")
     options = parser.parse_args(argv)
     try:
         codes = tuple(int(code) for code in options.codes.split(","))
@@ -254,12 +261,14 @@ def arguments(argv):
         parser.error(f"--codes {options.codes}: two different codes from 0 to {CODES - 1} are needed")
     if options.held is not None and not 0 <= options.held < CODES:
         parser.error(f"--held {options.held} lies outside 0 to {CODES - 1}")
-    return codes, options.held, options.bare
+    return codes, options.held, options.bare, options.macro
 
 
 def main(argv, top=TOP):
-    """python3 -m meas.cn_find [--codes B1,B2] [--held CODE] [--bare]: run by signoff in $SIGNOFF_DIR."""
-    codes, held, bare = arguments(argv[1:])
+    """python3 -m meas.cn_find [--codes B1,B2] [--held CODE] [--bare] [--macro]: run by signoff in $SIGNOFF_DIR."""
+    codes, held, bare, macro = arguments(argv[1:])
+    if macro:
+        top = None
     try:
         setting = environment()
         if (setting["folder"] / ".spiceinit").exists():

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from meas.cn_find import (LO_HZ, WINDOW, line_figures, main, phasor, read_log, reading, rounded_code,
-                          same_sample, trim_null, zero_code)
+from meas.cn_find import (LO_HZ, MACRO_REFERENCE, REFERENCE, TOP, WINDOW, deck_text, line_figures, main, phasor,
+                          read_log, reading, rounded_code, same_sample, trim_null, zero_code)
 from meas.tone import MeasurementError
 
 
@@ -126,3 +126,14 @@ def test_bad_arguments_stop_the_bench(argv):
     with pytest.raises(SystemExit) as stop:
         main(["cn_find"] + argv)
     assert stop.value.code != 0
+
+
+def test_the_macro_deck_takes_the_netlist_top_and_the_bare_twin(tmp_path):
+    setting = {"header": tmp_path / "header.spice", "netlist": tmp_path / "netlist.spice"}
+    template = tmp_path / "template.spice"
+    template.write_text("Xdut vdd 0 alrmix\n")
+    macro = deck_text(setting, template, ".control\n.endc", top=None)
+    assert str(MACRO_REFERENCE) in macro and str(TOP) not in macro and str(REFERENCE) not in macro
+    assert macro.index(str(setting["netlist"])) < macro.index(str(MACRO_REFERENCE))
+    schematic = deck_text(setting, template, ".control\n.endc")
+    assert str(TOP) in schematic and str(REFERENCE) in schematic and str(MACRO_REFERENCE) not in schematic
