@@ -29,7 +29,7 @@ XCcn_11 gn rfn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCgp gp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 0.29 pF: the gm drains' LO ripple reaches the gates as common mode through Cgd and Cn, and this divides it down (+1 dB IIP3 for -0.4 dB gain); bottom plate on vss
 XCgn gn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; as XCgp
 * GATE BIAS
-XRbp vbg gp vss sky130_fd_pr__res_high_po w=0.35 l=220 ; 220 kohm typ, >= 200 kohm at low res: noise (see Cc)
+XRbp vbg gp vss sky130_fd_pr__res_high_po w=0.35 l=220 ; 220 kohm typ, >= 200 kohm at low res: noise (see Cc); drawn as eleven 20 um segments, whose heads add 4%
 XRbn vbg gn vss sky130_fd_pr__res_high_po w=0.35 l=220 ; as XRbp
 XSbp_1 gp pre vbg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 x 4 um: at 0.8 V the body effect leaves ~0.8 V of drive at ss_cold; 2 um left them 10 mV short of vbg 3 us after the ramp
 XSbp_2 gp pre vbg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
