@@ -120,8 +120,8 @@ box values 0 0 0 0
 # GENERATOR FACTS
 # MIM: the capm is offset 0.73 um left of the origin. Rb: segments 0.83 um apart about the origin,
 # head m1 0.25 wide from l/2 - 0.055 to l/2 + 2.05 out. Switch (gate contact on top), y from the
-# diffusion's bottom edge: strips at x = +-0.22, source left; gate pad 0.16 to 0.39 above the
-# diffusion; guard ring 0.56 below it, its sides centred at x = +-0.79; unit edge at x = +-1.0.
+# diffusion's bottom edge: strips at x = +-0.22 with the source left, gate pad 0.16 to 0.39 above the
+# diffusion, guard ring 0.56 below it with its sides centred at x = +-0.79, unit edge at x = +-1.0.
 set mim_offset 0.73
 set rb_pitch 0.83
 set sw_strip 0.22
@@ -129,7 +129,7 @@ set sw_ring_side 0.79
 
 # ARRAY GEOMETRY
 # Per half a 4 x 3 array of 30 um slots, columns counted from the axis and rows from the RF edge.
-# Eleven slots hold Cc on one m3 plate; the outer north slot holds Cg, Rb and the switches, with the
+# Eleven slots hold Cc on one m3 plate. The outer north slot holds Cg, Rb and the switches, with the
 # pins of pre (vbg in the n half) and vss at the north edge above them.
 set cap_gap 0.84        ;# capm to capm, the minimum
 set axis_gap 1.5        ;# capm to the axis: the two plates stand 2.6 um apart
@@ -149,7 +149,7 @@ set slot_top [expr {[slot_bottom 1] + $cc_w}]         ;# top of the outer column
 set inner_left [expr {[slot_right 2] - $cc_w}]         ;# left of column 2's Cc
 
 # SERVICE SLOT GEOMETRY
-# Devices stay below m3; m3 other than the plate keeps 1.34 um from every capm (capm.11).
+# Devices stay below m3, and m3 other than the plate keeps 1.34 um from every capm (capm.11).
 set y_gp 66.6           ;# channel under the switches
 set y_vbg 67.3
 set y_vss 68.0
