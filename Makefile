@@ -1,7 +1,7 @@
 # Alrmix: `make` runs conv at tt; `make test` is what CI runs.
 
 CONFIG  := signoff/alrmix.toml
-LAYOUT_CELLS := alrmix_comp alrmix_dac alrmix_bias
+LAYOUT_CELLS := alrmix_comp alrmix_dac alrmix_bias alrmix_locouple
 CONFIGS := signoff/alrmix.toml signoff/alrmix_powerup.toml signoff/alrmix_core.toml $(LAYOUT_CELLS:%=signoff/%.toml)
 PYTHON  ?= python3
 VENV    := build/venv
