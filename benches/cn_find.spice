@@ -23,8 +23,7 @@ Ccmp cmp 0 5f
 Idp 0 xdut.dp dc 0 ac 0.5m
 Idn 0 xdut.dn dc 0 ac 0.5m 180
 
-* The decision latch has no reset: start it in one state, not at its balanced midpoint. The first name
-* is the schematic top's, the second the extracted macro's; ngspice passes over the one that is absent.
-.nodeset v(xdut.xcomp.state)=0 v(xdut.xcomp_state)=0
+* The decision latch has no reset: start it in one state, not at its balanced midpoint.
+.nodeset v(xdut.xcomp.state)=0
 
 .save v(xrf.sp) v(xrf.sn) v(ifp) v(ifn) v(xdut.dp) v(xdut.dn) v(xdut.gp) v(xdut.gn)

@@ -15,8 +15,7 @@ Xif ifp ifn 0 alrmix_if_load
 Xref vdd 0 rfp rfn lop lon ifp ifn d0 d1 d2 d3 d4 d5 low low low cmp alrmix_reference
 Ccmp cmp 0 5f
 
-* The decision latch has no reset: start it in one state, not at its balanced midpoint. The first name
-* is the schematic reference's, the second the extracted bare macro's; ngspice passes over the one that is absent.
-.nodeset v(xref.xcomp.state)=0 v(xref.xbare.xcomp_state)=0
+* The decision latch has no reset: start it in one state, not at its balanced midpoint.
+.nodeset v(xref.xcomp.state)=0
 
 .save v(xrf.sp) v(xrf.sn) v(ifp) v(ifn)

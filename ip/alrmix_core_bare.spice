@@ -114,8 +114,8 @@ XM6f ifn glp dn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 
 XM6g ifn glp dn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM6h ifn glp dn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * LOADS
-XRloadp_1 vdd ifp_mid vss sky130_fd_pr__res_high_po w=5.73 l=3.5 ; two series halves of 3.5 um, 542 ohm in all at tt: the drop at ss_cold leaves the quad its headroom, and gain stays above 8 dB at ss_hot and ff_hot; the widest kit width
-XRloadp_2 ifp_mid ifp vss sky130_fd_pr__res_high_po w=5.73 l=3.5
-XRloadn_1 vdd ifn_mid vss sky130_fd_pr__res_high_po w=5.73 l=3.5 ; as XRloadp
-XRloadn_2 ifn_mid ifn vss sky130_fd_pr__res_high_po w=5.73 l=3.5
+XRloadp_1 vdd ifp_mid vss sky130_fd_pr__res_high_po w=5.73 l=3.65 ; two series halves of 3.65 um, 549 ohm in all at tt (kit model): the drop at ss_cold leaves the quad its headroom, and the extracted macro keeps 8 dB at ff_hot (notes/macro-gain-ff-hot.md); the widest kit width
+XRloadp_2 ifp_mid ifp vss sky130_fd_pr__res_high_po w=5.73 l=3.65
+XRloadn_1 vdd ifn_mid vss sky130_fd_pr__res_high_po w=5.73 l=3.65 ; as XRloadp
+XRloadn_2 ifn_mid ifn vss sky130_fd_pr__res_high_po w=5.73 l=3.65
 .ends alrmix_core_bare

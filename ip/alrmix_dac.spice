@@ -30,7 +30,7 @@ XMICbp calp caln vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XMICbn calp caln vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BIT 0
-XMU0a s0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.6 l=2 ad=3.074 as=3.074 pd=21.78 ps=21.78 ; unit source, 1.33 x the bias core's 8/2 finger: Iu ~2.7 uA gives an LSB 2·Iu·RL of 2.8 mV with the 542 ohm loads at tt (dac bench); 21 um2 for matching
+XMU0a s0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.6 l=2 ad=3.074 as=3.074 pd=21.78 ps=21.78 ; unit source, 1.33 x the bias core's 8/2 finger: Iu ~2.7 uA gives an LSB 2·Iu·RL near 2.9 mV with the 549 ohm loads at tt; 21 um2 for matching
 XMSP0 ifp dn0 s0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 0.5 um: width in step with the bit current, equal drop across bits
 XMSN0 ifn dp0 s0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; as XMSP0
 

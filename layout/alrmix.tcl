@@ -337,7 +337,7 @@ name_net vbp m4 31.2 180.0 31.8 181.0
 
 # SUPPLY SPOKES
 foreach side {west east} sign {-1 1} {
-    lassign [at core [expr {$sign * 15.0}] 25.18] x y
+    lassign [at core [expr {$sign * 15.0}] 25.33] x y
     stack $x $y m2 m5
     vdd_spoke $side $x $y
     lassign [at core [expr {$sign * 52.98}] 12.0] x y

@@ -11,7 +11,7 @@ set sw_w 5.0            ;# quad finger width, um
 set sw_l 0.15           ;# quad finger length, um
 set sw_fingers 8        ;# fingers of each quad device, a multiple of eight
 set load_w 5.73         ;# res_high_po load, um
-set load_l 7.0          ;# total load length, um: any value from 5 to 10
+set load_l 7.3          ;# total load length, um: any value from 5 to 10
 set cn_w 2.87           ;# fixed part of each Cn, MIM, um
 set cn_l 2.87
 set bank_caps {1.1 2.2 4.4 8.8 10.8}           ;# bank unit width of each bit, um; bit 4 is two units

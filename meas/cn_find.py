@@ -15,6 +15,8 @@ from meas.tone import MeasurementError, check_coherent, mean_value, print_figure
 BANKED = ROOT / "benches" / "cn_find.spice"
 BARE = ROOT / "benches" / "cn_find_bare.spice"
 MACRO_REFERENCE = ROOT / "benches" / "macro_reference.spice"
+# The extracted macro is flat: a net inside a leaf keeps its instance as a prefix joined by "_".
+MACRO_NAMES = {"xdut.xcomp.state": "xdut.xcomp_state", "xref.xcomp.state": "xref.xbare.xcomp_state"}
 
 LO_HZ = 2.44e9
 TRIM_BITS = 6
@@ -134,13 +136,16 @@ def control(vdd, runs, check, sweep=(), banked=True):
 
 def deck_text(setting, template, body, top=TOP):
     """A deck over the schematic top (top), or over the extracted macro, which the netlist holds (top None)."""
+    text = template.read_text()
     if top is None:
         includes = [setting["header"], setting["netlist"], PACKAGE, MACRO_REFERENCE]
+        for name, flat in MACRO_NAMES.items():
+            text = text.replace(f"v({name})", f"v({flat})")
     else:
         includes = [setting["header"], setting["netlist"], PACKAGE, top, REFERENCE]
     lines = ["cn_find: the LO at the RF source at two trim codes, for the bank code"]
     lines += [f'.include "{path}"' for path in includes]
-    return "\n".join(lines) + "\n\n" + template.read_text() + "\n" + body + "\n.end\n"
+    return "\n".join(lines) + "\n\n" + text + "\n" + body + "\n.end\n"
 
 
 def read_log(text):

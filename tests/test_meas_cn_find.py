@@ -131,9 +131,11 @@ def test_bad_arguments_stop_the_bench(argv):
 def test_the_macro_deck_takes_the_netlist_top_and_the_bare_twin(tmp_path):
     setting = {"header": tmp_path / "header.spice", "netlist": tmp_path / "netlist.spice"}
     template = tmp_path / "template.spice"
-    template.write_text("Xdut vdd 0 alrmix\n")
+    template.write_text("Xdut vdd 0 alrmix\n.nodeset v(xdut.xcomp.state)=0 v(xref.xcomp.state)=0\n")
     macro = deck_text(setting, template, ".control\n.endc", top=None)
     assert str(MACRO_REFERENCE) in macro and str(TOP) not in macro and str(REFERENCE) not in macro
     assert macro.index(str(setting["netlist"])) < macro.index(str(MACRO_REFERENCE))
+    assert ".nodeset v(xdut.xcomp_state)=0 v(xref.xbare.xcomp_state)=0" in macro
     schematic = deck_text(setting, template, ".control\n.endc")
     assert str(TOP) in schematic and str(REFERENCE) in schematic and str(MACRO_REFERENCE) not in schematic
+    assert ".nodeset v(xdut.xcomp.state)=0 v(xref.xcomp.state)=0" in schematic
