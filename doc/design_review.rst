@@ -52,7 +52,16 @@ Runs named here:
 - run I4: ``signoff sim`` of make iip3's configuration at tt with the bank in the core and the bias of
   run L, the bank's IIP3 cost (notes/cn-bank.md);
 - run U: ``.ci/run`` on a clean clone with the bank and the bias repairs, and run V, its repeat after
-  the bank's review (the README names both commits).
+  the bank's review (the README names both commits);
+- run RL: ``signoff run`` on the coupling leaves' own configurations, signoff/alrmix_rfcouple.toml and
+  signoff/alrmix_locouple.toml, once they were drawn (notes/rfcouple-layout.md, notes/locouple-layout.md);
+- run GF: ``signoff sim ... conv --corner ff_hot`` on copies of the whole-circuit and macro
+  configurations, one step at a time, and with two smaller Cs and the longer loads
+  (notes/macro-gain-ff-hot.md);
+- run MA: ``signoff run signoff/alrmix_macro.toml`` on commit c41de00, the drawn macro with the longer
+  loads;
+- run ML: ``make macro-leak`` (runs/macro-leak.txt) and run MF: ``make macro-figures``
+  (runs/macro-figures.txt), both on the circuits of run MA.
 
 Review of the plan
 ------------------
@@ -259,8 +268,8 @@ Review of the drawn core and the model
 Review of the plan beyond the specification and of the drawn leaves
 --------------------------------------------------------------------
 
-R14, R16, R17 and R21 concern parts that are not built yet (the drawn coupling networks and the macro,
-power-down and the LO buffer). They stay open until those parts are built, and no run covers them here.
+R16 and R17 concern parts that are not built yet (power-down and the LO buffer). They stay open until
+those parts are built, and no run covers them here.
 
 .. list-table::
    :header-rows: 1
@@ -284,8 +293,13 @@ power-down and the LO buffer). They stay open until those parts are built, and n
        against -103.5 to -112.7 dBm held.
    * - R14. Mirror-routed RF and LO pairs couple differentially at the macro's top level.
      - High
-     - Part of the macro, not built yet.
-     - None yet.
+     - RF on the south edge and LO on the north edge, with the LO coupling leaf at the LO edge; the
+       switch-gate lines run down the axis and change sides once, half way (notes/macro-layout.md); the
+       LO at the RF source on the extracted macro and its extracted bare twin, over seeds, as a recorded
+       run that fails where the calibrated part lies less than 10 dB under its bare twin.
+     - Run ML, three seeds at tt: cn_find's code is 14 for each part, the iso optimum of each; the LO at
+       the RF source is -123.7, -132.3 and -127.5 dBm with it, against -74.6, -72.8 and -70.5 dBm on the
+       bare macro, 49.1 to 59.5 dB under. With the tt code 15 held it is -103.3 to -117.3 dBm.
    * - R15. The bank's switches on the gate side lack drive at ss, -40 C, 1.62 V, and a loose
        2 pi f R C leaves a quadrature residual that no code cancels.
      - High
@@ -330,8 +344,13 @@ power-down and the LO buffer). They stay open until those parts are built, and n
        run X3.
    * - R21. The coupling capacitors' bottom plates sit on the gates.
      - Medium
-     - Part of the drawn coupling networks, not built yet.
-     - None yet.
+     - Each MIM's orientation is chosen in the schematic and the drawing together, with the reason
+       beside the device: Cc's m3 bottom plate on the pad, where the 50 ohm source holds its substrate
+       capacitance, and its top plate on the gate; Cl's bottom plate on the switch gate, which already
+       carries Cs to vss, and its top plate on the pad; Cg's and Cs's bottom plates on vss.
+     - Run RL: LVS of each leaf matches with the top plate first, so the drawing follows the
+       schematic. In the extracted RF leaf rfp carries 0.151 pF to vss and gp 0.033 pF (wiring only);
+       in the LO leaf glp carries 0.034 pF to vss beside Cs and lop 0.002 pF.
    * - R22. Reasons and figures that the files contradicted: XMN1's density, XMU0a's 640 ohm loads, the
        DAC bench's tt reference at every corner, the datasheet's Cn, gm/ID and pair current.
      - Low

@@ -10,17 +10,7 @@
 set flip 1
 set mirror_nets {x y inp inn p q xb yb set_n reset_n set_stack reset_stack state state_b outb twin}
 
-proc grid {value} {
-    return [expr {round($value / 0.005) * 0.005}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    global flip
-    set x1 [grid [expr {$flip * $x1}]]; set x2 [grid [expr {$flip * $x2}]]
-    set y1 [grid $y1]; set y2 [grid $y2]
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc net {name} {
     global flip mirror_nets
@@ -30,18 +20,6 @@ proc net {name} {
     return [lindex $mirror_nets [expr {$i ^ 1}]]
 }
 
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.145}] [expr {$y - 0.19}] [expr {$x + 0.145}] [expr {$y + 0.19}]
-    rect m2 [expr {$x - 0.19}] [expr {$y - 0.15}] [expr {$x + 0.19}] [expr {$y + 0.15}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
 # orient is 0 or v (upside down); the right half takes the left-right mirror of it
 proc place {cell x y orient} {
     global flip
@@ -49,13 +27,6 @@ proc place {cell x y orient} {
     set x [grid [expr {$flip * $x}]]; set y [grid $y]
     box values ${x}um ${y}um ${x}um ${y}um
     getcell $cell $orient child 0 0
-}
-
-proc label_on {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    label $name c $layer
-    port make
 }
 
 # UNIT CELLS

@@ -21,27 +21,7 @@ set plan {
     {5 4 5 3 5 4 5 2 5 4 5 3 5 4 5 3}
 }
 
-proc grid {value} {
-    return [expr {round($value / 0.005) * 0.005}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    set x1 [grid $x1]; set x2 [grid $x2]; set y1 [grid $y1]; set y2 [grid $y2]
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.145}] [expr {$y - 0.19}] [expr {$x + 0.145}] [expr {$y + 0.19}]
-    rect m2 [expr {$x - 0.19}] [expr {$y - 0.15}] [expr {$x + 0.19}] [expr {$y + 0.15}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # li to m1 on a guard ring's side
 proc mcon {x y} {
@@ -61,13 +41,6 @@ proc track {y x1 x2} {
 # m1 strip of width 0.23 at x from y1 to y2
 proc strip {x y1 y2} {
     rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
-}
-
-proc label_on {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    label $name c $layer
-    port make
 }
 
 # UNIT CELLS

@@ -27,17 +27,18 @@ SystemVerilog successive-approximation search null the IF offset after reset.
   bias: threshold loop (Vgs/Rt) and constant-gm core (Rs), each with a start-up -> vbg (Rb), vlo (Rl),
         vbp (DAC)
 
-  drawn leaves: alrmix_core (RL, the quad, M1 and M2, Cn and its bank), alrmix_bias, alrmix_dac,
-  alrmix_comp
-  alrmix_couple (schematic): Cc, Rb and its bypass switch, Cl, Rl
+  drawn leaves: alrmix_core (RL, the quad, M1 and M2, Cn and its bank), alrmix_rfcouple (Cc, Cg, Rb and
+  its bypass switches), alrmix_locouple (Cl, Cs, Rl), alrmix_bias, alrmix_dac, alrmix_comp
+  drawn macro: alrmix, the leaves placed and wired, with its LEF
 ```
 
 | cell | file | ports | view |
 |---|---|---|---|
-| alrmix | ip/alrmix.spice | vdd vss rfp rfn lop lon ifp ifn d0 d1 d2 d3 d4 d5 clk cal pre cmp cn0 cn1 cn2 cn3 cn4 | top level, schematic |
+| alrmix | ip/alrmix.spice | vdd vss rfp rfn lop lon ifp ifn d0 d1 d2 d3 d4 d5 clk cal pre cmp cn0 cn1 cn2 cn3 cn4 | the macro: drawn (layout/alrmix.tcl), LEF, extracted flat (signoff/alrmix_macro.toml) |
 | alrmix_core | ip/alrmix_core.spice | gp gn glp gln ifp ifn dp dn vdd vss cn0 cn1 cn2 cn3 cn4 (gm pair, Cn and its bank, quad and loads) | drawn (layout/alrmix_core.tcl), extracted |
 | alrmix_core_bare | ip/alrmix_core_bare.spice | gp gn glp gln ifp ifn dp dn vdd vss (no Cn and no bank: the isolation reference) | drawn by the core's script, extracted |
-| alrmix_couple | ip/alrmix_couple.spice | rfp rfn lop lon vbg vlo pre gp gn glp gln vss (Cc, Rb and its bypass, Cl, Rl) | schematic |
+| alrmix_rfcouple | ip/alrmix_rfcouple.spice | rfp rfn vbg pre gp gn vss (Cc, Cg, Rb and its bypass switches) | drawn (layout/alrmix_rfcouple.tcl), extracted |
+| alrmix_locouple | ip/alrmix_locouple.spice | lop lon vlo glp gln vss (Cl, Cs, Rl) | drawn (layout/alrmix_locouple.tcl), extracted |
 | alrmix_bias | ip/alrmix_bias.spice | vdd vss vbg vlo vbp | drawn (layout/alrmix_bias.tcl), extracted |
 | alrmix_dac | ip/alrmix_dac.spice | vdd vss vbp d0 d1 d2 d3 d4 d5 cal ifp ifn | drawn (layout/alrmix_dac.tcl), extracted |
 | alrmix_comp | ip/alrmix_comp.spice | vdd vss inp inn clk cal out | drawn (layout/alrmix_comp.tcl), extracted |
@@ -121,20 +122,23 @@ Earlier clean-clone CI runs, with their wall times, are listed in doc/ci_runs.md
 
 `make` runs the conversion bench at tt and prints its figures. `make test` is what CI runs (.ci/run): it
 installs what the project uses (apt packages as root, a Python venv under build/), builds the search for
-d_cosim, compiles the model with OpenVAF, draws the core with its bare twin, the bias, the DAC and the
-comparator into build/layout (each only when its script or netlist is newer than its GDS; `make layout`
-or `make layout-CELL` always redraws), runs `signoff run` on signoff/alrmix.toml with the power-up rows'
-configuration (signoff/alrmix_powerup.toml), the four drawn leaves' own configurations and pytest beside
-it, prints each configuration's wall time and the short
+d_cosim, compiles the model with OpenVAF, draws the core with its bare twin, the coupling leaves, the
+bias, the DAC and the comparator into build/layout and then the macro with its LEF and its bare twin
+(each only when its script or netlist is newer than its GDS; `make layout` or `make layout-CELL` always
+redraws), runs `signoff run` on signoff/alrmix.toml with the power-up rows' configuration
+(signoff/alrmix_powerup.toml), the six drawn leaves' own configurations, the macro's configuration
+(signoff/alrmix_macro.toml) and pytest beside it, prints each configuration's wall time and the short
 runs' logs after it, and prints signoff/pending. The
 model, model_cal, sar_tb, sar_reset and flow benches are command benches inside `signoff run`; the flow
 places and routes the search through the stock OpenROAD flow in its own run folder.
 
 The recorded runs outside CI are `make iip3`, `make powerup-corners`, `make crossings`, `make dr2`, `make
 model-cal-check`, `make compression`, `make nf-spectrum`, `make offsets-record`, `make op-record`, `make
-cn-table` (the bank's best code at each corner) and `make cn-find` (a part's bank code found from the LO
-at the RF source, over mismatch seeds), each writing its file in runs/. `make plots` draws the datasheet's curves from those files (it installs matplotlib into the
-venv), and `make layout-png` renders docs/alrmix_core.png.
+cn-table` (the bank's best code at each corner), `make cn-find` (a part's bank code found from the LO
+at the RF source, over mismatch seeds), `make macro-leak` (the same on the extracted macro and its bare
+twin) and `make macro-figures` (two-tone IIP3 and the noise-figure estimate on the extracted macro), each
+writing its file in runs/. `make plots` draws the datasheet's curves from those files (it installs
+matplotlib into the venv), and `make layout-png` renders each drawn cell and the macro into docs/.
 
 The sign-off tool `signoff` is installed on the machine and is needed by the project. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the

@@ -33,14 +33,22 @@ SystemVerilog null the IF offset after reset.
 | block | cell | file | view |
 |---|---|---|---|
 | gm pair with Cn and its bank, quad, loads | alrmix_core | ip/alrmix_core.spice, layout/alrmix_core.tcl | drawn (Magic), extracted |
-| input and LO coupling, gate bias | alrmix_couple | ip/alrmix_couple.spice | schematic |
+| input coupling, gate shunt, gate bias with the pre switches | alrmix_rfcouple | ip/alrmix_rfcouple.spice, layout/alrmix_rfcouple.tcl | drawn (Magic), extracted |
+| LO coupling and divider, switch-gate bias | alrmix_locouple | ip/alrmix_locouple.spice, layout/alrmix_locouple.tcl | drawn (Magic), extracted |
 | replica bias, threshold loop and constant-gm core with their start-ups | alrmix_bias | ip/alrmix_bias.spice, layout/alrmix_bias.tcl | drawn (Magic), extracted |
 | trim DAC | alrmix_dac | ip/alrmix_dac.spice, layout/alrmix_dac.tcl | drawn (Magic), extracted |
 | comparator | alrmix_comp | ip/alrmix_comp.spice, layout/alrmix_comp.tcl | drawn (Magic), extracted |
 | search | alrmix_sar | rtl/alrmix_sar.sv | RTL, placed and routed on sky130hd by flow/ |
+| the macro: the leaves placed and wired | alrmix | ip/alrmix.spice, layout/alrmix.tcl | drawn (Magic), LEF, extracted flat |
 | behavioural model | alrmix | model/alrmix.va | Verilog-A (OpenVAF) |
 
+![The macro](alrmix.png)
+
 ![Drawn core](alrmix_core.png)
+
+![Drawn RF coupling](alrmix_rfcouple.png)
+
+![Drawn LO coupling](alrmix_locouple.png)
 
 ![Drawn bias](alrmix_bias.png)
 
@@ -50,21 +58,57 @@ SystemVerilog null the IF offset after reset.
 
 ## Pins
 
-| pin | direction | description |
-|---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V |
-| rfp, rfn | input | RF, 2.45 GHz, differential, AC coupled (20 pF a side) |
-| lop, lon | input | LO, 2.44 GHz sine, 0 dBm available from 100 ohm differential, AC coupled (1 pF a side) |
-| ifp, ifn | output | IF, differential, DC coupled, common mode 1.10 V (ss_cold) to 1.50 V (ff_hot) while converting (run U, extracted); load 1 pF a side |
-| d0 to d5 | input | trim code from alrmix_sar (d5 the MSB); code k steers k·Iu into ifp and (63 - k)·Iu into ifn |
-| cal | input | from alrmix_sar: high during the search; turns on the comparator and a half-LSB cell into ifn |
-| pre | input | from alrmix_sar: high during reset; closes the switches across the gate bias resistors |
-| clk | input | 20 MHz; the comparator decides while clk is low |
-| cmp | output | comparator decision to alrmix_sar: 1 when ifp was above ifn |
-| cn0 to cn4 | input | neutralizing bank code, rail to rail, cn4 the MSB; a high bit switches its units in on both halves; held static, set once for each part (see "Neutralizing-capacitor bank") |
+| pin | direction | edge, metal | description |
+|---|---|---|---|
+| vdd, vss | supply | ring on every edge, met5 | 1.62 to 1.98 V; vss is the outer ring, vdd the inner |
+| rfp, rfn | input | south, met3 | RF, 2.45 GHz, differential, AC coupled (20 pF a side) |
+| lop, lon | input | north, met4 | LO, 2.44 GHz sine, 0 dBm available from 100 ohm differential, AC coupled (1 pF a side) |
+| ifp, ifn | output | west, met4 | IF, differential, DC coupled, common mode 1.08 V (ss_cold) to 1.48 V (ff_hot) while converting (run MA, extracted macro); load 1 pF a side |
+| d0 to d5 | input | west, met4 | trim code from alrmix_sar (d5 the MSB); code k steers k·Iu into ifp and (63 - k)·Iu into ifn |
+| cal | input | west, met4 | from alrmix_sar: high during the search; turns on the comparator and a half-LSB cell into ifn |
+| pre | input | west, met4 | from alrmix_sar: high during reset; closes the switches across the gate bias resistors |
+| clk | input | west, met4 | 20 MHz; the comparator decides while clk is low |
+| cmp | output | west, met4 | comparator decision to alrmix_sar: 1 when ifp was above ifn |
+| cn0 to cn4 | input | west, met2 | neutralizing bank code, rail to rail, cn4 the MSB; a high bit switches its units in on both halves; held static, set once for each part (see "Neutralizing-capacitor bank") |
 
 The search's own pins are clk, rst_n (asynchronous assertion, released through two flops), cmp, and the
 outputs d[5:0], cal, pre and done (high once the search has finished).
+
+## Macro
+
+The macro is 256 by 294.5 um (0.0754 mm2). The RF pair enters on the south edge and the LO pair on the
+north edge. IF, trim code, control and bank code leave on the west edge, and vdd and vss run as two
+rings on met5 along every edge, vss outside. The RF coupling capacitors fill the south third. The
+switch-gate lines run down the mirror axis on met5 from the LO coupling at the north edge and change
+sides once, half way, so each passes the p and the n half for the same length (notes/macro-layout.md).
+Nothing of the macro lies above met5.
+
+| view | file | made by |
+|---|---|---|
+| GDS | build/layout/alrmix.gds | `make` (layout/alrmix.tcl in Magic, over the leaves' GDS) |
+| LEF, pins on metal, the rest as obstructions | build/layout/alrmix.lef | `make`, Magic's `lef write -hide` |
+| extracted netlist, flat, capacitance only | build/extracted/alrmix.spice | `signoff extract signoff/alrmix_macro.toml` |
+| schematic | ip/alrmix.spice and the leaves' files | |
+
+signoff/alrmix_macro.toml signs the macro off on its own: DRC, LVS against ip/alrmix.spice, the LEF, and
+the conversion gain of the whole extracted macro at every corner, at least 8 dB. Run MA (`signoff run
+signoff/alrmix_macro.toml` on commit c41de00) ended SIGNOFF PASS with 9.87 dB at tt, 11.43 dB at ss_cold,
+8.51 dB at ss_hot and 8.12 dB at ff_hot, and caught its planted fault (the IF pair crossed into the DAC).
+
+### Integration
+
+- LO: a 2.44 GHz sine of 0 dBm available from 100 ohm differential, at the north edge. Cl and Cs divide
+  it to about 0.27 V peak at the quad's gates (the LO leaf's row, 0.25 to 0.31 V into 0.1 pF a side), so
+  the figures hold for 0 dBm, the only level characterised.
+- RF: 100 ohm differential at the south edge. The bottom plates of Cc sit on rfp and rfn, so each pin
+  carries 0.15 pF to the substrate (extracted) beside the pad.
+- Supply: decouple vdd to vss next to the macro, which has no capacitor between them of its own.
+  Strap the rings from the supply grid on met5 or above along any edge.
+- Bank code: drive cn0 to cn4 rail to rail, static, with the part's code (15 is the tt code, see
+  "Neutralizing-capacitor bank").
+- Reset and pre: hold rst_n low for at least 1 us after vdd is valid, so that pre closes the gate bias
+  switches long enough (the RF leaf's row: gates within 1 mV of vbg after 1 us of pre, 0.54 mV at
+  ss_cold). pre must fall before the search starts, as alrmix_sar does.
 
 ## Operating conditions
 
@@ -336,9 +380,11 @@ front end's two settings while converting alone.
 - The threshold-referenced bias does not track RL/Rs, so the gain spreads over 8.84 to 11.94 dB across
   the corners, where the constant-gm bias held 9.3 to 10.7 dB.
 - The noise-figure stretch goal (16 dB at tt) is missed at 17.1 dB.
-- The core, the bias, the DAC and the comparator are drawn, and their extractions hold capacitance only.
-  The coupling networks and the top-level wiring between the blocks are simulated as schematics with
-  estimated wire loads.
+- Every leaf and the macro are drawn, and their extractions hold capacitance only. The whole-circuit
+  configuration (signoff/alrmix.toml) simulates the extracted leaves under the schematic top, and only the
+  macro's own configuration simulates the top-level wiring. Magic's extraction of the kit counts the m4
+  over m3 overlap inside every MIM on top of the device, so the extracted Cc reads about 4 % high and
+  Cl's pad-to-gate coupling about 46 fF high (notes/rfcouple-layout.md, notes/locouple-layout.md).
 - The isolation figure and the LO at the RF source are given at tt only.
 - The trim is made once, at start-up, with the RF input quiet. Drift of the offset with temperature
   after the trim is not characterised.

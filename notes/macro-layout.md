@@ -29,6 +29,10 @@ tracks cross the axis. Half way down they change sides, gln passing under glp on
 the same length beside the p and the n half of everything below it. Each lands on its own track with a
 via stack, glp at x = +2 um and gln at x = -2 um.
 
+The bottom plates add a path through the substrate: glp's Cl plate (34 fF to substrate with its wiring)
+and the Cc plates on rfp and rfn (0.15 pF each). Magic's extraction ties every substrate capacitance to
+vss, so no run here sees that path; the LO leaf lies 156 um from the RF leaf, at the far edge.
+
 ## Internal nets named
 
 gp, gn, dp, dn, glp, gln, vbg, vlo and vbp carry labels in the top cell. The flat extraction then keeps
