@@ -106,7 +106,6 @@ place alrmix_locouple xloc {*}[lrange $origin(loc) 0 1]
 # vss outside, vdd inside, both on m5 over the leaves' edges. A vss spoke passes under the vdd ring on
 # m4; the rings are 2 um wide 1.6 um apart.
 set ring_w 2.0
-set vss_in 2.2
 set vdd_out 3.8
 set vdd_in 5.8
 proc ring {inset width} {

@@ -95,6 +95,23 @@ the conversion gain of the whole extracted macro at every corner, at least 8 dB.
 signoff/alrmix_macro.toml` on commit c41de00) ended SIGNOFF PASS with 9.87 dB at tt, 11.43 dB at ss_cold,
 8.51 dB at ss_hot and 8.12 dB at ff_hot, and caught its planted fault (the IF pair crossed into the DAC).
 
+The top-level wiring against the leaves extracted under the schematic top, at tt (runs/macro-figures.txt,
+`make macro-figures`, run MF; runs/macro-leak.txt, `make macro-leak`, run ML):
+
+| figure, tt | extracted macro | leaves extracted, schematic top |
+|---|---|---|
+| two-tone IIP3 of the transistors, available source power | -3.04 dBm | -3.12 dBm |
+| SSB noise-figure estimate, 1 to 15 MHz | 18.88 dB | 18.67 dB |
+| LO peak at the switch gates | 0.263 V | 0.268 V |
+| LO at the RF source, each part's code from cn_find (14 for each of 3 seeds) | -123.7 to -132.3 dBm | |
+| LO at the RF source, bare macro (no Cn) | -70.5 to -74.6 dBm | |
+| LO at the RF source, tt code 15 held | -103.3 to -117.3 dBm | |
+
+With its found code each part's LO at the RF source lies 49.1 to 59.5 dB under its bare twin's, against
+the 10 dB that R14 asks. The switch-gate lines' crossing keeps the top-level wiring from adding an
+uncancelled differential path: the bare macro leaks about as much as the bare core under the schematic
+top did (-73.2 to -95.4 dBm in run F).
+
 ### Integration
 
 - LO: a 2.44 GHz sine of 0 dBm available from 100 ohm differential, at the north edge. Cl and Cs divide
