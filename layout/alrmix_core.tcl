@@ -32,20 +32,6 @@ set flip 1
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# orient is 0, h (mirrored left to right), v (upside down) or 180; the right half takes the mirror
-proc place {cell x y {orient 0}} {
-    global flip
-    if {$flip < 0} { set orient [dict get {0 h h 0 v 180 180 v} $orient] }
-    set x [grid [expr {$flip * $x}]]; set y [grid $y]
-    box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell $orient child 0 0
-}
-
-# m2 track at y from x1 to x2
-proc track {y x1 x2} {
-    rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-}
-
 # TWIST
 # Two tracks y1 < y2 swap heights at xc. The net on the left's lower track stays on m2; the other
 # hops to m3 across it. Left of xc the lower track must end at xc - 0.15 and the upper at xc - 0.9,

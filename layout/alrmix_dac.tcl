@@ -34,10 +34,6 @@ proc place {cell x y} {
     getcell $cell child 0 0
 }
 
-proc track {y x1 x2} {
-    rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-}
-
 # m1 strip of width 0.23 at x from y1 to y2
 proc strip {x y1 y2} {
     rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2

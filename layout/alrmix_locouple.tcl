@@ -18,20 +18,6 @@ set flip 1
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# orient is 0 or h (mirrored left to right); the right half takes the mirror
-proc place {cell x y {orient 0}} {
-    global flip
-    if {$flip < 0} { set orient [dict get {0 h h 0} $orient] }
-    set x [grid [expr {$flip * $x}]]; set y [grid $y]
-    box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell $orient child 0 0
-}
-
-# m2 track at y from x1 to x2
-proc track {y x1 x2} {
-    rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-}
-
 # UNIT CELLS
 # Cells left by an earlier run would be drawn over, not replaced.
 foreach cell [list loc_cl loc_cs loc_rl $top] {

@@ -20,20 +20,6 @@ set flip 1
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# the n half takes the cell mirrored left to right
-proc place {cell x y} {
-    global flip
-    set orient [expr {$flip > 0 ? 0 : "h"}]
-    set x [grid [expr {$flip * $x}]]; set y [grid $y]
-    box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell $orient child 0 0
-}
-
-# m2 track at y from x1 to x2
-proc track {y x1 x2} {
-    rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-}
-
 # m1 riser of width 0.3 at x from y1 to y2
 proc riser {x y1 y2} {
     rect m1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2

@@ -38,3 +38,18 @@ proc label_on {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make
 }
+
+# orient is 0, h (mirrored left to right), v (upside down) or 180; while flip is -1 the cell takes the
+# mirror of it
+proc place {cell x y {orient 0}} {
+    global flip
+    if {$flip < 0} { set orient [dict get {0 h h 0 v 180 180 v} $orient] }
+    set x [grid [expr {$flip * $x}]]; set y [grid $y]
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell $orient child 0 0
+}
+
+# m2 track at y from x1 to x2
+proc track {y x1 x2} {
+    rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}

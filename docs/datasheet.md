@@ -108,9 +108,8 @@ The top-level wiring against the leaves extracted under the schematic top, at tt
 | LO at the RF source, tt code 15 held | -103.3 to -117.3 dBm | |
 
 With its found code each part's LO at the RF source lies 49.1 to 59.5 dB under its bare twin's, against
-the 10 dB that R14 asks. The switch-gate lines' crossing keeps the top-level wiring from adding an
-uncancelled differential path: the bare macro leaks about as much as the bare core under the schematic
-top did (-73.2 to -95.4 dBm in run F).
+the 10 dB that R14 asks. The bare macro leaves -70.5 to -74.6 dBm at the RF source, against -73.2 to
+-95.4 dBm for the bare core under the schematic top (run F).
 
 ### Integration
 
