@@ -61,7 +61,9 @@ Runs named here:
 - run MA: ``signoff run signoff/alrmix_macro.toml`` on commit c41de00, the drawn macro with the longer
   loads;
 - run ML: ``make macro-leak`` (runs/macro-leak.txt) and run MF: ``make macro-figures``
-  (runs/macro-figures.txt), both on the circuits of run MA.
+  (runs/macro-figures.txt), both on the circuits of run MA;
+- run W: ``.ci/run`` on a clean clone with the coupling networks drawn and the macro (the README names
+  the commit).
 
 Review of the plan
 ------------------
@@ -262,8 +264,9 @@ Review of the drawn core and the model
        packed, so the aim is out of reach on 8 cores and stays listed as missed (ci_time). The power-up rows
        then moved to a configuration of their own that runs beside the whole circuit's. Run U, with the
        bank and the bias repairs: 2573 s (spec 1958 s, faults 593 s), 529 s over run L; run V, its
-       repeat with the same figures: 2398 s (spec 1811 s, faults 564 s), 354 s over; listed
-       (notes/ci-run-time.md).
+       repeat with the same figures: 2398 s (spec 1811 s, faults 564 s), 354 s over. Run W, with the
+       coupling networks drawn and the macro's configuration beside the others: 2374 s (spec 1813 s,
+       faults 537 s, the macro 271 s beside them); listed (notes/ci-run-time.md).
 
 Review of the plan beyond the specification and of the drawn leaves
 --------------------------------------------------------------------

@@ -61,50 +61,58 @@ gates and the quad bias have settled, and the code it finds is then wrong.
 ## Results
 
 The datasheet (docs/datasheet.md) gives every figure with its limit, worst corner, typical value and
-source. Run U is `.ci/run` on a clean clone of commit a553cdb with an empty HOME (2026-12-25): `signoff
-run` on signoff/alrmix.toml, the power-up rows' configuration and the four drawn leaves' configurations at
-tt, ss_cold, ss_hot and ff_hot, with the bank at the tt code 15. "extracted" is the whole circuit with the
-capacitance-only extractions of the drawn core, bias, DAC and comparator and the coupling networks as
-schematics, and "model" the Verilog-A model fitted at that corner. The noise figure is an estimate from
-.noise with the quad held in each state.
+source. Run W is `.ci/run` on a clean clone of commit befb3fe with an empty HOME (2026-12-25): `signoff
+run` on signoff/alrmix.toml, the power-up rows' configuration, the six drawn leaves' configurations and the
+macro's configuration at tt, ss_cold, ss_hot and ff_hot, with the bank at the tt code 15. "extracted" is
+the whole circuit with the capacitance-only extractions of every drawn leaf under the schematic top,
+"macro" the flat extraction of the drawn macro with its top-level wiring, and "model" the Verilog-A model
+fitted at that corner. The noise figure is an estimate from .noise with the quad held in each state.
 
 | row | limit | result | worst at | source |
 |---|---|---|---|---|
-| gain_tt, gain: conversion gain | >= 5 dB | 9.74 dB at tt; 8.03 to 11.27 dB | ff_hot | extracted |
-| gain_tt_stretch (stretch) | >= 8 dB | 9.74 dB | tt | extracted |
-| power_tt | <= 5 mW | 4.07 mW | tt | extracted |
-| isolation, core_isolation (alrmix_core.toml) | >= 10 dB | 51.1 dB | tt | extracted |
-| nf: SSB noise-figure estimate | <= 20 dB | 17.39 to 19.21 dB | ss_hot | extracted |
-| nf_tt_stretch (stretch) | <= 16 dB | 17.94 dB, missed | tt | extracted |
-| offset_trimmed: after the search, 40 seeds | <= 15 mV | 2.52 mV | ss_hot sample 6 | extracted |
+| gain_tt, gain: conversion gain | >= 5 dB | 9.91 dB at tt; 8.18 to 11.46 dB | ff_hot | extracted |
+| gain_tt_stretch (stretch) | >= 8 dB | 9.91 dB | tt | extracted |
+| power_tt | <= 5 mW | 4.06 mW | tt | extracted |
+| isolation, core_isolation (alrmix_core.toml) | >= 10 dB | 51.5 dB; 51.4 dB | tt | extracted |
+| nf: SSB noise-figure estimate | <= 20 dB | 18.16 to 19.97 dB | ss_hot | extracted |
+| nf_tt_stretch (stretch) | <= 16 dB | 18.67 dB, missed | tt | extracted |
+| offset_trimmed: after the search, 40 seeds | <= 15 mV | 3.56 mV | ff_hot sample 6 | extracted |
 | trim_cycles | <= 16 cycles | 8 cycles, every seed | all | extracted |
-| trim_range: codes to spare | >= 1 code | 25 codes | ss_cold sample 9 | extracted |
-| offset_untrimmed (reported) | none | 0.03 to 9.60 mV | | extracted |
+| trim_range: codes to spare | >= 1 code | 28 codes | ss_cold sample 5 | extracted |
+| offset_untrimmed (reported) | none | 0.01 to 4.98 mV | | extracted |
 | bias_startup, bias_alive, bias_alive_held | 0.95 to 1.05; >= 1 uA | 1.0000; 8.68 uA; 8.68 uA | ss_cold | extracted |
 | bias_stability: least phase margin of the bias's loops | >= 45 degrees | 78.2 to 81.3 degrees | ff_hot | extracted |
-| iip3_model: two-tone IIP3 | >= -6 dBm | -3.04 to -4.98 dBm | ss_cold | model |
-| offset_trimmed_model: after the search, 80 seeds | <= 15 mV | 3.37 mV | ff_hot sample 6 | model |
-| model_agreement: conversion gain, model against transistors | <= 1 dB | 0.14 to 0.33 dB | ss_hot | model and extracted |
+| iip3_model: two-tone IIP3 | >= -6 dBm | -2.23 to -4.09 dBm | ss_cold | model |
+| offset_trimmed_model: after the search, 80 seeds | <= 15 mV | 3.51 mV | ff_hot sample 16 | model |
+| model_agreement: conversion gain, model against transistors | <= 1 dB | 0.18 to 0.35 dB | ss_hot | model and extracted |
 | logic_bench, logic_reset | 0 | 0 failures in 12 cases; 0 unknown outputs in 40 cases | | d_cosim with the model; Icarus |
 | flow_violations, flow_setup, flow_hold | 0; >= 0 ns | 0; 13.51 ns; 0.16 ns | | sky130hd, stock OpenROAD flow |
-| cn_improvement, cn_spare: the bank at its best code | >= 30 dB; >= 1 code | 38.9 to 51.1 dB; 9 codes | ff_hot; ss_cold | extracted |
+| cn_improvement, cn_spare: the bank at its best code | >= 30 dB; >= 1 code | 39.1 to 51.5 dB; 9 codes | ff_hot; ss_cold | extracted |
+| macro_gain (alrmix_macro.toml): conversion gain of the extracted macro | >= 8 dB | 8.12 to 11.43 dB; 9.87 dB at tt | ff_hot | macro |
 | project rows: IF window, comparator, power-up, start-up sense nodes and held ratios, vlo headroom | see the datasheet | all met | | extracted |
-| drawn leaves' rows: comp_decide, dac_dnl, the bias's rows (own configurations) | <= 10 ns; <= 0.5 LSB; see the datasheet | 6.84 ns; 0.38 LSB; all met | tt; tt; every corner | extracted leaf |
+| drawn leaves' rows: comp_decide, dac_dnl, rfcouple_pre, lo_gate_drive, the bias's rows (own configurations) | <= 10 ns; <= 0.5 LSB; <= 1 mV; 0.25 to 0.31 V; see the datasheet | 6.84 ns; 0.38 LSB; 0.54 mV; 0.269 to 0.271 V; all met | tt; tt; ss_cold; ss_cold; every corner | extracted leaf |
 
-Run U exited 0 in 2573 s (42.9 minutes). signoff/alrmix.toml ended SIGNOFF PASS in 2551 s (spec 1958 s,
-faults 593 s, all five planted faults caught), and the power-up rows' configuration (942 s beside it) and
-the four leaves' configurations ended SIGNOFF PASS; pytest passed 229 tests. Run V, the same on commit
-9811d3b (device comments, a drawing check and remade fault patches after run U), exited 0 in 2398 s
-(spec 1811 s, faults 564 s) with every figure equal to run U's. That is 354 s over run L, against an aim
-of at most 180 s more (ci_time in signoff/pending, notes/ci-run-time.md).
+Run W exited 0 in 2374 s (39.6 minutes). signoff/alrmix.toml ended SIGNOFF PASS in 2350 s (spec 1813 s,
+faults 537 s, all five planted faults caught), and the power-up rows' configuration (884 s beside it), the
+six leaves' configurations and the macro's (271 s, its planted layout fault caught) ended SIGNOFF PASS;
+pytest passed 230 tests. The noise row holds at ss_hot by 0.03 dB. Against run U the estimate rose by
+0.73 to 0.77 dB at tt, ss_cold and ss_hot with the drawn RF leaf, whose Cc bottom plates put 0.15 pF on
+each RF pad (the pad voltage at ff_hot fell from 31.9 to 29.7 mV with it, run GF), and the longer loads.
+Run U, on a553cdb
+before the coupling networks were drawn, took 2573 s and run V 2398 s; CI's time is listed in
+signoff/pending (ci_time, notes/ci-run-time.md).
 
-Figures outside CI, each from its own recorded run. The bank's records, the operating point and the
-crossings (runs T, F, O and X3 of doc/design_review.rst) were made on the circuits of run U. The two-tone
+Figures outside CI, each from its own recorded run. The macro's records (runs ML and MF of
+doc/design_review.rst) were made on the circuits of run W. The bank's records, the operating point and the
+crossings (runs T, F, O and X3) were made on the circuits of run U, before the coupling networks were
+drawn and the loads lengthened from 3.5 to 3.65 um a half, and have not been made again. The two-tone
 IIP3 (run I3) was made with the core, bias, DAC and comparator extracted, before the bank and the bias
 repairs; the others are from the circuits of run G and have not been made again since.
 
 | figure | result | source | run |
 |---|---|---|---|
+| the LO at the RF source on the extracted macro, 3 seeds at tt, each part's code from cn_find; bare macro | -123.7 to -132.3 dBm; -70.5 to -74.6 dBm, 49.1 to 59.5 dB more | macro and its bare twin | `make macro-leak`, runs/macro-leak.txt |
+| two-tone IIP3 and noise-figure estimate at tt, macro against leaves | -3.04 against -3.12 dBm; 18.88 against 18.67 dB | macro; extracted | `make macro-figures`, runs/macro-figures.txt |
 | two-tone IIP3 of the transistors, -30 and -25 dBm a tone (aim -3 dBm, listed in signoff/pending) | -3.15 dBm (tt), -4.39 dBm (ss_cold), -2.99 dBm (ss_hot), -3.07 dBm (ff_hot); model within 0.33 dB of each | extracted; model | `make iip3`, runs/iip3.txt |
 | power-up at ss_cold, ss_hot and ff_hot | gate error 0.20, 0.23, 0.06 mV; residual 0.87, 1.53, 1.79 mV | extracted | `make powerup-corners`, runs/powerup-corners.txt |
 | LO reaching the RF source, with the bank at code 15 and without Cn | -144.3 and -104.7 dBm (tt) | extracted core and its extracted bare twin | `signoff sim signoff/alrmix.toml lo_leak --corner tt` |

@@ -4,10 +4,16 @@ Each run below is `.ci/run` on a clean clone with an empty HOME. The README give
 figures; these are the runs before it, newest first, kept for their wall times and for what each one
 changed.
 
+Run W, on befb3fe, the first with the coupling networks drawn and the macro with its own configuration,
+exited 0 in 2374 s (39.6 minutes): signoff/alrmix.toml SIGNOFF PASS in 2350 s (spec 1813 s, faults 537 s,
+five planted faults caught), the power-up rows' configuration in 884 s beside it, the six leaves'
+configurations in 15 to 38 s and the macro's in 271 s (its planted layout fault caught), all SIGNOFF
+PASS, pytest 230 passed. Its figures are the README's.
+
 Run U, on a553cdb, the first with the neutralizing bank and the bias repairs, exited 0 in 2573 s (42.9
 minutes): signoff/alrmix.toml SIGNOFF PASS (spec 1958 s, faults 593 s, five planted faults caught), the
 power-up rows' configuration in 942 s beside it, the leaves' configurations SIGNOFF PASS, pytest 229
-passed. Its figures are the README's.
+passed. Run V, its repeat on 9811d3b, took 2398 s with the same figures.
 
 Run K exited 0 in 2256 s (37.6 minutes). signoff/alrmix.toml ended SIGNOFF PASS (spec 1939 s, faults
 284 s), with every row met and all four planted faults caught; the core's, comparator's, DAC's and bias's

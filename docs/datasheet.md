@@ -3,7 +3,7 @@
 Alrmix is a 2.45 GHz double-balanced active down-conversion mixer IP on SKY130 (sky130A, 1.8 V devices)
 for the receiver of an industrial sensor node. It converts a 2.45 GHz RF input with a 2.44 GHz LO to a low
 IF (1 to 15 MHz, 10 MHz nominal) and trims its own IF offset at start-up. It runs from one supply of 1.62
-to 1.98 V over -40 to 105 C and draws 4.07 mW at 1.8 V and 27 C (run U below, extracted).
+to 1.98 V over -40 to 105 C and draws 4.06 mW at 1.8 V and 27 C (run W below, extracted).
 
 The transconductor is a grounded-source nfet_01v8 pair with cross-coupled neutralizing capacitors. From
 each gm gate to the opposite drain, a fixed cap_mim_m3_1 and a five-bit bank of switched MOS-overlap
@@ -94,6 +94,7 @@ signoff/alrmix_macro.toml signs the macro off on its own: DRC, LVS against ip/al
 the conversion gain of the whole extracted macro at every corner, at least 8 dB. Run MA (`signoff run
 signoff/alrmix_macro.toml` on commit c41de00) ended SIGNOFF PASS with 9.87 dB at tt, 11.43 dB at ss_cold,
 8.51 dB at ss_hot and 8.12 dB at ff_hot, and caught its planted fault (the IF pair crossed into the DAC).
+Run W, the CI run on commit befb3fe, gave the same figures.
 
 The top-level wiring against the leaves extracted under the schematic top, at tt (runs/macro-figures.txt,
 `make macro-figures`, run MF; runs/macro-leak.txt, `make macro-leak`, run ML):
@@ -154,48 +155,50 @@ finds is then wrong (notes/powerup-gate-settling.md).
 
 ## Performance
 
-Run U is `.ci/run` on a clean clone of commit a553cdb with an empty HOME (2026-12-25): `signoff run` on
-signoff/alrmix.toml, the power-up rows' configuration and the drawn leaves' own configurations at tt,
-ss_cold, ss_hot and ff_hot, with 10 fixed mismatch seeds a corner on the transistor trim rows, 20 on the
-model's and 30 on the comparator's offset, and the bank at the tt code 15. In the source column,
-"extracted" means the whole circuit with the capacitance-only extractions of the drawn core, bias, DAC
-and comparator, and the coupling networks as schematics; "model" is the Verilog-A model with its
-parameters fitted at that corner. Typical is tt. Run V, the same on commit 9811d3b, gave the same
-figures. The other runs named here are listed in doc/design_review.rst. Against run K, before the bank and the bias repairs, the gain at tt fell from
-10.44 to 9.74 dB and the noise-figure estimate rose from 17.14 to 17.94 dB, mostly from the bank (see
-"Neutralizing-capacitor bank"), and the model's IIP3 at ss_cold fell from -4.42 to -4.98 dBm with the gm
-drains 0.06 V lower there.
+Run W is `.ci/run` on a clean clone of commit befb3fe with an empty HOME (2026-12-25): `signoff run` on
+signoff/alrmix.toml, the power-up rows' configuration, the drawn leaves' own configurations and the
+macro's configuration at tt, ss_cold, ss_hot and ff_hot, with 10 fixed mismatch seeds a corner on the
+transistor trim rows, 20 on the model's and 30 on the comparator's offset, and the bank at the tt code 15.
+In the source column, "extracted" means the whole circuit with the capacitance-only extractions of every
+drawn leaf under the schematic top, "macro" the flat extraction of the drawn macro with its top-level
+wiring, and "model" the Verilog-A model with its parameters fitted at that corner. Typical is tt. The
+other runs named here are listed in doc/design_review.rst. Against run U, before the coupling networks
+were drawn, the gain at ff_hot rose from 8.03 to 8.18 dB with the loads lengthened from 3.5 to 3.65 um a
+half (notes/macro-gain-ff-hot.md), the noise-figure estimate rose by 0.73 to 0.77 dB at tt, ss_cold and
+ss_hot with the drawn RF leaf, whose Cc bottom plates put 0.15 pF on each RF pad, and the model's IIP3 at
+ss_cold, referred to the available source power, rose from -4.98 to -4.09 dBm.
 
 | figure | limit | worst (corner) | typical | source | run |
 |---|---|---|---|---|---|
-| voltage conversion gain, 10 MHz IF over RF at the pads | >= 5 dB | 8.03 dB (ff_hot) | 9.74 dB | extracted | U |
-| conversion gain, stretch | >= 8 dB at tt | | 9.74 dB | extracted | U |
-| supply power while converting, LO source excluded | <= 5 mW at tt | | 4.07 mW | extracted | U |
-| isolation improvement with Cn, 2.45 GHz, bank at the tt code | >= 10 dB at tt | | 51.1 dB | extracted core and extracted bare twin | U |
-| SSB noise figure, estimate, 1 to 15 MHz | <= 20 dB | 19.21 dB (ss_hot) | 17.94 dB | extracted | U |
-| SSB noise figure, estimate, stretch | <= 16 dB at tt | | 17.94 dB, missed | extracted | U |
-| IF offset after the search, worst of 10 seeds | <= 15 mV | 2.52 mV (ss_hot) | 1.91 mV | extracted | U |
-| search time from reset release | <= 16 cycles | 8 cycles | 8 cycles | extracted, search in d_cosim | U |
-| trim codes to spare | >= 1 code | 25 codes (ss_cold) | 28 codes | extracted | U |
-| IF offset before the search (reported) | none | 9.60 mV | 8.66 mV | extracted | U |
-| bias current after a ramp over its operating point, 100 ns and 1 ms ramps | 0.95 to 1.05 | 0.999999 to 1.00002 | 1.0000 | extracted | U |
-| bias reference current after a ramp | >= 1 uA | 8.68 uA (ss_cold, 100 ns) | 14.19 uA | extracted | U |
-| least phase margin of the bias's feedback loops | >= 45 degrees | 78.2 degrees (ff_hot) | 79.0 degrees | extracted | U |
-| two-tone IIP3, 2.450 and 2.451 GHz, available source power | >= -6 dBm | -4.98 dBm (ss_cold) | -3.34 dBm | model | U |
-| IF offset after the search, worst of 20 seeds | <= 15 mV | 3.37 mV (ff_hot) | 1.93 mV | model | U |
-| model against transistors on conversion gain | <= 1 dB | 0.33 dB (ss_hot) | 0.14 dB | model and extracted | U |
-| logic bench failures (12 cases) | 0 | 0 | | search in d_cosim against the model | U |
-| unknown outputs after reset release (40 cases) | 0 | 0 | | RTL in Icarus | U |
-| routing, antenna and DRC violations of the search | 0 | 0 | | sky130hd, stock OpenROAD flow | U |
-| setup slack, slow and fast corners, 5 % derate, 20 MHz | >= 0 ns | 13.51 ns | | sky130hd, stock OpenROAD flow | U |
-| hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.16 ns | | sky130hd, stock OpenROAD flow | U |
+| voltage conversion gain, 10 MHz IF over RF at the pads | >= 5 dB | 8.18 dB (ff_hot) | 9.91 dB | extracted | W |
+| conversion gain, stretch | >= 8 dB at tt | | 9.91 dB | extracted | W |
+| conversion gain of the macro, top-level wiring included | >= 8 dB | 8.12 dB (ff_hot) | 9.87 dB | macro | W |
+| supply power while converting, LO source excluded | <= 5 mW at tt | | 4.06 mW | extracted | W |
+| isolation improvement with Cn, 2.45 GHz, bank at the tt code | >= 10 dB at tt | | 51.5 dB | extracted core and extracted bare twin | W |
+| SSB noise figure, estimate, 1 to 15 MHz | <= 20 dB | 19.97 dB (ss_hot) | 18.67 dB | extracted | W |
+| SSB noise figure, estimate, stretch | <= 16 dB at tt | | 18.67 dB, missed | extracted | W |
+| IF offset after the search, worst of 10 seeds | <= 15 mV | 3.56 mV (ff_hot) | 3.48 mV | extracted | W |
+| search time from reset release | <= 16 cycles | 8 cycles | 8 cycles | extracted, search in d_cosim | W |
+| trim codes to spare | >= 1 code | 28 codes (ss_cold) | 30 codes | extracted | W |
+| IF offset before the search (reported) | none | 4.98 mV | 4.76 mV | extracted | W |
+| bias current after a ramp over its operating point, 100 ns and 1 ms ramps | 0.95 to 1.05 | 0.999999 to 1.00002 | 1.0000 | extracted | W |
+| bias reference current after a ramp | >= 1 uA | 8.68 uA (ss_cold, 100 ns) | 14.19 uA | extracted | W |
+| least phase margin of the bias's feedback loops | >= 45 degrees | 78.2 degrees (ff_hot) | 79.0 degrees | extracted | W |
+| two-tone IIP3, 2.450 and 2.451 GHz, available source power | >= -6 dBm | -4.09 dBm (ss_cold) | -2.27 dBm | model | W |
+| IF offset after the search, worst of 20 seeds | <= 15 mV | 3.51 mV (ff_hot) | 3.45 mV | model | W |
+| model against transistors on conversion gain | <= 1 dB | 0.35 dB (ss_hot) | 0.18 dB | model and extracted | W |
+| logic bench failures (12 cases) | 0 | 0 | | search in d_cosim against the model | W |
+| unknown outputs after reset release (40 cases) | 0 | 0 | | RTL in Icarus | W |
+| routing, antenna and DRC violations of the search | 0 | 0 | | sky130hd, stock OpenROAD flow | W |
+| setup slack, slow and fast corners, 5 % derate, 20 MHz | >= 0 ns | 13.51 ns | | sky130hd, stock OpenROAD flow | W |
+| hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.16 ns | | sky130hd, stock OpenROAD flow | W |
 
-The project adds rows of its own, all met in run U:
+The project adds rows of its own, all met in run W:
 
 | figure | limit | worst (corner) | typical | source |
 |---|---|---|---|---|
-| IF common mode while converting | >= 0.75 V | 1.10 V (ss_cold) | 1.30 V | extracted |
-| supply less the IF common mode | >= 0.25 V | 0.483 V (ss_hot) | 0.504 V | extracted |
+| IF common mode while converting | >= 0.75 V | 1.08 V (ss_cold) | 1.28 V | extracted |
+| supply less the IF common mode | >= 0.25 V | 0.497 V (ss_hot) | 0.519 V | extracted |
 | comparator decision for 1 mV at 0.75 V and vdd - 0.25 V | <= 10 ns | 9.47 ns (ss_cold, 0.75 V) | 4.92 to 6.84 ns | extracted |
 | comparator decisions wrong for +-1 mV | 0 | 0 | 0 | extracted |
 | comparator current with cal low | <= 1 uA | 1.3 nA (ff_hot) | 0.2 nA | extracted |
@@ -203,16 +206,16 @@ The project adds rows of its own, all met in run U:
 | bias current 30 us after release from zero current | >= 1 uA | 8.68 uA (ss_cold) | 14.19 uA | extracted |
 | threshold loop current after a ramp over its operating point | 0.95 to 1.05 | 0.99999 to 1.0000 | 1.0000 | extracted |
 | threshold loop current 30 us after release from zero current | >= 1 uA | 7.80 uA (ss_hot) | 9.39 uA | extracted |
-| gm gates' error when pre falls after the 1 us reset | <= 5 mV | 0.23 mV (ss_hot, run B2) | 0.04 mV | extracted |
-| IF offset after power-up and the search | <= 15 mV | 1.79 mV (ff_hot, run B2) | 1.27 mV | extracted |
+| gm gates' error when pre falls after the 1 us reset | <= 5 mV | 0.23 mV (ss_hot, run B2) | 0.016 mV | extracted |
+| IF offset after power-up and the search | <= 15 mV | 1.79 mV (ff_hot, run B2) | 1.30 mV | extracted |
 | bias and loop currents 30 us after the held start over their operating points | 0.95 to 1.05 | 0.99999 to 1.0000 | 1.0000 | extracted |
 | start-up sense nodes sx and sy, in the operating point, after a ramp and after the held start | <= 0.1 V | 0.029 V (sx, ff_hot) | 0.021 V | extracted |
 | supply less vlo, the quad's gate common mode | >= 0.3 V | 0.337 V (ss_cold) | 0.498 V | extracted |
-| bank isolation improvement at the corner's best code | >= 30 dB | 38.9 dB (ff_hot) | 51.1 dB | extracted |
+| bank isolation improvement at the corner's best code | >= 30 dB | 39.1 dB (ff_hot) | 51.5 dB | extracted |
 | bank codes to spare at either end | >= 1 code | 9 codes (ss_cold) | 15 codes | extracted |
 
 The comparator's and the DAC's own configurations hold one row at tt on that leaf alone, extracted, both
-met in run U: the comparator's decision time (comp_decide, 4.92 to 6.84 ns) and the DAC's worst step
+met in run W: the comparator's decision time (comp_decide, 4.92 to 6.84 ns) and the DAC's worst step
 nonlinearity over every code, worst of 20 mismatch samples (dac_dnl, 0.38 LSB against 0.5 LSB, with the
 bias's reference at tt). The bias's
 own configuration holds its start-up rows and the phase margin of its loops at every corner, on the bias
@@ -223,9 +226,13 @@ a least phase margin of 78.2 degrees (threshold loop, ff_hot; limit 45), vdd - v
 (7.26 ns worst in run G), because p, q, x and y carry more wiring than their old estimates
 (notes/comp-layout.md). The transistors' two-tone below (run I3) was made with the bias, DAC and
 comparator drawn, before the bank and the bias repairs; with the bank in the core the transistors give
--3.55 dBm at tt (run I4, on the same bias). The other records outside CI (run B2, the curves and the
-comparisons) were made before the leaves were drawn, on the circuits of run G. The bank's records, the
-operating point and the crossings are on the circuits of run U.
+-3.55 dBm at tt (run I4, on the same bias), and on the circuits of run W -3.12 dBm at tt with the leaves
+extracted and -3.04 dBm on the macro (run MF). The coupling leaves' own rows, met in run W: the gates
+within 0.54 mV of vbg at the end of a 1 us pre pulse (rfcouple_pre, ss_cold, limit 1 mV) and an LO of
+0.269 to 0.271 V peak at the switch gates into 0.1 pF (lo_gate_drive, limits 0.25 and 0.31 V). The other
+records outside CI (run B2, the curves and the comparisons) were made before the leaves were drawn, on
+the circuits of run G. The bank's records, the operating point and the crossings are on the circuits of
+run U, before the coupling networks were drawn and the loads lengthened.
 
 The power-up rows run at tt in CI. Run B2 (`make powerup-corners`, runs/powerup-corners.txt) gives the
 other corners. The transistors' own two-tone is recorded outside CI by `make iip3` with the core, bias,
@@ -393,9 +400,10 @@ front end's two settings while converting alone.
   to -3.15 dBm at tt, ss_hot and ff_hot and -4.39 dBm at ss_cold with the core, bias, DAC and comparator
   extracted (runs/iip3.txt, run I3).
   At ss_cold the IF common mode, 1.10 V there, limits the quad's headroom (notes/iip3-ss-cold.md).
-- The threshold-referenced bias does not track RL/Rs, so the gain spreads over 8.84 to 11.94 dB across
-  the corners, where the constant-gm bias held 9.3 to 10.7 dB.
-- The noise-figure stretch goal (16 dB at tt) is missed at 17.1 dB.
+- The threshold-referenced bias does not track RL/Rs, so the gain spreads over 8.18 to 11.46 dB across
+  the corners (run W), where the constant-gm bias held 9.3 to 10.7 dB.
+- The noise-figure stretch goal (16 dB at tt) is missed at 18.67 dB (run W), and the noise row holds at
+  ss_hot by 0.03 dB (19.97 dB against 20 dB).
 - Every leaf and the macro are drawn, and their extractions hold capacitance only. The whole-circuit
   configuration (signoff/alrmix.toml) simulates the extracted leaves under the schematic top, and only the
   macro's own configuration simulates the top-level wiring. Magic's extraction of the kit counts the m4
@@ -409,7 +417,7 @@ front end's two settings while converting alone.
   settles the gm gates within the minimum reset time. The power row is met.
 - The model carries the conversion path, the two-tone and the offset trim. It has no noise, no LO
   leakage and no supply current, and its parameters are fitted at one corner at a time from block runs.
-- CI misses its 30-minute aim: runs K and L took 37.6 and 34.1 minutes with the bias, DAC and comparator drawn (run J
-  44 minutes before KLU was kept), against 31.7 and 29.6 minutes in runs G and H before they were drawn.
-  The extracted leaves' work cannot fit in 30 minutes on 8 cores (signoff/pending, ci_time;
-  notes/ci-run-time.md).
+- CI misses its 30-minute aim: run W took 39.6 minutes with every leaf and the macro drawn, runs U and V
+  42.9 and 40.0 minutes with the bank, and runs K and L 37.6 and 34.1 minutes with the bias, DAC and
+  comparator drawn, against 31.7 and 29.6 minutes in runs G and H before they were drawn. The extracted
+  leaves' work cannot fit in 30 minutes on 8 cores (signoff/pending, ci_time; notes/ci-run-time.md).

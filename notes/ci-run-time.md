@@ -210,3 +210,8 @@ The other four faults took 5 to 39 s. The run is 529 s over run L against the 18
 Run V, on 9811d3b with the same circuits (comments, a drawing check and remade fault patches), took
 2398 s (spec 1811 s, faults 564 s) with every figure equal to run U's, 354 s over run L; the 175 s
 between runs U and V is again the machine's spread. ci_time stays listed as missed.
+
+Run W, on befb3fe with the coupling networks drawn and the macro's configuration added, took 2374 s
+(spec 1813 s, faults 537 s). The macro's configuration, four conversion runs on the flat extraction with
+its DRC, LVS, LEF and planted fault, took 271 s beside the whole circuit's and did not lengthen it: the
+spec part took 2 s more than in run V and the faults 27 s less. ci_time stays listed as missed.
