@@ -14,10 +14,10 @@ xrcopy rcopy 0 0 sky130_fd_pr__res_high_po w=1.41 l=35
 
 * LOADS
 * as in ip/alrmix_core.spice: two series res_high_po halves a side
-XRloadp_1 vdd ifp_mid 0 sky130_fd_pr__res_high_po w=5.73 l=3.5
-XRloadp_2 ifp_mid ifp 0 sky130_fd_pr__res_high_po w=5.73 l=3.5
-XRloadn_1 vdd ifn_mid 0 sky130_fd_pr__res_high_po w=5.73 l=3.5
-XRloadn_2 ifn_mid ifn 0 sky130_fd_pr__res_high_po w=5.73 l=3.5
+XRloadp_1 vdd ifp_mid 0 sky130_fd_pr__res_high_po w=5.73 l=3.65
+XRloadp_2 ifp_mid ifp 0 sky130_fd_pr__res_high_po w=5.73 l=3.65
+XRloadn_1 vdd ifn_mid 0 sky130_fd_pr__res_high_po w=5.73 l=3.65
+XRloadn_2 ifn_mid ifn 0 sky130_fd_pr__res_high_po w=5.73 l=3.65
 
 * QUAD CURRENT
 * The DAC only lifts the IF nodes against the quad's pull: 1 mA a side puts the common mode near the

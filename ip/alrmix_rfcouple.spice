@@ -1,6 +1,6 @@
 .subckt alrmix_rfcouple rfp rfn vbg pre gp gn vss
 * INPUT COUPLING
-* The top plate is on the gate and the m3 bottom plate on the pad. The bottom plate's 0.14 pF to substrate then
+* The top plate is on the gate and the m3 bottom plate on the pad. The bottom plate's 0.15 pF to substrate (extracted) then
 * lies across the 50 ohm source, which holds it; on the gate, which only Rb holds below the band, it would let
 * substrate noise from the clocked blocks in.
 XCcp_1 gp rfp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; eleven of the kit's largest unit (30 um) make 20.05 pF: keeps Rb noise below half the source's at 1 MHz

@@ -115,17 +115,17 @@ the 10 dB that R14 asks. The bare macro leaves -70.5 to -74.6 dBm at the RF sour
 ### Integration
 
 - LO: a 2.44 GHz sine of 0 dBm available from 100 ohm differential, at the north edge. Cl and Cs divide
-  it to about 0.27 V peak at the quad's gates (the LO leaf's row, 0.25 to 0.31 V into 0.1 pF a side), so
-  the figures hold for 0 dBm, the only level characterised.
+  it to about 0.27 V peak at the quad's gates (the LO leaf's row, 0.25 to 0.31 V into 0.1 pF a side:
+  0.269 to 0.271 V extracted, run W). The figures hold for 0 dBm, the only level characterised.
 - RF: 100 ohm differential at the south edge. The bottom plates of Cc sit on rfp and rfn, so each pin
-  carries 0.15 pF to the substrate (extracted) beside the pad.
+  carries 0.15 pF to the substrate beside the pad (extracted RF leaf, run RL).
 - Supply: decouple vdd to vss next to the macro, which has no capacitor between them of its own.
   Strap the rings from the supply grid on met5 or above along any edge.
 - Bank code: drive cn0 to cn4 rail to rail, static, with the part's code (15 is the tt code, see
   "Neutralizing-capacitor bank").
 - Reset and pre: hold rst_n low for at least 1 us after vdd is valid, so that pre closes the gate bias
   switches long enough (the RF leaf's row: gates within 1 mV of vbg after 1 us of pre, 0.54 mV at
-  ss_cold). pre must fall before the search starts, as alrmix_sar does.
+  ss_cold, extracted, run W). pre must fall before the search starts, as alrmix_sar does.
 
 ## Operating conditions
 

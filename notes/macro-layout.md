@@ -50,3 +50,19 @@ not.
 Fix: the macro reads each leaf's GDS read-only (`gds readonly true`) and writes the cells back
 unchanged, so it never depends on the .mag files. The cell names do not collide: each leaf names its
 unit cells after itself, and only the core and its bare twin share theirs, which are never in one macro.
+
+## Failure: the first LO leakage run on the macro stopped at its first deck
+
+cn_find composes its own decks from the same templates as the schematic runs, and they name the latch
+node xdut.xcomp.state. On the flat macro ngspice warned of a nodeset on a node that does not exist, and
+cn_find, which treats any warning in its log as a failed run, stopped every sample. Naming both nodes in
+its templates, as the signoff decks do, would only move the warning to the schematic runs.
+
+Fix: with --macro, cn_find maps the latch node to its flat name (xdut.xcomp_state, and
+xref.xbare.xcomp_state in the bare twin) as it writes each deck, and a test holds both forms.
+
+## Failure: the LO leakage record counted its status line as a sample
+
+The recipe's check that each part lies 10 dB under its bare twin took every line whose second field is
+a number as a sample, so "status 0" became a fourth part at 0 dB and the record failed. The check now
+takes only lines with as many fields as the record's header.
