@@ -33,3 +33,7 @@ The loads were sized to keep the gain above 8 dB at ss_hot and ff_hot. They are 
 3.65 um instead of 3.5 um a side, 549 ohm in all at tt by the kit's model instead of 532 ohm. On the
 extracted macro the gain is 9.87 dB at tt, 11.43 dB at ss_cold, 8.51 dB at ss_hot and 8.12 dB at ff_hot.
 The IF common mode falls by 15 mV, to 1.08 V at ss_cold against the comparator window's 0.75 V.
+
+The DAC bench models the core's loads with its own copy of the four resistors. That copy kept the 3.5 um
+halves through run W, so the DAC's row ran on the old loads there. It now follows the core. The row
+depends on step ratios, and its figure stayed at 0.376 LSB (`signoff run signoff/alrmix_dac.toml`).
