@@ -62,8 +62,8 @@ Runs named here:
   loads;
 - run ML: ``make macro-leak`` (runs/macro-leak.txt) and run MF: ``make macro-figures``
   (runs/macro-figures.txt), both on the circuits of run MA;
-- run W: ``.ci/run`` on a clean clone with the coupling networks drawn and the macro (the README names
-  the commit).
+- run W: ``.ci/run`` on a clean clone with the coupling networks drawn and the macro, and run W2, its
+  repeat after the review's mends (the README names both commits).
 
 Review of the plan
 ------------------
@@ -266,7 +266,8 @@ Review of the drawn core and the model
        bank and the bias repairs: 2573 s (spec 1958 s, faults 593 s), 529 s over run L; run V, its
        repeat with the same figures: 2398 s (spec 1811 s, faults 564 s), 354 s over. Run W, with the
        coupling networks drawn and the macro's configuration beside the others: 2374 s (spec 1813 s,
-       faults 537 s, the macro 271 s beside them); listed (notes/ci-run-time.md).
+       faults 537 s, the macro 271 s beside them); run W2, its repeat: 2656 s (spec 2032 s, faults
+       600 s); listed (notes/ci-run-time.md).
 
 Review of the plan beyond the specification and of the drawn leaves
 --------------------------------------------------------------------

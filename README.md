@@ -98,9 +98,12 @@ six leaves' configurations and the macro's (271 s, its planted layout fault caug
 pytest passed 230 tests. The noise row holds at ss_hot by 0.03 dB. Against run U the estimate rose by
 0.73 to 0.77 dB at tt, ss_cold and ss_hot with the drawn RF leaf, whose Cc bottom plates put 0.15 pF on
 each RF pad (the pad voltage at ff_hot fell from 31.9 to 29.7 mV with it, run GF), and the longer loads.
-Run U, on a553cdb
-before the coupling networks were drawn, took 2573 s and run V 2398 s; CI's time is listed in
-signoff/pending (ci_time, notes/ci-run-time.md).
+Run W2, the same on commit 615aeb0 after the review's mends (the DAC bench's copy
+of the loads, comments and records), exited 0 in 2656 s (signoff/alrmix.toml 2633 s: spec 2032 s, faults
+600 s; the macro's configuration 335 s) with every figure equal to run W's, except the DAC's steps on
+its samples, whose worst is again 0.376 LSB. The 282 s between runs W and W2 with the same circuits is
+this machine's spread. Run U, on a553cdb before the coupling networks were drawn, took 2573 s and run V
+2398 s; CI's time is listed in signoff/pending (ci_time, notes/ci-run-time.md).
 
 Figures outside CI, each from its own recorded run. The macro's records (runs ML and MF of
 doc/design_review.rst) were made on the circuits of run W. The bank's records, the operating point and the

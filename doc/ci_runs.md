@@ -10,6 +10,12 @@ five planted faults caught), the power-up rows' configuration in 884 s beside it
 configurations in 15 to 38 s and the macro's in 271 s (its planted layout fault caught), all SIGNOFF
 PASS, pytest 230 passed. Its figures are the README's.
 
+Run W2, on 615aeb0 after the review's mends, exited 0 in 2656 s: signoff/alrmix.toml SIGNOFF PASS in
+2633 s (spec 2032 s, faults 600 s), the power-up configuration in 991 s and the macro's in 335 s beside
+it, every other configuration SIGNOFF PASS, pytest 230 passed. Every figure equals run W's but the DAC's
+steps, whose bench now carries the 3.65 um loads (worst 0.376 LSB in both). The same circuits took 282 s
+longer than in run W.
+
 Run U, on a553cdb, the first with the neutralizing bank and the bias repairs, exited 0 in 2573 s (42.9
 minutes): signoff/alrmix.toml SIGNOFF PASS (spec 1958 s, faults 593 s, five planted faults caught), the
 power-up rows' configuration in 942 s beside it, the leaves' configurations SIGNOFF PASS, pytest 229

@@ -94,7 +94,7 @@ signoff/alrmix_macro.toml signs the macro off on its own: DRC, LVS against ip/al
 the conversion gain of the whole extracted macro at every corner, at least 8 dB. Run MA (`signoff run
 signoff/alrmix_macro.toml` on commit c41de00) ended SIGNOFF PASS with 9.87 dB at tt, 11.43 dB at ss_cold,
 8.51 dB at ss_hot and 8.12 dB at ff_hot, and caught its planted fault (the IF pair crossed into the DAC).
-Run W, the CI run on commit befb3fe, gave the same figures.
+Runs W and W2, the CI runs on commits befb3fe and 615aeb0, gave the same figures.
 
 The top-level wiring against the leaves extracted under the schematic top, at tt (runs/macro-figures.txt,
 `make macro-figures`, run MF; runs/macro-leak.txt, `make macro-leak`, run ML):
@@ -162,7 +162,8 @@ transistor trim rows, 20 on the model's and 30 on the comparator's offset, and t
 In the source column, "extracted" means the whole circuit with the capacitance-only extractions of every
 drawn leaf under the schematic top, "macro" the flat extraction of the drawn macro with its top-level
 wiring, and "model" the Verilog-A model with its parameters fitted at that corner. Typical is tt. The
-other runs named here are listed in doc/design_review.rst. Against run U, before the coupling networks
+other runs named here are listed in doc/design_review.rst. Run W2, the same on commit 615aeb0, gave the
+same figures. Against run U, before the coupling networks
 were drawn, the gain at ff_hot rose from 8.03 to 8.18 dB with the loads lengthened from 3.5 to 3.65 um a
 half (notes/macro-gain-ff-hot.md), the noise-figure estimate rose by 0.73 to 0.77 dB at tt, ss_cold and
 ss_hot with the drawn RF leaf, whose Cc bottom plates put 0.15 pF on each RF pad, and the model's IIP3 at

@@ -215,3 +215,5 @@ Run W, on befb3fe with the coupling networks drawn and the macro's configuration
 (spec 1813 s, faults 537 s). The macro's configuration, four conversion runs on the flat extraction with
 its DRC, LVS, LEF and planted fault, took 271 s beside the whole circuit's and did not lengthen it: the
 spec part took 2 s more than in run V and the faults 27 s less. ci_time stays listed as missed.
+Run W2, on 615aeb0 with the same circuits (the DAC bench's loads, comments and records changed), took
+2656 s (spec 2032 s, faults 600 s), 282 s more than run W with every whole-circuit figure equal.
