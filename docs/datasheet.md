@@ -418,7 +418,7 @@ front end's two settings while converting alone.
   settles the gm gates within the minimum reset time. The power row is met.
 - The model carries the conversion path, the two-tone and the offset trim. It has no noise, no LO
   leakage and no supply current, and its parameters are fitted at one corner at a time from block runs.
-- CI misses its 30-minute aim: run W took 39.6 minutes with every leaf and the macro drawn, runs U and V
+- CI misses its 30-minute aim: runs W and W2 took 39.6 and 44.3 minutes with every leaf and the macro drawn, runs U and V
   42.9 and 40.0 minutes with the bank, and runs K and L 37.6 and 34.1 minutes with the bias, DAC and
   comparator drawn, against 31.7 and 29.6 minutes in runs G and H before they were drawn. The extracted
   leaves' work cannot fit in 30 minutes on 8 cores (signoff/pending, ci_time; notes/ci-run-time.md).
