@@ -66,7 +66,11 @@ run` on signoff/alrmix.toml, the power-up rows' configuration, the six drawn lea
 macro's configuration at tt, ss_cold, ss_hot and ff_hot, with the bank at the tt code 15. "extracted" is
 the whole circuit with the capacitance-only extractions of every drawn leaf under the schematic top,
 "macro" the flat extraction of the drawn macro with its top-level wiring, and "model" the Verilog-A model
-fitted at that corner. The noise figure is an estimate from .noise with the quad held in each state.
+fitted at that corner. The noise figure is an estimate from .noise. The noise bench holds each switch
+gate at vlo plus or minus the LO peak that it sees while converting, in one state and then the other,
+with the RF source resistors noiseless. The output density Sc of ifp - ifn is averaged over 1 to 15 MHz
+and over both states, and F = 2 + Sc/(G^2 4kT0 100 ohm), with G the transient conversion gain from the
+source EMF and T0 = 290 K.
 
 | row | limit | result | worst at | source |
 |---|---|---|---|---|

@@ -394,9 +394,12 @@ front end's two settings while converting alone.
 ## Known limits
 
 - The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in
-  transient, so the noise bench holds the quad in each switched state, runs .noise, and refers the
-  output noise through the transient conversion gain plus 3 dB. Low-frequency noise ahead of the quad
-  (the gm pair's flicker, Rb) is overstated by this estimate, white noise is not.
+  transient, so the noise bench holds each switch gate at vlo plus or minus the LO peak that it sees while
+  converting, in one state and then the other, and runs .noise with the RF source resistors noiseless.
+  The output density Sc of ifp - ifn is averaged over 1 to 15 MHz and over both states, and
+  F = 2 + Sc/(G^2 4kT0 100 ohm), with G the transient conversion gain from the source EMF and T0 = 290 K,
+  which is the double-sideband figure plus 3 dB. Low-frequency noise ahead of the quad (the gm pair's
+  flicker, Rb) is overstated by this estimate, white noise is not.
 - The design aimed at -3 dBm IIP3 on the transistors (R2 of doc/design_review.rst) and reaches -2.99
   to -3.15 dBm at tt, ss_hot and ff_hot and -4.39 dBm at ss_cold with the core, bias, DAC and comparator
   extracted (runs/iip3.txt, run I3).
