@@ -26,8 +26,8 @@ XCcn_9 gn rfn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCcn_10 gn rfn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCcn_11 gn rfn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * GATE SHUNT
-XCgp gp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 0.29 pF: the gm drains' LO ripple reaches the gates as common mode through Cgd and Cn, and this divides it down (+1 dB IIP3 for -0.4 dB gain); bottom plate on vss
-XCgn gn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; as XCgp
+XCgp gp vss sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3 ; 0.26 pF: divides down the LO ripple that Cgd and Cn carry from the gm drains to the gates as common mode; 0.29 pF gave at most 0.07 dB more IIP3 and 0.15 dB more nf at ss_hot; bottom plate on vss
+XCgn gn vss sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3 ; as XCgp
 * GATE BIAS
 XRbp vbg gp vss sky130_fd_pr__res_high_po w=0.35 l=220 ; 220 kohm typ, >= 200 kohm at low res: noise (see Cc); drawn as eleven 20 um segments, whose heads add 4%
 XRbn vbg gn vss sky130_fd_pr__res_high_po w=0.35 l=220 ; as XRbp

@@ -61,11 +61,12 @@ proc name_net {name layer x1 y1 x2 y2} {
 }
 
 # OUTLINE
-# The mirror axis is x = 0 and the RF edge y = 0. RF enters on the south edge, the LO on the north
-# edge, and IF, code and control leave on the west edge.
-set west -128.0
-set east 128.0
-set south 0.0
+# The mirror axis is x = 0. RF enters on the south edge, the LO on the north edge, and IF, code and
+# control leave on the west edge. The outline stands 5.7 um clear of the RF leaf's sides and 3 um below
+# it, so that the supply rings pass outside the gate sheets (see SUPPLY RING).
+set west -131.0
+set east 131.0
+set south -2.0
 set north 294.5
 
 # LEAVES
@@ -103,8 +104,9 @@ place alrmix_comp xcomp {*}[lrange $origin(comp) 0 1]
 place alrmix_locouple xloc {*}[lrange $origin(loc) 0 1]
 
 # SUPPLY RING
-# vss outside, vdd inside, both on m5 over the leaves' edges. A vss spoke passes under the vdd ring on
-# m4; the rings are 2 um wide 1.6 um apart.
+# vss outside, vdd inside, both on m5, 2 um wide and 1.6 um apart. A vss spoke passes under the vdd ring
+# on m4. The rings run over the edges of the other leaves but stay 1.2 um clear of the RF leaf's m4 gate
+# sheets, because every femtofarad on the gates lowers the RF at them.
 set ring_w 2.0
 set vdd_out 3.8
 set vdd_in 5.8
@@ -329,7 +331,9 @@ stack $x $y m3 m5
 vss_spoke east $x $y
 
 lassign [at dac -6.0 2.1] x y
-stack $x $y m3 m5
+stack $x $y m3 m4
+wire m4 1.0 [list $x $y [expr {$west + 1.2}] $y]
+via4 [expr {$west + 1.2}] $y
 lassign [at dac -4.5 10.5] x y
 stack $x $y m1 m4
 wire m4 1.0 [list $x $y [expr {$west + 4.8}] $y]

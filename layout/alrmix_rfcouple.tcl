@@ -6,7 +6,7 @@ set top alrmix_rfcouple
 # SIZES
 # These must equal ip/alrmix_rfcouple.spice: LVS compares every device's size.
 set cc_w 30.0           ;# Cc unit, um; eleven a side
-set cg_w 12.0           ;# gate shunt
+set cg_w 11.3           ;# gate shunt
 set rb_l 20.0           ;# Rb segment length, um: eleven in series make the schematic's 220 um
 set rb_segments 11
 set sw_w 4.0            ;# pre switch, five a side

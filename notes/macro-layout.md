@@ -1,7 +1,7 @@
 # Macro layout
 
 layout/alrmix.tcl places the six drawn leaves and wires the top nets with fixed straps. The outline is
-256 x 294.5 um (75,392 um2 against the 0.08 mm2 budget), with the mirror axis at x = 0.
+262 x 296.5 um (77,683 um2 against the 0.08 mm2 budget), with the mirror axis at x = 0.
 
 ## Floorplan
 
@@ -13,9 +13,10 @@ layout/alrmix.tcl places the six drawn leaves and wires the top nets with fixed 
   vdd, vss, vbp, vbg and vlo at the top, lies along its lower edge next to the core.
 - Between them, on the axis: the comparator, and the LO coupling leaf at the north edge with lop and lon
   straight out to the north edge on m4.
-- West edge: IF, trim code, cal, clk, cmp, pre and the bank code. vdd and vss run as two rings on m5 over
-  the leaves' edges (vss outside), with m5 spokes into each leaf. A vss spoke passes under the vdd ring
-  on m4.
+- West edge: IF, trim code, cal, clk, cmp, pre and the bank code. vdd and vss run as two rings on m5
+  (vss outside), with m5 spokes into each leaf. A vss spoke passes under the vdd ring on m4. The rings
+  run over the edges of the DAC, the bias and the LO leaf, but pass 1.2 um outside the RF leaf's m4 gate
+  sheets: any capacitance on the gates lowers the RF at them (notes/macro-noise-ss-hot.md).
 
 The leaves use m4 at most, except the DAC and the comparator, which stop at m3, so the top nets run on
 m4 over the DAC and the comparator and on m5 over the rest. Where two top nets must cross on m4 one
