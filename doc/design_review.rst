@@ -363,3 +363,8 @@ those parts are built, and no run covers them here.
        take the pair's current and gm/ID from runs/op.txt and Cn from the bank's design.
      - Run S: DAC LSB 2.81, 1.89, 3.31 and 3.97 mV at tt, ss_cold, ss_hot and ff_hot. Run O, schematic
        core: 0.98 mA a side at gm/ID 12.5 at tt (0.81 to 1.10 mA over the corners).
+   * - The extracted macro's noise-figure estimate was 20.19 dB at ss_hot: the vdd ring lay over the RF
+       gate sheets.
+     - High
+     - Rings clear of the sheets; Cg 0.26 pF (notes/macro-noise-ss-hot.md).
+     - Row macro_nf: 19.92 dB at ss_hot in run Y (README).

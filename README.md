@@ -61,7 +61,7 @@ gates and the quad bias have settled, and the code it finds is then wrong.
 ## Results
 
 The datasheet (docs/datasheet.md) gives every figure with its limit, worst corner, typical value and
-source. Run W is `.ci/run` on a clean clone of commit befb3fe with an empty HOME (2026-12-25): `signoff
+source. Run Y is `.ci/run` on a clean clone of commit 1ec4955 with an empty HOME (2026-12-25): `signoff
 run` on signoff/alrmix.toml, the power-up rows' configuration, the six drawn leaves' configurations and the
 macro's configuration at tt, ss_cold, ss_hot and ff_hot, with the bank at the tt code 15. "extracted" is
 the whole circuit with the capacitance-only extractions of every drawn leaf under the schematic top,
@@ -74,53 +74,49 @@ source EMF and T0 = 290 K.
 
 | row | limit | result | worst at | source |
 |---|---|---|---|---|
-| gain_tt, gain: conversion gain | >= 5 dB | 9.91 dB at tt; 8.18 to 11.46 dB | ff_hot | extracted |
-| gain_tt_stretch (stretch) | >= 8 dB | 9.91 dB | tt | extracted |
+| gain_tt, gain: conversion gain | >= 5 dB | 9.93 dB at tt; 8.19 to 11.48 dB | ff_hot | extracted |
+| gain_tt_stretch (stretch) | >= 8 dB | 9.93 dB | tt | extracted |
 | power_tt | <= 5 mW | 4.06 mW | tt | extracted |
-| isolation, core_isolation (alrmix_core.toml) | >= 10 dB | 51.5 dB; 51.4 dB | tt | extracted |
-| nf: SSB noise-figure estimate | <= 20 dB | 18.16 to 19.97 dB | ss_hot | extracted |
-| nf_tt_stretch (stretch) | <= 16 dB | 18.67 dB, missed | tt | extracted |
+| isolation, core_isolation (alrmix_core.toml) | >= 10 dB | 51.5 dB; 51.3 dB | tt | extracted |
+| nf: SSB noise-figure estimate | <= 20 dB | 18.01 to 19.82 dB | ss_hot | extracted |
+| nf_tt_stretch (stretch) | <= 16 dB | 18.54 dB, missed | tt | extracted |
 | offset_trimmed: after the search, 40 seeds | <= 15 mV | 3.56 mV | ff_hot sample 6 | extracted |
 | trim_cycles | <= 16 cycles | 8 cycles, every seed | all | extracted |
 | trim_range: codes to spare | >= 1 code | 28 codes | ss_cold sample 5 | extracted |
 | offset_untrimmed (reported) | none | 0.01 to 4.98 mV | | extracted |
 | bias_startup, bias_alive, bias_alive_held | 0.95 to 1.05; >= 1 uA | 1.0000; 8.68 uA; 8.68 uA | ss_cold | extracted |
 | bias_stability: least phase margin of the bias's loops | >= 45 degrees | 78.2 to 81.3 degrees | ff_hot | extracted |
-| iip3_model: two-tone IIP3 | >= -6 dBm | -2.23 to -4.09 dBm | ss_cold | model |
+| iip3_model: two-tone IIP3 | >= -6 dBm | -2.44 to -4.23 dBm | ss_cold | model |
 | offset_trimmed_model: after the search, 80 seeds | <= 15 mV | 3.51 mV | ff_hot sample 16 | model |
 | model_agreement: conversion gain, model against transistors | <= 1 dB | 0.18 to 0.35 dB | ss_hot | model and extracted |
 | logic_bench, logic_reset | 0 | 0 failures in 12 cases; 0 unknown outputs in 40 cases | | d_cosim with the model; Icarus |
 | flow_violations, flow_setup, flow_hold | 0; >= 0 ns | 0; 13.51 ns; 0.16 ns | | sky130hd, stock OpenROAD flow |
 | cn_improvement, cn_spare: the bank at its best code | >= 30 dB; >= 1 code | 39.1 to 51.5 dB; 9 codes | ff_hot; ss_cold | extracted |
-| macro_gain (alrmix_macro.toml): conversion gain of the extracted macro | >= 8 dB | 8.12 to 11.43 dB; 9.87 dB at tt | ff_hot | macro |
+| macro_gain (alrmix_macro.toml): conversion gain of the extracted macro | >= 8 dB | 8.16 to 11.46 dB; 9.90 dB at tt | ff_hot | macro |
+| macro_nf (alrmix_macro.toml): SSB noise-figure estimate of the extracted macro | <= 20 dB | 18.10 to 19.92 dB; 18.63 dB at tt | ss_hot | macro |
 | project rows: IF window, comparator, power-up, start-up sense nodes and held ratios, vlo headroom | see the datasheet | all met | | extracted |
 | drawn leaves' rows: comp_decide, dac_dnl, rfcouple_pre, lo_gate_drive, the bias's rows (own configurations) | <= 10 ns; <= 0.5 LSB; <= 1 mV; 0.25 to 0.31 V; see the datasheet | 6.84 ns; 0.38 LSB; 0.54 mV; 0.269 to 0.271 V; all met | tt; tt; ss_cold; ss_cold; every corner | extracted leaf |
 
-Run W exited 0 in 2374 s (39.6 minutes). signoff/alrmix.toml ended SIGNOFF PASS in 2350 s (spec 1813 s,
-faults 537 s, all five planted faults caught), and the power-up rows' configuration (884 s beside it), the
-six leaves' configurations and the macro's (271 s, its planted layout fault caught) ended SIGNOFF PASS;
-pytest passed 230 tests. The noise row holds at ss_hot by 0.03 dB. Against run U the estimate rose by
-0.73 to 0.77 dB at tt, ss_cold and ss_hot with the drawn RF leaf, whose Cc bottom plates put 0.15 pF on
-each RF pad (the pad voltage at ff_hot fell from 31.9 to 29.7 mV with it, run GF), and the longer loads.
-Run W2, the same on commit 615aeb0 after the review's mends (the DAC bench's copy
-of the loads, comments and records), exited 0 in 2656 s (signoff/alrmix.toml 2633 s: spec 2032 s, faults
-600 s; the macro's configuration 335 s) with every figure equal to run W's, except the DAC's steps on
-its samples, whose worst is again 0.376 LSB. The 282 s between runs W and W2 with the same circuits is
-this machine's spread. Run U, on a553cdb before the coupling networks were drawn, took 2573 s and run V
-2398 s; CI's time is listed in signoff/pending (ci_time, notes/ci-run-time.md).
+Run Y exited 0 in 2496 s (41.6 minutes). signoff/alrmix.toml ended SIGNOFF PASS in 2471 s (spec 1922 s,
+faults 548 s, all five planted faults caught), and the power-up rows' configuration (1093 s beside it),
+the six leaves' configurations and the macro's (457 s, its planted layout fault caught) ended SIGNOFF
+PASS; pytest passed 230 tests. The noise row's worst is 19.82 dB at ss_hot with the leaves under the
+schematic top and 19.92 dB on the extracted macro. CI's time is listed in signoff/pending (ci_time,
+notes/ci-run-time.md).
 
-Figures outside CI, each from its own recorded run. The macro's records (runs ML and MF of
-doc/design_review.rst) were made on the circuits of run W. The bank's records, the operating point and the
-crossings (runs T, F, O and X3) were made on the circuits of run U, before the coupling networks were
-drawn and the loads lengthened from 3.5 to 3.65 um a half, and have not been made again. The two-tone
-IIP3 (run I3) was made with the core, bias, DAC and comparator extracted, before the bank and the bias
-repairs; the others are from the circuits of run G and have not been made again since.
+Figures outside CI, each from its own recorded run. The macro's records and the transistors' two-tone
+IIP3 were made on the circuits of run Y. The bank's records, the operating point and the crossings
+(runs T, F, O and X3 of doc/design_review.rst) were made on the circuits of run U, before the coupling
+networks were drawn, the loads lengthened from 3.5 to 3.65 um a half and the gate shunts cut to
+0.26 pF, and have not been made again. The others are from the circuits of run G and have not been made
+again since.
 
 | figure | result | source | run |
 |---|---|---|---|
-| the LO at the RF source on the extracted macro, 3 seeds at tt, each part's code from cn_find; bare macro | -123.7 to -132.3 dBm; -70.5 to -74.6 dBm, 49.1 to 59.5 dB more | macro and its bare twin | `make macro-leak`, runs/macro-leak.txt |
-| two-tone IIP3 and noise-figure estimate at tt, macro against leaves | -3.04 against -3.12 dBm; 18.88 against 18.67 dB | macro; extracted | `make macro-figures`, runs/macro-figures.txt |
-| two-tone IIP3 of the transistors, -30 and -25 dBm a tone (aim -3 dBm, listed in signoff/pending) | -3.15 dBm (tt), -4.39 dBm (ss_cold), -2.99 dBm (ss_hot), -3.07 dBm (ff_hot); model within 0.33 dB of each | extracted; model | `make iip3`, runs/iip3.txt |
+| the LO at the RF source on the extracted macro, 3 seeds at tt, each part's code from cn_find; bare macro | -127.3 to -141.8 dBm; -73.1 to -108.9 dBm, 22.3 to 64.3 dB more | macro and its bare twin | `make macro-leak`, runs/macro-leak.txt |
+| two-tone IIP3 and noise-figure estimate at tt, macro against leaves | -3.08 against -3.15 dBm; 18.63 against 18.54 dB | macro; extracted | `make macro-figures`, runs/macro-figures.txt |
+| the macro's noise-figure estimate at ss, 1.98 V and at ff and tt, 1.62 V, all at 105 C | 19.73, 19.72 and 19.71 dB | macro | `make macro-nf-hot`, runs/macro-nf-hot.txt |
+| two-tone IIP3 of the transistors, -30 and -25 dBm a tone (aim -3 dBm, listed in signoff/pending) | -3.15 dBm (tt), -4.90 dBm (ss_cold), -3.21 dBm (ss_hot), -2.91 dBm (ff_hot); model 0.43 to 0.71 dB above each | extracted; model | `make iip3`, runs/iip3.txt |
 | power-up at ss_cold, ss_hot and ff_hot | gate error 0.20, 0.23, 0.06 mV; residual 0.87, 1.53, 1.79 mV | extracted | `make powerup-corners`, runs/powerup-corners.txt |
 | LO reaching the RF source, with the bank at code 15 and without Cn | -144.3 and -104.7 dBm (tt) | extracted core and its extracted bare twin | `signoff sim signoff/alrmix.toml lo_leak --corner tt` |
 | each block's shortest bench at six crossings, the two-tone and the bank's design table at ss, -40 C, 1.62 V, res and cap low | every row met; gain at least 7.23 dB; IF common mode 1.08 to 1.46 V; vdd - vlo at least 0.320 V; IIP3 -4.00 dBm (transistors); bank 46.5 dB at code 20 | extracted | `make crossings`, runs/crossings.txt |
@@ -151,9 +147,11 @@ The recorded runs outside CI are `make iip3`, `make powerup-corners`, `make cros
 model-cal-check`, `make compression`, `make nf-spectrum`, `make offsets-record`, `make op-record`, `make
 cn-table` (the bank's best code at each corner), `make cn-find` (a part's bank code found from the LO
 at the RF source, over mismatch seeds), `make macro-leak` (the same on the extracted macro and its bare
-twin) and `make macro-figures` (two-tone IIP3 and the noise-figure estimate on the extracted macro), each
-writing its file in runs/. `make plots` draws the datasheet's curves from those files (it installs
-matplotlib into the venv), and `make layout-png` renders each drawn cell and the macro into docs/.
+twin), `make macro-figures` (two-tone IIP3 and the noise-figure estimate on the extracted macro) and
+`make macro-nf-hot` (the macro's noise-figure estimate at ss, 1.98 V and at ff and tt, 1.62 V, all at
+105 C), each writing its file in runs/. `make plots` draws the datasheet's curves from those files
+(it installs matplotlib into the venv), and `make layout-png` renders each drawn cell and the macro into
+docs/.
 
 The sign-off tool `signoff` is installed on the machine and is needed by the project. Its last line is
 the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the

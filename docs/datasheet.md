@@ -3,7 +3,7 @@
 Alrmix is a 2.45 GHz double-balanced active down-conversion mixer IP on SKY130 (sky130A, 1.8 V devices)
 for the receiver of an industrial sensor node. It converts a 2.45 GHz RF input with a 2.44 GHz LO to a low
 IF (1 to 15 MHz, 10 MHz nominal) and trims its own IF offset at start-up. It runs from one supply of 1.62
-to 1.98 V over -40 to 105 C and draws 4.06 mW at 1.8 V and 27 C (run W below, extracted).
+to 1.98 V over -40 to 105 C and draws 4.06 mW at 1.8 V and 27 C (run Y below, extracted).
 
 The transconductor is a grounded-source nfet_01v8 pair with cross-coupled neutralizing capacitors. From
 each gm gate to the opposite drain, a fixed cap_mim_m3_1 and a five-bit bank of switched MOS-overlap
@@ -63,7 +63,7 @@ SystemVerilog null the IF offset after reset.
 | vdd, vss | supply | ring on every edge, met5 | 1.62 to 1.98 V; vss is the outer ring, vdd the inner |
 | rfp, rfn | input | south, met3 | RF, 2.45 GHz, differential, AC coupled (20 pF a side) |
 | lop, lon | input | north, met4 | LO, 2.44 GHz sine, 0 dBm available from 100 ohm differential, AC coupled (1 pF a side) |
-| ifp, ifn | output | west, met4 | IF, differential, DC coupled, common mode 1.08 V (ss_cold) to 1.48 V (ff_hot) while converting (run MA, extracted macro); load 1 pF a side |
+| ifp, ifn | output | west, met4 | IF, differential, DC coupled, common mode 1.08 V (ss_cold) to 1.48 V (ff_hot) while converting (run Y, extracted macro); load 1 pF a side |
 | d0 to d5 | input | west, met4 | trim code from alrmix_sar (d5 the MSB); code k steers k·Iu into ifp and (63 - k)·Iu into ifn |
 | cal | input | west, met4 | from alrmix_sar: high during the search; turns on the comparator and a half-LSB cell into ifn |
 | pre | input | west, met4 | from alrmix_sar: high during reset; closes the switches across the gate bias resistors |
@@ -76,12 +76,13 @@ outputs d[5:0], cal, pre and done (high once the search has finished).
 
 ## Macro
 
-The macro is 256 by 294.5 um (0.0754 mm2). The RF pair enters on the south edge and the LO pair on the
+The macro is 262 by 296.5 um (0.0777 mm2). The RF pair enters on the south edge and the LO pair on the
 north edge. IF, trim code, control and bank code leave on the west edge, and vdd and vss run as two
-rings on met5 along every edge, vss outside. The RF coupling capacitors fill the south third. The
-switch-gate lines run down the mirror axis on met5 from the LO coupling at the north edge and change
-sides once, half way, so each passes the p and the n half for the same length (notes/macro-layout.md).
-Nothing of the macro lies above met5.
+rings on met5 along every edge, vss outside. The RF coupling capacitors fill the south third, and the
+rings pass outside their gate sheets, because capacitance on the gm gates lowers the RF there and
+raises the noise figure (notes/macro-noise-ss-hot.md). The switch-gate lines run down the mirror axis
+on met5 from the LO coupling at the north edge and change sides once, half way, so each passes the p
+and the n half for the same length (notes/macro-layout.md). Nothing of the macro lies above met5.
 
 | view | file | made by |
 |---|---|---|
@@ -91,32 +92,41 @@ Nothing of the macro lies above met5.
 | schematic | ip/alrmix.spice and the leaves' files | |
 
 signoff/alrmix_macro.toml signs the macro off on its own: DRC, LVS against ip/alrmix.spice, the LEF, and
-the conversion gain of the whole extracted macro at every corner, at least 8 dB. Run MA (`signoff run
-signoff/alrmix_macro.toml` on commit c41de00) ended SIGNOFF PASS with 9.87 dB at tt, 11.43 dB at ss_cold,
-8.51 dB at ss_hot and 8.12 dB at ff_hot, and caught its planted fault (the IF pair crossed into the DAC).
-Runs W and W2, the CI runs on commits befb3fe and 615aeb0, gave the same figures.
+two rows on the whole extracted macro at every corner, the conversion gain (at least 8 dB) and the SSB
+noise-figure estimate of the noise bench (at most 20 dB). In run Y it ended SIGNOFF PASS and caught its
+planted fault (the IF pair crossed into the DAC):
 
-The top-level wiring against the leaves extracted under the schematic top, at tt (runs/macro-figures.txt,
-`make macro-figures`, run MF; runs/macro-leak.txt, `make macro-leak`, run ML):
+| corner | conversion gain | noise-figure estimate |
+|---|---|---|
+| tt | 9.90 dB | 18.63 dB |
+| ss_cold | 11.46 dB | 18.10 dB |
+| ss_hot | 8.53 dB | 19.92 dB |
+| ff_hot | 8.16 dB | 19.36 dB |
+
+At the hot crossings beside these corners the estimate is 19.73 dB at ss, 1.98 V, 19.72 dB at ff,
+1.62 V and 19.71 dB at tt, 1.62 V, all at 105 C (`make macro-nf-hot`, runs/macro-nf-hot.txt).
+
+The top-level wiring against the leaves extracted under the schematic top, at tt (`make macro-figures`,
+runs/macro-figures.txt, and `make macro-leak`, runs/macro-leak.txt, both on the circuits of run Y):
 
 | figure, tt | extracted macro | leaves extracted, schematic top |
 |---|---|---|
-| two-tone IIP3 of the transistors, available source power | -3.04 dBm | -3.12 dBm |
-| SSB noise-figure estimate, 1 to 15 MHz | 18.88 dB | 18.67 dB |
+| two-tone IIP3 of the transistors, available source power | -3.08 dBm | -3.15 dBm |
+| SSB noise-figure estimate, 1 to 15 MHz | 18.63 dB | 18.54 dB |
 | LO peak at the switch gates | 0.263 V | 0.268 V |
-| LO at the RF source, each part's code from cn_find (14 for each of 3 seeds) | -123.7 to -132.3 dBm | |
-| LO at the RF source, bare macro (no Cn) | -70.5 to -74.6 dBm | |
-| LO at the RF source, tt code 15 held | -103.3 to -117.3 dBm | |
+| LO at the RF source, each part's code from cn_find (14 for each of 3 seeds) | -127.3 to -141.8 dBm | |
+| LO at the RF source, bare macro (no Cn) | -73.1 to -108.9 dBm | |
+| LO at the RF source, tt code 15 held | -105.8 to -116.5 dBm | |
 
-With its found code each part's LO at the RF source lies 49.1 to 59.5 dB under its bare twin's, against
-the 10 dB that R14 asks. The bare macro leaves -70.5 to -74.6 dBm at the RF source, against -73.2 to
--95.4 dBm for the bare core under the schematic top (run F).
+With its found code each part's LO at the RF source lies 22.3 to 64.3 dB under its bare twin's, against
+the 10 dB that R14 asks. The bare twin's figure spreads widely over the three parts (-73.1, -108.9 and
+-77.5 dBm), as the bare core's did under the schematic top (-73.2 to -95.4 dBm, run F).
 
 ### Integration
 
 - LO: a 2.44 GHz sine of 0 dBm available from 100 ohm differential, at the north edge. Cl and Cs divide
   it to about 0.27 V peak at the quad's gates (the LO leaf's row, 0.25 to 0.31 V into 0.1 pF a side:
-  0.269 to 0.271 V extracted, run W). The figures hold for 0 dBm, the only level characterised.
+  0.269 to 0.271 V extracted, run Y). The figures hold for 0 dBm, the only level characterised.
 - RF: 100 ohm differential at the south edge. The bottom plates of Cc sit on rfp and rfn, so each pin
   carries 0.15 pF to the substrate beside the pad (extracted RF leaf, run RL).
 - Supply: decouple vdd to vss next to the macro, which has no capacitor between them of its own.
@@ -125,7 +135,7 @@ the 10 dB that R14 asks. The bare macro leaves -70.5 to -74.6 dBm at the RF sour
   "Neutralizing-capacitor bank").
 - Reset and pre: hold rst_n low for at least 1 us after vdd is valid, so that pre closes the gate bias
   switches long enough (the RF leaf's row: gates within 1 mV of vbg after 1 us of pre, 0.54 mV at
-  ss_cold, extracted, run W). pre must fall before the search starts, as alrmix_sar does.
+  ss_cold, extracted, run Y). pre must fall before the search starts, as alrmix_sar does.
 
 ## Operating conditions
 
@@ -155,46 +165,43 @@ finds is then wrong (notes/powerup-gate-settling.md).
 
 ## Performance
 
-Run W is `.ci/run` on a clean clone of commit befb3fe with an empty HOME (2026-12-25): `signoff run` on
+Run Y is `.ci/run` on a clean clone of commit 1ec4955 with an empty HOME (2026-12-25): `signoff run` on
 signoff/alrmix.toml, the power-up rows' configuration, the drawn leaves' own configurations and the
 macro's configuration at tt, ss_cold, ss_hot and ff_hot, with 10 fixed mismatch seeds a corner on the
 transistor trim rows, 20 on the model's and 30 on the comparator's offset, and the bank at the tt code 15.
 In the source column, "extracted" means the whole circuit with the capacitance-only extractions of every
 drawn leaf under the schematic top, "macro" the flat extraction of the drawn macro with its top-level
-wiring, and "model" the Verilog-A model with its parameters fitted at that corner. Typical is tt. The
-other runs named here are listed in doc/design_review.rst. Run W2, the same on commit 615aeb0, gave the
-same figures. Against run U, before the coupling networks
-were drawn, the gain at ff_hot rose from 8.03 to 8.18 dB with the loads lengthened from 3.5 to 3.65 um a
-half (notes/macro-gain-ff-hot.md), the noise-figure estimate rose by 0.73 to 0.77 dB at tt, ss_cold and
-ss_hot with the drawn RF leaf, whose Cc bottom plates put 0.15 pF on each RF pad, and the model's IIP3 at
-ss_cold, referred to the available source power, rose from -4.98 to -4.09 dBm.
+wiring, and "model" the Verilog-A model with its parameters fitted at that corner. Typical is tt. Runs
+Y, W and W2 are clean-clone CI runs (README, doc/ci_runs.md); the other runs named here are listed in
+doc/design_review.rst.
 
 | figure | limit | worst (corner) | typical | source | run |
 |---|---|---|---|---|---|
-| voltage conversion gain, 10 MHz IF over RF at the pads | >= 5 dB | 8.18 dB (ff_hot) | 9.91 dB | extracted | W |
-| conversion gain, stretch | >= 8 dB at tt | | 9.91 dB | extracted | W |
-| conversion gain of the macro, top-level wiring included | >= 8 dB | 8.12 dB (ff_hot) | 9.87 dB | macro | W |
-| supply power while converting, LO source excluded | <= 5 mW at tt | | 4.06 mW | extracted | W |
-| isolation improvement with Cn, 2.45 GHz, bank at the tt code | >= 10 dB at tt | | 51.5 dB | extracted core and extracted bare twin | W |
-| SSB noise figure, estimate, 1 to 15 MHz | <= 20 dB | 19.97 dB (ss_hot) | 18.67 dB | extracted | W |
-| SSB noise figure, estimate, stretch | <= 16 dB at tt | | 18.67 dB, missed | extracted | W |
-| IF offset after the search, worst of 10 seeds | <= 15 mV | 3.56 mV (ff_hot) | 3.48 mV | extracted | W |
-| search time from reset release | <= 16 cycles | 8 cycles | 8 cycles | extracted, search in d_cosim | W |
-| trim codes to spare | >= 1 code | 28 codes (ss_cold) | 30 codes | extracted | W |
-| IF offset before the search (reported) | none | 4.98 mV | 4.76 mV | extracted | W |
-| bias current after a ramp over its operating point, 100 ns and 1 ms ramps | 0.95 to 1.05 | 0.999999 to 1.00002 | 1.0000 | extracted | W |
-| bias reference current after a ramp | >= 1 uA | 8.68 uA (ss_cold, 100 ns) | 14.19 uA | extracted | W |
-| least phase margin of the bias's feedback loops | >= 45 degrees | 78.2 degrees (ff_hot) | 79.0 degrees | extracted | W |
-| two-tone IIP3, 2.450 and 2.451 GHz, available source power | >= -6 dBm | -4.09 dBm (ss_cold) | -2.27 dBm | model | W |
-| IF offset after the search, worst of 20 seeds | <= 15 mV | 3.51 mV (ff_hot) | 3.45 mV | model | W |
-| model against transistors on conversion gain | <= 1 dB | 0.35 dB (ss_hot) | 0.18 dB | model and extracted | W |
-| logic bench failures (12 cases) | 0 | 0 | | search in d_cosim against the model | W |
-| unknown outputs after reset release (40 cases) | 0 | 0 | | RTL in Icarus | W |
-| routing, antenna and DRC violations of the search | 0 | 0 | | sky130hd, stock OpenROAD flow | W |
-| setup slack, slow and fast corners, 5 % derate, 20 MHz | >= 0 ns | 13.51 ns | | sky130hd, stock OpenROAD flow | W |
-| hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.16 ns | | sky130hd, stock OpenROAD flow | W |
+| voltage conversion gain, 10 MHz IF over RF at the pads | >= 5 dB | 8.19 dB (ff_hot) | 9.93 dB | extracted | Y |
+| conversion gain, stretch | >= 8 dB at tt | | 9.93 dB | extracted | Y |
+| conversion gain of the macro, top-level wiring included | >= 8 dB | 8.16 dB (ff_hot) | 9.90 dB | macro | Y |
+| supply power while converting, LO source excluded | <= 5 mW at tt | | 4.06 mW | extracted | Y |
+| isolation improvement with Cn, 2.45 GHz, bank at the tt code | >= 10 dB at tt | | 51.5 dB | extracted core and extracted bare twin | Y |
+| SSB noise figure, estimate, 1 to 15 MHz | <= 20 dB | 19.82 dB (ss_hot) | 18.54 dB | extracted | Y |
+| SSB noise figure of the macro, estimate, top-level wiring included | <= 20 dB | 19.92 dB (ss_hot) | 18.63 dB | macro | Y |
+| SSB noise figure, estimate, stretch | <= 16 dB at tt | | 18.54 dB, missed | extracted | Y |
+| IF offset after the search, worst of 10 seeds | <= 15 mV | 3.56 mV (ff_hot) | 3.48 mV | extracted | Y |
+| search time from reset release | <= 16 cycles | 8 cycles | 8 cycles | extracted, search in d_cosim | Y |
+| trim codes to spare | >= 1 code | 28 codes (ss_cold) | 30 codes | extracted | Y |
+| IF offset before the search (reported) | none | 4.98 mV | 4.76 mV | extracted | Y |
+| bias current after a ramp over its operating point, 100 ns and 1 ms ramps | 0.95 to 1.05 | 0.999999 to 1.00002 | 1.0000 | extracted | Y |
+| bias reference current after a ramp | >= 1 uA | 8.68 uA (ss_cold, 100 ns) | 14.19 uA | extracted | Y |
+| least phase margin of the bias's feedback loops | >= 45 degrees | 78.2 degrees (ff_hot) | 79.0 degrees | extracted | Y |
+| two-tone IIP3, 2.450 and 2.451 GHz, available source power | >= -6 dBm | -4.23 dBm (ss_cold) | -2.44 dBm | model | Y |
+| IF offset after the search, worst of 20 seeds | <= 15 mV | 3.51 mV (ff_hot) | 3.45 mV | model | Y |
+| model against transistors on conversion gain | <= 1 dB | 0.35 dB (ss_hot) | 0.18 dB | model and extracted | Y |
+| logic bench failures (12 cases) | 0 | 0 | | search in d_cosim against the model | Y |
+| unknown outputs after reset release (40 cases) | 0 | 0 | | RTL in Icarus | Y |
+| routing, antenna and DRC violations of the search | 0 | 0 | | sky130hd, stock OpenROAD flow | Y |
+| setup slack, slow and fast corners, 5 % derate, 20 MHz | >= 0 ns | 13.51 ns | | sky130hd, stock OpenROAD flow | Y |
+| hold slack, slow and fast corners, 5 % derate | >= 0 ns | 0.16 ns | | sky130hd, stock OpenROAD flow | Y |
 
-The project adds rows of its own, all met in run W:
+The project adds rows of its own, all met in run Y:
 
 | figure | limit | worst (corner) | typical | source |
 |---|---|---|---|---|
@@ -207,7 +214,7 @@ The project adds rows of its own, all met in run W:
 | bias current 30 us after release from zero current | >= 1 uA | 8.68 uA (ss_cold) | 14.19 uA | extracted |
 | threshold loop current after a ramp over its operating point | 0.95 to 1.05 | 0.99999 to 1.0000 | 1.0000 | extracted |
 | threshold loop current 30 us after release from zero current | >= 1 uA | 7.80 uA (ss_hot) | 9.39 uA | extracted |
-| gm gates' error when pre falls after the 1 us reset | <= 5 mV | 0.23 mV (ss_hot, run B2) | 0.016 mV | extracted |
+| gm gates' error when pre falls after the 1 us reset | <= 5 mV | 0.23 mV (ss_hot, run B2) | 0.017 mV | extracted |
 | IF offset after power-up and the search | <= 15 mV | 1.79 mV (ff_hot, run B2) | 1.30 mV | extracted |
 | bias and loop currents 30 us after the held start over their operating points | 0.95 to 1.05 | 0.99999 to 1.0000 | 1.0000 | extracted |
 | start-up sense nodes sx and sy, in the operating point, after a ramp and after the held start | <= 0.1 V | 0.029 V (sx, ff_hot) | 0.021 V | extracted |
@@ -216,7 +223,7 @@ The project adds rows of its own, all met in run W:
 | bank codes to spare at either end | >= 1 code | 9 codes (ss_cold) | 15 codes | extracted |
 
 The comparator's and the DAC's own configurations hold one row at tt on that leaf alone, extracted, both
-met in run W: the comparator's decision time (comp_decide, 4.92 to 6.84 ns) and the DAC's worst step
+met in run Y: the comparator's decision time (comp_decide, 4.92 to 6.84 ns) and the DAC's worst step
 nonlinearity over every code, worst of 20 mismatch samples (dac_dnl, 0.38 LSB against 0.5 LSB, with the
 bias's reference at tt). The bias's
 own configuration holds its start-up rows and the phase margin of its loops at every corner, on the bias
@@ -225,10 +232,7 @@ a least phase margin of 78.2 degrees (threshold loop, ff_hot; limit 45), vdd - v
 (ss_cold; limit 0.3 V), start-up sense nodes at 0.029 V or less (limit 0.1 V) and held ratios of 1.0000
 (notes/bias-repairs.md). The drawn comparator decides later than its schematic did
 (7.26 ns worst in run G), because p, q, x and y carry more wiring than their old estimates
-(notes/comp-layout.md). The transistors' two-tone below (run I3) was made with the bias, DAC and
-comparator drawn, before the bank and the bias repairs; with the bank in the core the transistors give
--3.55 dBm at tt (run I4, on the same bias), and on the circuits of run W -3.12 dBm at tt with the leaves
-extracted and -3.04 dBm on the macro (run MF). The coupling leaves' own rows, met in run W: the gates
+(notes/comp-layout.md). The coupling leaves' own rows, met in run Y: the gates
 within 0.54 mV of vbg at the end of a 1 us pre pulse (rfcouple_pre, ss_cold, limit 1 mV) and an LO of
 0.269 to 0.271 V peak at the switch gates into 0.1 pF (lo_gate_drive, limits 0.25 and 0.31 V). The other
 records outside CI (run B2, the curves and the comparisons) were made before the leaves were drawn, on
@@ -236,15 +240,17 @@ the circuits of run G. The bank's records, the operating point and the crossings
 run U, before the coupling networks were drawn and the loads lengthened.
 
 The power-up rows run at tt in CI. Run B2 (`make powerup-corners`, runs/powerup-corners.txt) gives the
-other corners. The transistors' own two-tone is recorded outside CI by `make iip3` with the core, bias,
-DAC and comparator extracted (runs/iip3.txt, run I3), with the model beside it:
+other corners. The transistors' own two-tone is recorded outside CI by `make iip3` with every leaf
+extracted under the schematic top, on the circuits of run Y (runs/iip3.txt), with the model beside it.
+On the extracted macro the transistors give -3.08 dBm at tt (`make macro-figures`,
+runs/macro-figures.txt).
 
 | corner | transistors | model | apart |
 |---|---|---|---|
-| tt | -3.15 dBm | -3.35 dBm | 0.20 dB |
-| ss_cold | -4.39 dBm | -4.42 dBm | 0.03 dB |
-| ss_hot | -2.99 dBm | -3.06 dBm | 0.07 dB |
-| ff_hot | -3.07 dBm | -3.40 dBm | 0.33 dB |
+| tt | -3.15 dBm | -2.44 dBm | 0.71 dB |
+| ss_cold | -4.90 dBm | -4.23 dBm | 0.66 dB |
+| ss_hot | -3.21 dBm | -2.69 dBm | 0.52 dB |
+| ff_hot | -2.91 dBm | -2.48 dBm | 0.43 dB |
 
 At the ss, -40 C, 1.62 V, res-low crossing the transistors give -4.00 dBm on the circuits of run U
 (`make crossings`, runs/crossings.txt, run X3). The threshold-referenced bias holds the pair's current at cold, where a constant-gm
@@ -366,15 +372,15 @@ W.-H. Choi, Y.-S. Kim, 2008; sections 3 and 4): a 2.4 GHz grounded-source double
 2.45 GHz RF, 2.44 GHz LO, 10 MHz IF, 2 nH bond wires and 75 fF pads. Its table of simulated and measured
 results (section 4) against Alrmix at tt:
 
-| figure | Alrmix, tt (run G; P1dB from runs/compression.txt, IIP3 from runs/iip3.txt, run I3) | Choi et al., simulated, without / with Cn | Choi et al., measured, without / with Cn |
+| figure | Alrmix, tt (run Y; P1dB from runs/compression.txt on the circuits of run G, IIP3 of the transistors from runs/iip3.txt) | Choi et al., simulated, without / with Cn | Choi et al., measured, without / with Cn |
 |---|---|---|---|
 | supply | 1.8 V | 1.5 V | 1.5 V |
-| power | 4.07 mW | 1.88 mW | 1.94 mW |
+| power | 4.06 mW | 1.88 mW | 1.94 mW |
 | LO | 0 dBm | -5 dBm | -5 dBm |
-| voltage conversion gain | 10.44 dB (extracted) | 4.0 / 8.5 dB | 2.8 / 5.7 dB |
-| SSB noise figure | 17.14 dB (estimate, extracted) | 20.6 / 17.1 dB | not measured |
+| voltage conversion gain | 9.93 dB (extracted) | 4.0 / 8.5 dB | 2.8 / 5.7 dB |
+| SSB noise figure | 18.54 dB (estimate, extracted) | 20.6 / 17.1 dB | not measured |
 | input P1dB | about -12.1 dBm (extracted, runs/compression.txt) | -8.3 / -9.6 dBm | -9.5 / -11.2 dBm |
-| IIP3 | -3.15 dBm (transistors, extracted, run I3); -3.35 dBm (model, run I3) | 1.0 / 0.3 dBm | 2.1 / 0.7 dBm |
+| IIP3 | -3.15 dBm (transistors, extracted); -2.44 dBm (model) | 1.0 / 0.3 dBm | 2.1 / 0.7 dBm |
 
 Note the difference in what the capacitors do. In the published mixer they are 1 pF, far above the
 gate-drain capacitance, and raise the conversion gain by 4.5 dB (simulated) at a cost of 0.7 dB of IIP3.
@@ -388,7 +394,7 @@ with the gate length for the noise figure (notes/gm-length.md), and its IIP3 is 
 5.25 GHz" (Y. Ahn, J. Jeong, 2011; Table 1) gives a second point: a whole front end at 5.25 GHz (an LNA
 and a folded single-balanced mixer at 0.9 V, 0.18 um CMOS) with 33.2 / 16.2 dB of voltage gain, 4.8 /
 8.7 dB of noise figure, -12.6 / -8.5 dBm IIP3 and 7.1 / 2.6 mW at its maximum and minimum gain. Its
-figures include the LNA's gain, so only the power compares directly: Alrmix's 4.07 mW lies between the
+figures include the LNA's gain, so only the power compares directly: Alrmix's 4.06 mW lies between the
 front end's two settings while converting alone.
 
 ## Known limits
@@ -400,14 +406,15 @@ front end's two settings while converting alone.
   F = 2 + Sc/(G^2 4kT0 100 ohm), with G the transient conversion gain from the source EMF and T0 = 290 K,
   which is the double-sideband figure plus 3 dB. Low-frequency noise ahead of the quad (the gm pair's
   flicker, Rb) is overstated by this estimate, white noise is not.
-- The design aimed at -3 dBm IIP3 on the transistors (R2 of doc/design_review.rst) and reaches -2.99
-  to -3.15 dBm at tt, ss_hot and ff_hot and -4.39 dBm at ss_cold with the core, bias, DAC and comparator
-  extracted (runs/iip3.txt, run I3).
-  At ss_cold the IF common mode, 1.10 V there, limits the quad's headroom (notes/iip3-ss-cold.md).
-- The threshold-referenced bias does not track RL/Rs, so the gain spreads over 8.18 to 11.46 dB across
-  the corners (run W), where the constant-gm bias held 9.3 to 10.7 dB.
-- The noise-figure stretch goal (16 dB at tt) is missed at 18.67 dB (run W), and the noise row holds at
-  ss_hot by 0.03 dB (19.97 dB against 20 dB).
+- The design aimed at -3 dBm IIP3 on the transistors (R2 of doc/design_review.rst) and reaches -2.91
+  to -3.21 dBm at tt, ss_hot and ff_hot and -4.90 dBm at ss_cold with every leaf extracted under the
+  schematic top (`make iip3` on the circuits of run Y, runs/iip3.txt). At ss_cold the IF common mode,
+  1.08 V there while converting (run Y), limits the quad's headroom (notes/iip3-ss-cold.md).
+- The threshold-referenced bias does not track RL/Rs, so the gain spreads over 8.19 to 11.48 dB across
+  the corners (run Y), where the constant-gm bias held 9.3 to 10.7 dB.
+- The noise-figure stretch goal (16 dB at tt) is missed at 18.54 dB (run Y). At ss_hot the noise row
+  holds by 0.18 dB with the leaves under the schematic top (19.82 dB) and by 0.08 dB on the extracted
+  macro (19.92 dB, run Y).
 - Every leaf and the macro are drawn, and their extractions hold capacitance only. The whole-circuit
   configuration (signoff/alrmix.toml) simulates the extracted leaves under the schematic top, and only the
   macro's own configuration simulates the top-level wiring. Magic's extraction of the kit counts the m4
@@ -421,7 +428,8 @@ front end's two settings while converting alone.
   settles the gm gates within the minimum reset time. The power row is met.
 - The model carries the conversion path, the two-tone and the offset trim. It has no noise, no LO
   leakage and no supply current, and its parameters are fitted at one corner at a time from block runs.
-- CI misses its 30-minute aim: runs W and W2 took 39.6 and 44.3 minutes with every leaf and the macro drawn, runs U and V
-  42.9 and 40.0 minutes with the bank, and runs K and L 37.6 and 34.1 minutes with the bias, DAC and
-  comparator drawn, against 31.7 and 29.6 minutes in runs G and H before they were drawn. The extracted
-  leaves' work cannot fit in 30 minutes on 8 cores (signoff/pending, ci_time; notes/ci-run-time.md).
+- CI misses its 30-minute aim: run Y took 41.6 minutes with the macro's noise row, runs W and W2 39.6 and
+  44.3 minutes with every leaf and the macro drawn, runs U and V 42.9 and 40.0 minutes with the bank, and
+  runs K and L 37.6 and 34.1 minutes with the bias, DAC and comparator drawn, against 31.7 and 29.6
+  minutes in runs G and H before they were drawn. The extracted leaves' work cannot fit in 30 minutes on
+  8 cores (signoff/pending, ci_time; notes/ci-run-time.md).

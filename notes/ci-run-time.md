@@ -217,3 +217,9 @@ its DRC, LVS, LEF and planted fault, took 271 s beside the whole circuit's and d
 spec part took 2 s more than in run V and the faults 27 s less. ci_time stays listed as missed.
 Run W2, on 615aeb0 with the same circuits (the DAC bench's loads, comments and records changed), took
 2656 s (spec 2032 s, faults 600 s), 282 s more than run W with every whole-circuit figure equal.
+
+Run Y, on 1ec4955 with the macro's noise row (four noise runs on the flat extraction) and the smaller
+gate shunts, took 2496 s (spec 1922 s, faults 548 s). The macro's configuration took 457 s beside the
+whole circuit's, against 271 s in run W. The spec part took 109 s more than in run W and 110 s less
+than in run W2, inside the 282 s spread of those two runs with the same circuits. ci_time stays listed
+as missed.

@@ -45,11 +45,11 @@ in the gm pair (its flicker noise 64 % of the total), 4 % in the resistors and 1
    ss_hot and Cs of 0.25 pF (0.308 V) 19.97 dB. The transistors' IIP3 at tt on the macro fell to
    -3.24 dBm with 0.32 pF, 0.2 dB below the macro's, so Cs stays at 0.46 pF.
 3. A smaller gate shunt Cg, with the rings clear. The estimate at ss_hot was 19.97, 19.92, 19.86, 19.77
-   and 19.68 dB for 11.5, 11.3, 11, 10.5 and 10 um squares, against 20.07 dB for 12 um. The
-   transistors' IIP3 on the macro was -3.04, -3.04, -3.09 and -3.25 dBm at tt for 11.5, 11.3, 11 and
-   10 um (-3.06 dBm for 12 um), and -4.75, -4.75 and -4.77 dBm at ss_cold for 11.5, 11.3 and 11 um
-   (-4.66 dBm for 12 um). The edited copies and the drawn circuit differ by up to 0.04 dB (11.3 um at
-   tt: -3.04 dBm on the copy, -3.08 dBm drawn). 0.6 pF bought no IIP3 over 0.29 pF either (notes/linearity-headroom.md).
+   and 19.68 dB for 11.5, 11.3, 11, 10.5 and 10 um squares, against 20.07 dB for 12 um. The transistors'
+   IIP3 on the macro was -3.04, -3.04, -3.09 and -3.25 dBm at tt for 11.5, 11.3, 11 and 10 um (-3.06 dBm
+   for 12 um), and -4.75, -4.75 and -4.77 dBm at ss_cold for 11.5, 11.3 and 11 um (-4.66 dBm for 12 um).
+   The edited copies and the drawn circuit differ by up to 0.04 dB (11.3 um at tt: -3.04 dBm on the copy,
+   -3.08 dBm drawn). 0.6 pF bought no IIP3 over 0.29 pF either (notes/linearity-headroom.md).
 
 Attempts 2 and 3 ran on copies of the extracted netlist with the device sizes edited.
 
