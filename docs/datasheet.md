@@ -103,8 +103,9 @@ planted fault (the IF pair crossed into the DAC):
 | ss_hot | 8.53 dB | 19.92 dB |
 | ff_hot | 8.16 dB | 19.36 dB |
 
-At the hot crossings beside these corners the estimate is 19.73 dB at ss, 1.98 V, 19.72 dB at ff,
-1.62 V and 19.71 dB at tt, 1.62 V, all at 105 C (`make macro-nf-hot`, runs/macro-nf-hot.txt).
+At the hot crossings beside these corners the extracted macro's estimate is 19.73 dB at ss, 1.98 V,
+19.72 dB at ff, 1.62 V and 19.71 dB at tt, 1.62 V, all at 105 C (`make macro-nf-hot` on the circuits of
+run Y, runs/macro-nf-hot.txt).
 
 The top-level wiring against the leaves extracted under the schematic top, at tt (`make macro-figures`,
 runs/macro-figures.txt, and `make macro-leak`, runs/macro-leak.txt, both on the circuits of run Y):

@@ -56,7 +56,7 @@ Attempts 2 and 3 ran on copies of the extracted netlist with the device sizes ed
 ## Fix
 
 The rings run clear of the gate sheets, and Cg is an 11.3 um square (0.26 pF a side) instead of 12 um
-(0.29 pF). `signoff run signoff/alrmix_macro.toml` gives the estimate 18.63 dB at tt, 18.10 dB at
+(0.29 pF). `signoff run signoff/alrmix_macro.toml` (alone, and again in the clean-clone CI run Y) gives the estimate 18.63 dB at tt, 18.10 dB at
 ss_cold, 19.92 dB at ss_hot and 19.36 dB at ff_hot, with the gain at the pads 9.90, 11.46, 8.53 and
 8.16 dB. The hot crossings give 19.73 dB (ss, 1.98 V), 19.72 dB (ff, 1.62 V) and 19.71 dB (tt,
 1.62 V), runs/macro-nf-hot.txt.
@@ -79,3 +79,13 @@ ss_cold and ss_hot, about 0.12 dB of that with the rings' 28 fF a gate: that cap
 macro its IIP3 over the leaves' in the same way as it cost the gain. The gain from the EMF rose by 0.28
 dB at both corners. We keep both changes: the rings are the wiring fault itself, and Cg alone moves
 every corner of the leaves by less than a tenth of a dB.
+
+## Failures on the way
+
+- The first redraw with the wider outline failed LVS (vdd and vss shorted) and DRC (m5 spacing) at the
+  DAC's lower left corner. The DAC's vss reached the old vss ring through a via stack to m5 at a fixed
+  leaf coordinate, and the moved vdd ring now lay over that point. Fix: the stack stops at m4, and an m4
+  strap runs under the vdd ring to a via4 on the vss ring.
+- Once the macro's configuration carried the noise bench, `make macro-figures` stopped with a signoff
+  error: its generated configuration added a second bench named noise to the one it includes. Fix: it
+  adds only the iip3 bench and takes the noise bench from signoff/alrmix_macro.toml.
